@@ -1,0 +1,263 @@
+# MOS device generators
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from kiepair import tech
+from kiepair.draw import box, contact_row, layer, new_layout
+
+MODELS = {
+    "nfet_01v8": "sky130_fd_pr__nfet_01v8",
+}
+
+# Fixed pitches of the contacted row
+SD_END = 290
+SD_INNER = 290
+STEP_NARROW = 80
+STEP_WIDE = 250
+LICON = 170
+LICON_SPACE = 170
+GATE_ROW_GAP = 190
+BAR_ENCLOSURE = 80
+
+
+@dataclass
+class Gate:
+    w: float
+    l: float
+    contact: str = "top"
+
+
+@dataclass
+class Row:
+    """What a drawn row of gates leaves for wiring, in database units."""
+    diff: list = field(default_factory=list)
+    sd_li: list = field(default_factory=list)
+    gate_li: list = field(default_factory=list)
+    gate_poly: list = field(default_factory=list)
+    top: int = 0
+    bottom: int = 0
+    left: int = 0
+    right: int = 0
+
+
+@dataclass
+class Device:
+    layout: object
+    cell: object
+    model: str
+    w: float
+    l: float
+    fingers: int
+    row: Row
+    terminals: dict
+
+
+def check_size(model, w, l, fingers=1, kit="sky130A"):
+    """Refuse sizes the kit can't build, naming the rule."""
+    tech.check_kit(kit)
+    if model not in MODELS:
+        raise ValueError(f"unknown device {model!r}: kiepair draws {', '.join(MODELS)}")
+    limits = tech.DEVICE_LIMITS[MODELS[model]]
+    if not isinstance(fingers, int) or fingers < 1:
+        raise ValueError(f"fingers must be a whole number of at least 1, not {fingers!r}")
+    if w < limits["w_min"] - 1e-9:
+        raise ValueError(f"width {w} um is below the {model} model minimum of {limits['w_min']} um")
+    if l < limits["l_min"] - 1e-9:
+        raise ValueError(f"length {l} um is below the {model} model minimum of {limits['l_min']} um (poly.1a)")
+    for name, value in (("width", w), ("length", l)):
+        units = round(value / tech.DBU)
+        if abs(units * tech.DBU - value) > 1e-9 or not tech.on_grid(units):
+            raise ValueError(f"{name} {value} um is off the {tech.GRID} nm manufacturing grid")
+
+
+def _sd_lengths(gates):
+    """Lengths of the source and drain regions between and beside the gates."""
+    lengths = [SD_END]
+    for left, right in zip(gates, gates[1:]):
+        if left.w == right.w:
+            lengths.append(SD_INNER)
+        else:
+            lengths.append(max(SD_INNER, STEP_NARROW + STEP_WIDE))
+    lengths.append(SD_END)
+    return lengths
+
+
+def row_length(gates):
+    return sum(_sd_lengths(gates)) + sum(tech.um(gate.l) for gate in gates)
+
+
+def draw_row(cell, x0, y0, gates, kind="n", implant=True, join_bars=False, bar_inset=0):
+    """Draw gates along one diffusion with every source and drain contacted.
+
+    Diffusions are aligned at the bottom edge y0.  A narrower gate next to a
+    wider one gets a stepped diffusion, with the step kept 80 nm from the
+    narrow gate (poly.4) and 250 nm from the wide one (poly.7).
+    """
+    row = Row()
+    widths = [tech.um(gate.w) for gate in gates]
+    lengths = [tech.um(gate.l) for gate in gates]
+    sd = _sd_lengths(gates)
+    top = max(widths)
+
+    # Place gates
+    x = x0 + sd[0]
+    gate_x = []
+    for length, space in zip(lengths, sd[1:]):
+        gate_x.append((x, x + length))
+        x += length + space
+    right = x
+    row.left, row.right = x0, right
+
+    # Draw diffusion, stepped where widths differ
+    pieces = []
+    edges = [x0] + [edge for pair in gate_x for edge in pair] + [right]
+    for index in range(len(gates) + 1):
+        region_left, region_right = edges[2 * index], edges[2 * index + 1]
+        left_w = widths[index - 1] if index > 0 else None
+        right_w = widths[index] if index < len(gates) else None
+        if left_w is None or right_w is None or left_w == right_w:
+            pieces.append((region_left, region_right, left_w or right_w))
+        elif left_w < right_w:
+            pieces.append((region_left, region_left + STEP_NARROW, left_w))
+            pieces.append((region_left + STEP_NARROW, region_right, right_w))
+        else:
+            pieces.append((region_left, region_right - STEP_NARROW, right_w))
+            pieces.append((region_right - STEP_NARROW, region_right, left_w))
+        if index < len(gates):
+            pieces.append((gate_x[index][0], gate_x[index][1], widths[index]))
+    diff = db.Region()
+    for left, rightmost, width in pieces:
+        diff.insert(db.Box(left, y0, rightmost, y0 + width))
+    diff.merge()
+    cell.shapes(layer(cell.layout(), "diff")).insert(diff)
+    row.diff = list(diff.each())
+
+    # Contact every source and drain
+    for index in range(len(gates) + 1):
+        region_left, region_right = edges[2 * index], edges[2 * index + 1]
+        heights = [widths[k] for k in (index - 1, index) if 0 <= k < len(gates)]
+        height = min(heights)
+        centre = (region_left + region_right) // 2
+        centre -= centre % tech.GRID
+        licon_left = centre - LICON // 2
+        licon_left -= licon_left % tech.GRID
+        margin = tech.rule("licon.5c")
+        rows = contact_row(y0 + margin, y0 + height - margin, LICON, LICON_SPACE)
+        if not rows:
+            raise ValueError(f"width {height} nm leaves no room for a contact (licon.5c)")
+        for bottom in rows:
+            box(cell, "licon1", licon_left, bottom, licon_left + LICON, bottom + LICON)
+        li = box(cell, "li1", licon_left, rows[0] - BAR_ENCLOSURE,
+                 licon_left + LICON, rows[-1] + LICON + BAR_ENCLOSURE)
+        row.sd_li.append(li)
+
+    # Draw gates with their contact bars
+    poly_extension = tech.rule("poly.8")
+    bar_top_licon = y0 + top + GATE_ROW_GAP
+    bar_bottom_licon = y0 - GATE_ROW_GAP - LICON
+    bars = {"top": [], "bottom": []}
+    for index, ((left, rightmost), gate) in enumerate(zip(gate_x, gates)):
+        if gate.contact not in ("top", "bottom", "both", "none"):
+            raise ValueError(f"gate contact must be top, bottom, both or none, not {gate.contact!r}")
+        width = widths[index]
+        upper = y0 + width + poly_extension
+        lower = y0 - poly_extension
+        if gate.contact in ("top", "both"):
+            upper = bar_top_licon + LICON + BAR_ENCLOSURE
+        if gate.contact in ("bottom", "both"):
+            lower = bar_bottom_licon - BAR_ENCLOSURE
+        row.gate_poly.append(box(cell, "poly", left, lower, rightmost, upper))
+        for end in ("top", "bottom"):
+            if gate.contact in (end, "both"):
+                bars[end].append((index, left, rightmost))
+    row.gate_li = [dict() for _ in gates]
+    for end, entries in bars.items():
+        if not entries:
+            continue
+        licon_bottom = bar_top_licon if end == "top" else bar_bottom_licon
+        groups = [entries] if join_bars else [[entry] for entry in entries]
+        for group in groups:
+            _gate_bar(cell, row, group, widths, licon_bottom, end, bar_inset)
+
+    row.top = bar_top_licon + LICON + BAR_ENCLOSURE if bars["top"] else y0 + top + poly_extension
+    row.bottom = bar_bottom_licon - BAR_ENCLOSURE if bars["bottom"] else y0 - poly_extension
+
+    # Cover with implant
+    if implant:
+        grow = tech.rule("nsd.5a")
+        extent = diff.bbox().enlarged(grow, grow)
+        box(cell, "nsdm" if kind == "n" else "psdm", extent.left, extent.bottom, extent.right, extent.top)
+    return row
+
+
+def _gate_bar(cell, row, group, widths, licon_bottom, end, inset):
+    """Poly bar, contacts and li1 over one gate or a joined group of gates."""
+    enclosure = tech.rule("licon.8")
+    left = group[0][1]
+    right = group[-1][2]
+    minimum = LICON + 2 * enclosure
+    if right - left < minimum:
+        centre = (left + right) // 2
+        left = centre - minimum // 2
+        left -= left % tech.GRID
+        right = left + minimum
+    bar_bottom = licon_bottom - BAR_ENCLOSURE
+    bar_top = licon_bottom + LICON + BAR_ENCLOSURE
+    box(cell, "poly", left, bar_bottom, right, bar_top)
+
+    # Keep top contacts of a narrow gate clear of a wider neighbour (licon.14)
+    margin = inset if right - left - 2 * inset >= LICON else enclosure
+    start, stop = left + max(enclosure, margin), right - max(enclosure, margin)
+    if end == "top":
+        clearance = tech.rule("licon.14")
+        for index, gate_left, gate_right in group:
+            if index > 0 and widths[index - 1] > widths[index] and gate_left == left:
+                start = max(start, gate_left + clearance - STEP_NARROW)
+            if index + 1 < len(widths) and widths[index + 1] > widths[index] and gate_right == right:
+                stop = min(stop, gate_right - clearance + STEP_NARROW)
+    columns = contact_row(start, stop, LICON, LICON_SPACE)
+    if not columns:
+        raise ValueError("gate leaves no room for its contact (licon.8)")
+    for column in columns:
+        box(cell, "licon1", column, licon_bottom, column + LICON, licon_bottom + LICON)
+    npc = 100
+    npc_left = min(columns[0] - npc, (columns[0] + columns[-1] + LICON) // 2 - tech.rule("npc.1") // 2)
+    npc_left -= npc_left % tech.GRID
+    npc_right = max(columns[-1] + LICON + npc, npc_left + tech.rule("npc.1"))
+    box(cell, "npc", npc_left, licon_bottom - npc, npc_right, licon_bottom + LICON + npc)
+    li = box(cell, "li1", columns[0] - 100, licon_bottom, columns[-1] + LICON + 100, licon_bottom + LICON)
+    for index, _, _ in group:
+        row.gate_li[index][end] = li
+
+
+def _device_cell(model, w, l, fingers, gate, dummies, kit):
+    check_size(model, w, l, fingers, kit)
+    layout = new_layout()
+    name = f"{model}_w{round(w * 1000)}_l{round(l * 1000)}_f{fingers}"
+    cell = layout.create_cell(name)
+    gates = [Gate(w, l, gate) for _ in range(fingers)]
+    row = draw_row(cell, 0, 0, gates, join_bars=True)
+
+    # Add end poly dummies
+    if dummies:
+        length = tech.um(l)
+        gap = tech.rule("poly.4") + tech.GRID
+        height = tech.um(w)
+        extension = tech.rule("poly.8")
+        box(cell, "poly", row.left - gap - length, -extension, row.left - gap, height + extension)
+        box(cell, "poly", row.right + gap, -extension, row.right + gap + length, height + extension)
+
+    terminals = {
+        "S": [("li1", shape) for shape in row.sd_li[0::2]],
+        "D": [("li1", shape) for shape in row.sd_li[1::2]],
+        "G": [("li1", shape) for bars in row.gate_li[:1] for shape in bars.values()],
+    }
+    return Device(layout, cell, MODELS[model], w, l, fingers, row, terminals)
+
+
+def nfet(w, l, fingers=1, gate="top", dummies=False, kit="sky130A"):
+    """An nfet_01v8 with shared source and drain diffusion between fingers."""
+    return _device_cell("nfet_01v8", w, l, fingers, gate, dummies, kit)
+

@@ -1,0 +1,50 @@
+# Drawing helpers
+
+import klayout.db as db
+
+from kiepair import tech
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    return layout
+
+
+def layer(layout, name):
+    number, datatype = tech.LAYERS[name]
+    return layout.layer(number, datatype)
+
+
+def box(cell, name, left, bottom, right, top):
+    """Draw a rectangle in database units, refusing anything off the 5 nm grid."""
+    for value in (left, bottom, right, top):
+        if not tech.on_grid(value):
+            raise ValueError(f"{name} box edge {value} nm is off the {tech.GRID} nm grid")
+    if right <= left or top <= bottom:
+        raise ValueError(f"{name} box ({left}, {bottom}, {right}, {top}) is empty")
+    cell.shapes(layer(cell.layout(), name)).insert(db.Box(left, bottom, right, top))
+    return db.Box(left, bottom, right, top)
+
+
+def label(cell, metal, text, box_shape):
+    """Label a port on its metal with a text and a pin shape."""
+    layout = cell.layout()
+    cell.shapes(layer(layout, metal)).insert(box_shape)
+    cell.shapes(layer(layout, metal + ".pin")).insert(box_shape)
+    centre = box_shape.center()
+    cell.shapes(layer(layout, metal + ".label")).insert(db.Text(text, db.Trans(centre.x, centre.y)))
+
+
+def contact_row(start, stop, size, space):
+    """Lower edges of as many cuts as fit between start and stop, centred."""
+    count = (stop - start + space) // (size + space)
+    if count < 1:
+        return []
+    used = count * size + (count - 1) * space
+    first = start + (stop - start - used) // 2 // tech.GRID * tech.GRID
+    return [first + index * (size + space) for index in range(count)]
+
+
+def region(cell, name):
+    return db.Region(cell.begin_shapes_rec(layer(cell.layout(), name)))
