@@ -195,6 +195,6 @@ def build(gds_folder, cells_folder):
         copy = single.create_cell(top.name)
         copy.copy_tree(top)
         single.write(os.path.join(gds_folder, f"{top.name}.gds"))
-    generator = "kiepair/blocks/dac6.py (make cells)"
+    generator = "kiepair/blocks/dac6.py through make"
     write(os.path.join(cells_folder, "dac6_unit.spice"), [unit_schematic()], generator, "dac6 unit source")
     write(os.path.join(cells_folder, "dac6_bias.spice"), [bias_schematic()], generator, "dac6 bias slice")
