@@ -4,9 +4,10 @@ import klayout.db as db
 
 from kiepair import tech
 from kiepair.devices import MODELS, Gate, check_size, draw_row
-from kiepair.draw import box, contact_row, label, new_layout
+from kiepair.draw import box, label, new_layout
 from kiepair.netlist import Mos, Subcircuit
 from kiepair.rings import tap_strip
+from kiepair.wire import M1_ENCLOSURE, mcon_column, mcon_row
 
 NFET = MODELS["nfet_01v8"]
 
@@ -29,32 +30,7 @@ VSS_LINE = (90, 320)
 VBN_LINE = (620, 850)
 VCAS_LINE = (3570, 3800)
 
-MCON = 170
-MCON_SPACE = 190
-M1_ENCLOSURE = 30
-M1_END = 60
-
 KINDS = ("unit", "reference", "dummy", "capacitor")
-
-
-def _mcon_column(cell, li, bottom_limit, top_limit):
-    """Stack mcons up an li1 column and cover them with a met1 pad."""
-    rows = contact_row(max(li.bottom, bottom_limit + M1_END), min(li.top, top_limit - M1_END), MCON, MCON_SPACE)
-    if not rows:
-        raise ValueError("no room for an mcon on the column")
-    for bottom in rows:
-        box(cell, "mcon", li.left, bottom, li.left + MCON, bottom + MCON)
-    return box(cell, "met1", li.left - M1_ENCLOSURE, rows[0] - M1_END,
-               li.left + MCON + M1_ENCLOSURE, rows[-1] + MCON + M1_END)
-
-
-def _mcon_row(cell, li):
-    """Put mcons along a horizontal li1 bar, under a met1 row line."""
-    columns = contact_row(li.left, li.right, MCON, MCON_SPACE)
-    if not columns:
-        raise ValueError("no room for an mcon on the gate bar")
-    for left in columns:
-        box(cell, "mcon", left, li.bottom, left + MCON, li.bottom + MCON)
 
 
 def _frame(cell, width):
@@ -92,9 +68,9 @@ def unit_cell(layout, kind="unit"):
     box(cell, "li1", source.left, strap.li.bottom, source.right, source.bottom + tech.GRID)
 
     if kind in ("unit", "reference"):
-        _mcon_row(cell, source_gate)
-        _mcon_row(cell, cascode_gate)
-        pad = _mcon_column(cell, drain, VBN_LINE[1] + tech.rule("m1.2"), VCAS_LINE[0] - tech.rule("m1.2"))
+        mcon_row(cell, source_gate)
+        mcon_row(cell, cascode_gate)
+        pad = mcon_column(cell, drain, VBN_LINE[1] + tech.rule("m1.2"), VCAS_LINE[0] - tech.rule("m1.2"))
         if kind == "reference":
             box(cell, "met1", pad.left, VBN_LINE[0], pad.right, pad.bottom + tech.GRID)
         else:
@@ -103,15 +79,15 @@ def unit_cell(layout, kind="unit"):
         # Strap the diffusions together across the middle of the cell
         floor = VBN_LINE[1] + tech.rule("m1.2")
         ceiling = VCAS_LINE[0] - tech.rule("m1.2")
-        pads = [_mcon_column(cell, column, floor, ceiling) for column in (source, middle, drain)]
+        pads = [mcon_column(cell, column, floor, ceiling) for column in (source, middle, drain)]
         low = max(pad.bottom for pad in pads)
         box(cell, "met1", pads[0].left, low, pads[-1].right, low + 230)
         if kind == "dummy":
             box(cell, "li1", source_gate.left, strap.li.bottom, source_gate.right, source_gate.top)
             box(cell, "li1", cascode_gate.left, drain.top - 100, drain.right, cascode_gate.top)
         else:
-            _mcon_row(cell, source_gate)
-            _mcon_row(cell, cascode_gate)
+            mcon_row(cell, source_gate)
+            mcon_row(cell, cascode_gate)
 
     if kind == "unit":
         label(cell, "met1", "VBN", db.Box(0, VBN_LINE[0], CELL_WIDTH, VBN_LINE[1]))
@@ -134,7 +110,7 @@ def bias_device_cell(layout):
     # Tie source down, gate to drain, and gate up to the VCAS line
     box(cell, "li1", source.left, strap.li.bottom, source.right, source.bottom + tech.GRID)
     box(cell, "li1", gate.right - 200, drain.top - 100, drain.right, gate.top)
-    _mcon_row(cell, gate)
+    mcon_row(cell, gate)
     box(cell, "met1", gate.left, gate.bottom - M1_ENCLOSURE, gate.right, VCAS_LINE[1])
     return cell
 

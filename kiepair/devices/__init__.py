@@ -63,9 +63,9 @@ def check_size(model, w, l, fingers=1, kit="sky130A"):
     if not isinstance(fingers, int) or fingers < 1:
         raise ValueError(f"fingers must be a whole number of at least 1, not {fingers!r}")
     if w < limits["w_min"] - 1e-9:
-        raise ValueError(f"width {w} um is below the {model} model minimum of {limits['w_min']} um")
+        raise ValueError(f"width {w} um is below the {model} minimum of {limits['w_min']} um (diff/tap.2)")
     if l < limits["l_min"] - 1e-9:
-        raise ValueError(f"length {l} um is below the {model} model minimum of {limits['l_min']} um (poly.1a)")
+        raise ValueError(f"length {l} um is below the {model} minimum of {limits['l_min']} um (poly.1a)")
     for name, value in (("width", w), ("length", l)):
         units = round(value / tech.DBU)
         if abs(units * tech.DBU - value) > 1e-9 or not tech.on_grid(units):
@@ -232,9 +232,9 @@ def _gate_bar(cell, row, group, widths, licon_bottom, end, inset):
         row.gate_li[index][end] = li
 
 
-def _device_cell(model, w, l, fingers, gate, dummies, kit):
+def _device_cell(model, w, l, fingers, gate, dummies, kit, layout):
     check_size(model, w, l, fingers, kit)
-    layout = new_layout()
+    layout = layout or new_layout()
     name = f"{model}_w{round(w * 1000)}_l{round(l * 1000)}_f{fingers}"
     cell = layout.create_cell(name)
     gates = [Gate(w, l, gate) for _ in range(fingers)]
@@ -257,7 +257,7 @@ def _device_cell(model, w, l, fingers, gate, dummies, kit):
     return Device(layout, cell, MODELS[model], w, l, fingers, row, terminals)
 
 
-def nfet(w, l, fingers=1, gate="top", dummies=False, kit="sky130A"):
+def nfet(w, l, fingers=1, gate="top", dummies=False, kit="sky130A", layout=None):
     """An nfet_01v8 with shared source and drain diffusion between fingers."""
-    return _device_cell("nfet_01v8", w, l, fingers, gate, dummies, kit)
+    return _device_cell("nfet_01v8", w, l, fingers, gate, dummies, kit, layout)
 

@@ -41,6 +41,7 @@ LAYERS = {
 RULES = {
     "difftap.1": (0.15, "klayout"),
     "difftap.3": (0.27, "klayout"),
+    "diff/tap.2": (0.42, "magic"),
     "nwell.1": (0.84, "klayout"),
     "nwell.2a": (1.27, "klayout"),
     "poly.1a": (0.15, "klayout"),
@@ -93,8 +94,7 @@ RULES = {
 
 # Device limits of the kit's 1.8 V models
 DEVICE_LIMITS = {
-    "sky130_fd_pr__nfet_01v8": {"w_min": 0.42, "l_min": 0.15},
-    "sky130_fd_pr__pfet_01v8": {"w_min": 0.42, "l_min": 0.15},
+    "sky130_fd_pr__nfet_01v8": {"w_min": RULES["diff/tap.2"][0], "l_min": RULES["poly.1a"][0]},
 }
 
 
