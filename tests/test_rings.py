@@ -5,7 +5,7 @@ import pytest
 
 from kiepair.devices import Gate, draw_row
 from kiepair.draw import layer, new_layout, region
-from kiepair.rings import ring_closure, substrate_ring, tap_strip
+from kiepair.rings import ring_closure, ring_closure_gds, substrate_ring, tap_strip
 
 
 def guarded_cell():
@@ -80,3 +80,44 @@ def test_ring_off_grid_refused():
     cell = layout.create_cell("offgrid")
     with pytest.raises(ValueError, match="grid"):
         substrate_ring(cell, db.Box(0, 0, 1003, 1000))
+
+
+@pytest.mark.parametrize("metal", ["li1", "met1"])
+def test_strap_closure_and_cut(metal):
+    layout, cell, guarded = guarded_cell()
+    print(f"{metal} strap closed")
+    assert ring_closure(cell, guarded, metal) == []
+    cut = region(cell, metal) - db.Region(db.Box(-1500, 1000, -900, 1500))
+    cell.shapes(layer(layout, metal)).clear()
+    cell.shapes(layer(layout, metal)).insert(cut)
+    faults = ring_closure(cell, guarded, metal)
+    print(f"{metal} strap cut:", faults)
+    assert faults
+
+
+def test_ring_from_gds(tmp_path):
+    layout, cell, _ = guarded_cell()
+    path = tmp_path / "guarded.gds"
+    layout.write(str(path))
+    print("ring read back from", path.name)
+    assert ring_closure_gds(str(path), "guarded") == []
+
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(ValueError, match="no such"):
+        ring_closure_gds(str(tmp_path / "absent.gds"), "guarded")
+
+
+def test_garbled_gds_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"this is not a stream file")
+    with pytest.raises(ValueError, match="cannot read"):
+        ring_closure_gds(str(path), "guarded")
+
+
+def test_unknown_cell_fails(tmp_path):
+    layout, _, _ = guarded_cell()
+    path = tmp_path / "guarded.gds"
+    layout.write(str(path))
+    with pytest.raises(ValueError, match="not in"):
+        ring_closure_gds(str(path), "absent")

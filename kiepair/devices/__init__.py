@@ -11,15 +11,19 @@ MODELS = {
     "nfet_01v8": "sky130_fd_pr__nfet_01v8",
 }
 
-# Fixed pitches of the contacted row
-SD_END = 290
-SD_INNER = 290
-STEP_NARROW = 80
-STEP_WIDE = 250
-LICON = 170
-LICON_SPACE = 170
-GATE_ROW_GAP = 190
-BAR_ENCLOSURE = 80
+# Contacted row dimensions
+LICON = tech.rule("licon.3")
+LICON_SPACE = tech.rule("licon.2")
+GATE_ROW_GAP = tech.rule("licon.14")
+BAR_ENCLOSURE = tech.rule("licon.8a")
+STEP_WIDE = tech.rule("poly.7")
+
+# Keep one grid step above the minimum where a rule would otherwise be met
+# exactly on both sides of a shape.
+MARGIN = tech.GRID
+STEP_NARROW = tech.rule("poly.4") + MARGIN
+SD_END = tech.rule("licon.11") + LICON + tech.rule("licon.5c") + MARGIN
+SD_INNER = max(2 * tech.rule("licon.11") + LICON, SD_END)
 
 
 @dataclass
@@ -82,10 +86,6 @@ def _sd_lengths(gates):
             lengths.append(max(SD_INNER, STEP_NARROW + STEP_WIDE))
     lengths.append(SD_END)
     return lengths
-
-
-def row_length(gates):
-    return sum(_sd_lengths(gates)) + sum(tech.um(gate.l) for gate in gates)
 
 
 def draw_row(cell, x0, y0, gates, kind="n", implant=True, join_bars=False, bar_inset=0):
@@ -179,7 +179,7 @@ def draw_row(cell, x0, y0, gates, kind="n", implant=True, join_bars=False, bar_i
         licon_bottom = bar_top_licon if end == "top" else bar_bottom_licon
         groups = [entries] if join_bars else [[entry] for entry in entries]
         for group in groups:
-            _gate_bar(cell, row, group, widths, licon_bottom, end, bar_inset)
+            _gate_bar(cell, row, group, licon_bottom, end, bar_inset)
 
     row.top = bar_top_licon + LICON + BAR_ENCLOSURE if bars["top"] else y0 + top + poly_extension
     row.bottom = bar_bottom_licon - BAR_ENCLOSURE if bars["bottom"] else y0 - poly_extension
@@ -192,7 +192,7 @@ def draw_row(cell, x0, y0, gates, kind="n", implant=True, join_bars=False, bar_i
     return row
 
 
-def _gate_bar(cell, row, group, widths, licon_bottom, end, inset):
+def _gate_bar(cell, row, group, licon_bottom, end, inset):
     """Poly bar, contacts and li1 over one gate or a joined group of gates."""
     enclosure = tech.rule("licon.8")
     left = group[0][1]
@@ -207,17 +207,10 @@ def _gate_bar(cell, row, group, widths, licon_bottom, end, inset):
     bar_top = licon_bottom + LICON + BAR_ENCLOSURE
     box(cell, "poly", left, bar_bottom, right, bar_top)
 
-    # Keep top contacts of a narrow gate clear of a wider neighbour (licon.14)
+    # Keep contacts off the ends of a long gate when asked
     margin = inset if right - left - 2 * inset >= LICON else enclosure
-    start, stop = left + max(enclosure, margin), right - max(enclosure, margin)
-    if end == "top":
-        clearance = tech.rule("licon.14")
-        for index, gate_left, gate_right in group:
-            if index > 0 and widths[index - 1] > widths[index] and gate_left == left:
-                start = max(start, gate_left + clearance - STEP_NARROW)
-            if index + 1 < len(widths) and widths[index + 1] > widths[index] and gate_right == right:
-                stop = min(stop, gate_right - clearance + STEP_NARROW)
-    columns = contact_row(start, stop, LICON, LICON_SPACE)
+    margin = max(enclosure, margin)
+    columns = contact_row(left + margin, right - margin, LICON, LICON_SPACE)
     if not columns:
         raise ValueError("gate leaves no room for its contact (licon.8)")
     for column in columns:

@@ -78,6 +78,25 @@ def substrate_ring(cell, inner, width=TAP_HEIGHT):
     return ring
 
 
+def ring_closure_gds(path, cell_name, ring_layer="tap"):
+    """Ring closure of a cell in a GDS file, guarding every diffusion in it."""
+    import os
+
+    if not os.path.isfile(path):
+        raise ValueError(f"no such layout file: {path}")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise ValueError(f"cannot read {path}: {error}") from error
+    if not layout.has_cell(cell_name):
+        raise ValueError(f"cell {cell_name} is not in {path}")
+    cell = layout.cell(cell_name)
+    diffusion = db.Region(cell.begin_shapes_rec(layer(layout, "diff")))
+    diffusion.merge()
+    return ring_closure(cell, [polygon for polygon in diffusion.each()], ring_layer)
+
+
 def ring_closure(cell, guarded, ring_layer="tap"):
     """Report whether the merged tap shapes of a cell form one closed ring.
 

@@ -103,10 +103,6 @@ def rule(name):
     return um(RULES[name][0])
 
 
-def rule_um(name):
-    return RULES[name][0]
-
-
 def um(value):
     """Convert um to database units, refusing values off the 1 nm database grid."""
     units = round(value / DBU)
