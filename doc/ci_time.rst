@@ -12,7 +12,7 @@ the run below 50 minutes there.
      - What it ran
      - Wall time
    * - ``taskset -c 0,1 bash .ci/run`` on a fresh clone, HOME an empty folder, Python packages already installed
-     - ``make``, ``make test`` (111 tests), ``signoff run signoff/dac6.toml`` with drc, lvs and pex of dac6_unit and dac6_bias and the unit bench at tt, ss and ff
+     - ``make``, ``make test`` (117 tests), ``signoff run signoff/dac6.toml`` with drc, lvs and pex of dac6_unit and dac6_bias and the unit bench at tt, ss and ff
      - 12 s
 
 Note that the run above did not download the Python packages. On a new

@@ -137,6 +137,9 @@ Library calls
    * - ``kiepair.rings.ring_closure``
      - the faults of a ring, empty when its merged tap is one polygon with
        one hole that contains every guarded box
+   * - ``kiepair.rings.ring_closure_gds``
+     - the same for a cell read from a GDS file, guarding every diffusion in
+       it, failing on a missing or unreadable file
    * - ``kiepair.verify.supply``
      - the metal-only supply check
 

@@ -4,7 +4,7 @@ kiepair is a Python library on klayout.db that draws matched SKY130 1.8 V struct
 
 ## Set-up
 
-You need the machine's EDA tools on PATH (KLayout, Magic, Netgen, ngspice), the sky130A kit under `$PDK_ROOT`, Python 3.11 with the packages of requirements.txt (`python3 -m pip install -r requirements.txt`), and the sign-off command `signoff`, which is installed and tested on the machine and is not part of this repository.
+You need the machine's EDA tools on PATH (KLayout, Magic, Netgen, ngspice), the sky130A kit under `$PDK_ROOT`, Python 3.11 with the packages listed in requirements.txt, and the sign-off command `signoff`, which is installed and tested on the machine and is not part of this repository.
 
 On a fresh machine these two commands build and test everything:
 
