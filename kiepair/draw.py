@@ -46,5 +46,19 @@ def contact_row(start, stop, size, space):
     return [first + index * (size + space) for index in range(count)]
 
 
+def read_layout(path):
+    """Read a GDS file, failing on a missing or unreadable one."""
+    import os
+
+    if not os.path.isfile(path):
+        raise ValueError(f"no such layout file: {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise ValueError(f"cannot read {path}: {error}") from error
+    return layout
+
+
 def region(cell, name):
     return db.Region(cell.begin_shapes_rec(layer(cell.layout(), name)))

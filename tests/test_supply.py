@@ -213,7 +213,7 @@ def test_loose_ground_label():
 # unusable input
 def test_missing_file(tmp_path):
     print("checking a missing GDS file")
-    with pytest.raises(SupplyCheckError, match="no such file"):
+    with pytest.raises(SupplyCheckError, match="no such layout file"):
         check_gds(tmp_path / "absent.gds", "TOP")
 
 

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from kiepair import tech
-from kiepair.draw import box, contact_row, layer
+from kiepair.draw import box, contact_row, layer, read_layout
 
 TAP_HEIGHT = 410
 LICON = 170
@@ -80,15 +80,7 @@ def substrate_ring(cell, inner, width=TAP_HEIGHT):
 
 def ring_closure_gds(path, cell_name, ring_layer="tap"):
     """Ring closure of a cell in a GDS file, guarding every diffusion in it."""
-    import os
-
-    if not os.path.isfile(path):
-        raise ValueError(f"no such layout file: {path}")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise ValueError(f"cannot read {path}: {error}") from error
+    layout = read_layout(path)
     if not layout.has_cell(cell_name):
         raise ValueError(f"cell {cell_name} is not in {path}")
     cell = layout.cell(cell_name)

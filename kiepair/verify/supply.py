@@ -1,12 +1,12 @@
 # Metal-only supply continuity
 
 import argparse
-import os
 import sys
 from dataclasses import dataclass
 
 import klayout.db as kdb
 
+from kiepair.draw import read_layout
 from kiepair.tech import LAYERS
 
 STACK = ("licon1", "li1", "mcon", "met1", "via", "met2", "via2", "met3")
@@ -198,14 +198,10 @@ def check_supplies(layout, cell_name, ground="VSS", supplies=("VDD",)):
 
 
 def read_gds(path):
-    if not os.path.isfile(path):
-        raise SupplyCheckError(f"no such file: {path}")
-    layout = kdb.Layout()
     try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise SupplyCheckError(f"cannot read {path}: {error}") from error
-    return layout
+        return read_layout(path)
+    except ValueError as error:
+        raise SupplyCheckError(str(error)) from error
 
 
 def check_gds(path, cell_name, ground="VSS", supplies=("VDD",)):
