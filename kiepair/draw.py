@@ -1,5 +1,7 @@
 # Drawing helpers
 
+import os
+
 import klayout.db as db
 
 from kiepair import tech
@@ -48,8 +50,6 @@ def contact_row(start, stop, size, space):
 
 def read_layout(path):
     """Read a GDS file, failing on a missing or unreadable one."""
-    import os
-
     if not os.path.isfile(path):
         raise ValueError(f"no such layout file: {path}")
     layout = db.Layout()

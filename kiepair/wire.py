@@ -3,10 +3,11 @@
 from kiepair import tech
 from kiepair.draw import box, contact_row
 
-MCON = 170
-MCON_SPACE = 190
-M1_ENCLOSURE = 30
-M1_END = 60
+MCON = tech.rule("ct.1_a")
+MCON_SPACE = tech.rule("ct.2")
+M1_ENCLOSURE = tech.rule("791_m1.4")
+M1_END = tech.rule("m1.5")
+M1_AREA = round(tech.RULES["m1.6"][0] / tech.DBU ** 2)
 
 
 def mcon_column(cell, li, bottom_limit=None, top_limit=None):
@@ -46,8 +47,7 @@ def mcon_row(cell, li, cover=False):
 
 def _stretch(low, high, breadth):
     """Lengthen a span about its centre until the pad meets m1.6."""
-    area = tech.rule("m1.6") * 1000
-    needed = -(-area // breadth)
+    needed = -(-M1_AREA // breadth)
     if high - low >= needed:
         return low, high
     extra = tech.snap_up((needed - (high - low) + 1) // 2)

@@ -7,7 +7,7 @@ from kiepair.devices import MODELS, Gate, check_size, draw_row
 from kiepair.draw import box, label, new_layout
 from kiepair.netlist import Mos, Subcircuit
 from kiepair.rings import tap_strip
-from kiepair.wire import M1_ENCLOSURE, mcon_column, mcon_row
+from kiepair.wire import M1_ENCLOSURE, MCON, mcon_column, mcon_row
 
 NFET = MODELS["nfet_01v8"]
 
@@ -81,7 +81,7 @@ def unit_cell(layout, kind="unit"):
         ceiling = VCAS_LINE[0] - tech.rule("m1.2")
         pads = [mcon_column(cell, column, floor, ceiling) for column in (source, middle, drain)]
         low = max(pad.bottom for pad in pads)
-        box(cell, "met1", pads[0].left, low, pads[-1].right, low + 230)
+        box(cell, "met1", pads[0].left, low, pads[-1].right, low + MCON + 2 * M1_ENCLOSURE)
         if kind == "dummy":
             box(cell, "li1", source_gate.left, strap.li.bottom, source_gate.right, source_gate.top)
             box(cell, "li1", cascode_gate.left, drain.top - 100, drain.right, cascode_gate.top)

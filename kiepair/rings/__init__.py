@@ -8,8 +8,8 @@ from kiepair import tech
 from kiepair.draw import box, contact_row, layer, read_layout
 
 TAP_HEIGHT = 410
-LICON = 170
-MCON = 170
+LICON = tech.rule("licon.3")
+MCON = tech.rule("ct.1_a")
 
 
 @dataclass
