@@ -13,6 +13,22 @@ def new_layout():
     return layout
 
 
+def check_cell(cell):
+    """Refuse anything but a cell of a layout in kiepair's database unit."""
+    if not isinstance(cell, db.Cell):
+        raise ValueError(f"cell must be a klayout.db.Cell, not {cell!r}")
+    if abs(cell.layout().dbu - tech.DBU) > 1e-12:
+        raise ValueError(f"layout database unit {cell.layout().dbu} um differs from kiepair's {tech.DBU} um")
+
+
+def write_gds(layout, path):
+    """Write GDS without time stamps, so the same source always gives the same bytes."""
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    layout.write(str(path), options)
+
+
 def layer(layout, name):
     number, datatype = tech.LAYERS[name]
     return layout.layer(number, datatype)

@@ -4,9 +4,9 @@ import klayout.db as db
 
 from kiepair import tech
 from kiepair.devices import MODELS, Gate, check_size, draw_row
-from kiepair.draw import box, label, new_layout
+from kiepair.draw import box, label, new_layout, write_gds
 from kiepair.netlist import Mos, Subcircuit
-from kiepair.rings import tap_strip
+from kiepair.rings import draw_tap_strip
 from kiepair.wire import M1_ENCLOSURE, MCON, mcon_column, mcon_row
 
 NFET = MODELS["nfet_01v8"]
@@ -35,7 +35,7 @@ KINDS = ("unit", "reference", "dummy", "capacitor")
 
 def _frame(cell, width):
     """Tap strip and the three row lines shared by every cell of the row."""
-    strap = tap_strip(cell, 0, width, 0)
+    strap = draw_tap_strip(cell, 0, width, 0)
     box(cell, "met1", 0, VBN_LINE[0], width, VBN_LINE[1])
     box(cell, "met1", 0, VCAS_LINE[0], width, VCAS_LINE[1])
     return strap
@@ -170,7 +170,7 @@ def build(gds_folder, cells_folder):
         single = new_layout()
         copy = single.create_cell(top.name)
         copy.copy_tree(top)
-        single.write(os.path.join(gds_folder, f"{top.name}.gds"))
+        write_gds(single, os.path.join(gds_folder, f"{top.name}.gds"))
     generator = "kiepair/blocks/dac6.py through make"
     write(os.path.join(cells_folder, "dac6_unit.spice"), [unit_schematic()], generator, "dac6 unit source")
     write(os.path.join(cells_folder, "dac6_bias.spice"), [bias_schematic()], generator, "dac6 bias slice")

@@ -11,6 +11,8 @@ MODELS = {
     "nfet_01v8": "sky130_fd_pr__nfet_01v8",
 }
 
+GATE_CONTACTS = ("top", "bottom", "both", "none")
+
 # Contacted row dimensions
 LICON = tech.rule("licon.3")
 LICON_SPACE = tech.rule("licon.2")
@@ -48,32 +50,32 @@ class Row:
 
 @dataclass
 class Device:
+    """A drawn device, with its terminal shapes in um as {name: [(layer, DBox)]}."""
     layout: object
     cell: object
     model: str
     w: float
     l: float
     fingers: int
-    row: Row
     terminals: dict
 
 
 def check_size(model, w, l, fingers=1, kit="sky130A"):
-    """Refuse sizes the kit can't build, naming the rule."""
+    """Refuse sizes the kit can't build, naming the parameter and the rule."""
     tech.check_kit(kit)
     if model not in MODELS:
         raise ValueError(f"unknown device {model!r}: kiepair draws {', '.join(MODELS)}")
     limits = tech.DEVICE_LIMITS[MODELS[model]]
-    if not isinstance(fingers, int) or fingers < 1:
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
         raise ValueError(f"fingers must be a whole number of at least 1, not {fingers!r}")
+    w = tech.number("width", w)
+    l = tech.number("length", l)
     if w < limits["w_min"] - 1e-9:
         raise ValueError(f"width {w} um is below the {model} minimum of {limits['w_min']} um (diff/tap.2)")
     if l < limits["l_min"] - 1e-9:
         raise ValueError(f"length {l} um is below the {model} minimum of {limits['l_min']} um (poly.1a)")
-    for name, value in (("width", w), ("length", l)):
-        units = round(value / tech.DBU)
-        if abs(units * tech.DBU - value) > 1e-9 or not tech.on_grid(units):
-            raise ValueError(f"{name} {value} um is off the {tech.GRID} nm manufacturing grid")
+    tech.grid_units("width", w)
+    tech.grid_units("length", l)
 
 
 def _sd_lengths(gates):
@@ -159,8 +161,8 @@ def draw_row(cell, x0, y0, gates, kind="n", implant=True, join_bars=False, bar_i
     bar_bottom_licon = y0 - GATE_ROW_GAP - LICON
     bars = {"top": [], "bottom": []}
     for index, ((left, rightmost), gate) in enumerate(zip(gate_x, gates)):
-        if gate.contact not in ("top", "bottom", "both", "none"):
-            raise ValueError(f"gate contact must be top, bottom, both or none, not {gate.contact!r}")
+        if gate.contact not in GATE_CONTACTS:
+            raise ValueError(f"gate contact must be {', '.join(GATE_CONTACTS)}, not {gate.contact!r}")
         width = widths[index]
         upper = y0 + width + poly_extension
         lower = y0 - poly_extension
@@ -227,7 +229,12 @@ def _gate_bar(cell, row, group, licon_bottom, end, inset):
 
 def _device_cell(model, w, l, fingers, gate, dummies, kit, layout):
     check_size(model, w, l, fingers, kit)
-    layout = layout or new_layout()
+    if gate not in GATE_CONTACTS:
+        raise ValueError(f"gate contact must be {', '.join(GATE_CONTACTS)}, not {gate!r}")
+    if layout is None:
+        layout = new_layout()
+    elif not isinstance(layout, db.Layout) or abs(layout.dbu - tech.DBU) > 1e-12:
+        raise ValueError(f"layout must be a klayout.db.Layout with a database unit of {tech.DBU} um")
     name = f"{model}_w{round(w * 1000)}_l{round(l * 1000)}_f{fingers}"
     cell = layout.create_cell(name)
     gates = [Gate(w, l, gate) for _ in range(fingers)]
@@ -243,14 +250,16 @@ def _device_cell(model, w, l, fingers, gate, dummies, kit, layout):
         box(cell, "poly", row.right + gap, -extension, row.right + gap + length, height + extension)
 
     terminals = {
-        "S": [("li1", shape) for shape in row.sd_li[0::2]],
-        "D": [("li1", shape) for shape in row.sd_li[1::2]],
-        "G": [("li1", shape) for bars in row.gate_li[:1] for shape in bars.values()],
+        "S": row.sd_li[0::2],
+        "D": row.sd_li[1::2],
+        "G": [shape for bars in row.gate_li[:1] for shape in bars.values()],
     }
-    return Device(layout, cell, MODELS[model], w, l, fingers, row, terminals)
+    terminals = {name: [("li1", shape.to_dtype(tech.DBU)) for shape in shapes]
+                 for name, shapes in terminals.items()}
+    return Device(layout, cell, MODELS[model], w, l, fingers, terminals)
 
 
 def nfet(w, l, fingers=1, gate="top", dummies=False, kit="sky130A", layout=None):
-    """An nfet_01v8 with shared source and drain diffusion between fingers."""
+    """An nfet_01v8 of finger width w and length l in um, with shared source and drain diffusion between fingers."""
     return _device_cell("nfet_01v8", w, l, fingers, gate, dummies, kit, layout)
 

@@ -5,11 +5,19 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from kiepair import tech
-from kiepair.draw import box, contact_row, layer, read_layout
+from kiepair.draw import box, check_cell, contact_row, layer, read_layout
 
-TAP_HEIGHT = 410
 LICON = tech.rule("licon.3")
 MCON = tech.rule("ct.1_a")
+
+# A tap row holds one licon with licon.7 of tap beyond it on both sides
+TAP_HEIGHT = LICON + 2 * tech.rule("licon.7")
+TAP_MIN_LENGTH = TAP_HEIGHT
+
+# The narrowest ring still covers an mcon with met1 (791_m1.4), and its
+# implant hole keeps psdm.1 after growing psd.5a past the inner tap edge.
+RING_MIN_WIDTH = MCON + 2 * tech.rule("791_m1.4")
+RING_MIN_INNER = tech.rule("psdm.1") + 2 * tech.rule("psd.5a")
 
 
 @dataclass
@@ -20,7 +28,33 @@ class Strap:
 
 
 def tap_strip(cell, left, right, bottom, implant_bottom=None, implant_top=None):
-    """A horizontal p+ tap with licon, li1, mcon and a met1 strap over it."""
+    """A horizontal p+ tap strip from left to right with its lower edge at bottom, all in um.
+
+    Returns the tap, li1 and met1 boxes as a Strap of DBox in um.
+    """
+    check_cell(cell)
+    left, right, bottom = (tech.grid_units(name, value) for name, value in
+                           (("left", left), ("right", right), ("bottom", bottom)))
+    if right <= left:
+        raise ValueError(f"tap strip from {tech.to_um(left)} to {tech.to_um(right)} um is empty")
+    if right - left < TAP_MIN_LENGTH:
+        raise ValueError(f"tap strip length {tech.to_um(right - left):.3f} um is below "
+                         f"{tech.to_um(TAP_MIN_LENGTH):.3f} um, one licon with licon.7 on both sides")
+    top = bottom + TAP_HEIGHT
+    if implant_bottom is not None:
+        implant_bottom = tech.grid_units("implant_bottom", implant_bottom)
+        if implant_bottom > bottom:
+            raise ValueError(f"implant_bottom {tech.to_um(implant_bottom)} um leaves the tap bottom uncovered")
+    if implant_top is not None:
+        implant_top = tech.grid_units("implant_top", implant_top)
+        if implant_top < top:
+            raise ValueError(f"implant_top {tech.to_um(implant_top)} um leaves the tap top uncovered")
+    strap = draw_tap_strip(cell, left, right, bottom, implant_bottom, implant_top)
+    return Strap(*(shape.to_dtype(tech.DBU) for shape in (strap.tap, strap.li, strap.met1)))
+
+
+def draw_tap_strip(cell, left, right, bottom, implant_bottom=None, implant_top=None):
+    """tap_strip in database units, for the library's own cells."""
     top = bottom + TAP_HEIGHT
     tap = box(cell, "tap", left, bottom, right, top)
     box(cell, "psdm", left, bottom if implant_bottom is None else implant_bottom,
@@ -38,8 +72,40 @@ def tap_strip(cell, left, right, bottom, implant_bottom=None, implant_top=None):
     return Strap(tap, li, met1)
 
 
-def substrate_ring(cell, inner, width=TAP_HEIGHT):
-    """A closed p+ tap ring with li1 and a met1 strap around the box inner.
+def substrate_ring(cell, inner, width=tech.to_um(TAP_HEIGHT)):
+    """A closed p+ tap ring of the given width around the box inner, all in um.
+
+    inner is a DBox or (left, bottom, right, top).  The ring carries licon,
+    li1, mcon and a met1 strap over its whole width.  Returns the ring's outer
+    edge as a DBox in um.
+    """
+    check_cell(cell)
+    if isinstance(inner, db.DBox):
+        if inner.empty():
+            raise ValueError("inner box is empty")
+        inner = (inner.left, inner.bottom, inner.right, inner.top)
+    try:
+        left, bottom, right, top = inner
+    except (TypeError, ValueError):
+        raise ValueError(f"inner must be a DBox or (left, bottom, right, top) in um, not {inner!r}") from None
+    left, bottom, right, top = (tech.grid_units(f"inner {name}", value) for name, value in
+                                (("left", left), ("bottom", bottom), ("right", right), ("top", top)))
+    if right <= left or top <= bottom:
+        raise ValueError(f"inner box ({tech.to_um(left)}, {tech.to_um(bottom)}, "
+                         f"{tech.to_um(right)}, {tech.to_um(top)}) um is empty")
+    if min(right - left, top - bottom) < RING_MIN_INNER:
+        raise ValueError(f"inner box side {tech.to_um(min(right - left, top - bottom)):.3f} um is below "
+                         f"{tech.to_um(RING_MIN_INNER):.3f} um, psdm.1 across the implant hole after psd.5a")
+    width = tech.grid_units("width", width)
+    if width < RING_MIN_WIDTH:
+        raise ValueError(f"ring width {tech.to_um(width):.3f} um is below {tech.to_um(RING_MIN_WIDTH):.3f} um, "
+                         "an mcon covered by met1 (ct.1 and 791_m1.4)")
+    ring = draw_substrate_ring(cell, db.Box(left, bottom, right, top), width)
+    return ring.bbox().to_dtype(tech.DBU)
+
+
+def draw_substrate_ring(cell, inner, width=TAP_HEIGHT):
+    """substrate_ring in database units, for the library's own cells.
 
     Contacts stop short of the corners on the side segments, so the cuts of
     two segments never meet closer than licon.2 and ct.2.
@@ -86,17 +152,29 @@ def ring_closure_gds(path, cell_name, ring_layer="tap"):
     cell = layout.cell(cell_name)
     diffusion = db.Region(cell.begin_shapes_rec(layer(layout, "diff")))
     diffusion.merge()
-    return ring_closure(cell, [polygon for polygon in diffusion.each()], ring_layer)
+    return _closure(cell, list(diffusion.each()), ring_layer)
 
 
 def ring_closure(cell, guarded, ring_layer="tap"):
     """Report whether the merged tap shapes of a cell form one closed ring.
 
-    The ring is the tap polygon with a hole; every box of guarded must lie in
-    that hole.  Returns a list of faults, empty when the ring is closed.
+    guarded holds DBox or DPolygon shapes in um, each of which must lie in the
+    ring's hole.  Returns a list of faults, empty when the ring is closed.
     """
     if cell is None:
         raise ValueError("no cell to check")
+    check_cell(cell)
+    shapes = []
+    for item in guarded:
+        if not isinstance(item, (db.DBox, db.DPolygon, db.DSimplePolygon)):
+            raise ValueError(f"guarded shapes must be DBox or DPolygon in um, not {item!r}")
+        shapes.append(item.to_itype(tech.DBU))
+    return _closure(cell, shapes, ring_layer)
+
+
+def _closure(cell, guarded, ring_layer):
+    if ring_layer not in tech.LAYERS:
+        raise ValueError(f"unknown ring layer {ring_layer!r}")
     taps = db.Region(cell.begin_shapes_rec(layer(cell.layout(), ring_layer)))
     taps.merge()
     if taps.is_empty():
@@ -106,7 +184,7 @@ def ring_closure(cell, guarded, ring_layer="tap"):
     rings = [polygon for polygon in taps.each() if polygon.holes() > 0]
     faults = []
     if len(rings) != 1:
-        faults.append(f"{len(rings)} tap polygons with a hole, expected one closed ring")
+        faults.append(f"{len(rings)} {ring_layer} polygons with a hole, expected one closed ring")
         return faults
     ring = rings[0]
     if ring.holes() != 1:
@@ -114,5 +192,5 @@ def ring_closure(cell, guarded, ring_layer="tap"):
     hole = db.Region(db.Polygon(list(ring.each_point_hole(0))))
     for item in guarded:
         if not db.Region(item).inside(hole).count() == 1:
-            faults.append(f"{item} lies outside the ring")
+            faults.append(f"{item.to_dtype(tech.DBU)} um lies outside the ring")
     return faults

@@ -1,5 +1,7 @@
 # SKY130 layers and rules
 
+import math
+import numbers
 import os
 
 KITS = ("sky130A",)
@@ -32,7 +34,7 @@ LAYERS = {
     "met3": (70, 20),
     "met3.label": (70, 5),
     "met3.pin": (70, 16),
-    "prbndry": (235, 4),
+    "prBoundary.boundary": (235, 4),
 }
 
 # Rule values in um, each under its name in the kit's rule files.  The deck
@@ -98,17 +100,48 @@ DEVICE_LIMITS = {
 }
 
 
+# Largest coordinate a 32-bit GDS record holds, in database units
+COORDINATE_LIMIT = 2 ** 31 - 1
+
+
 def rule(name):
     """Rule value in database units."""
     return um(RULES[name][0])
 
 
-def um(value):
+def rule_um(name):
+    return RULES[name][0]
+
+
+def number(name, value):
+    """A finite size or coordinate in um, refusing anything else by name."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise ValueError(f"{name} must be a finite number in um, not {value!r}")
+    if abs(value) / DBU > COORDINATE_LIMIT:
+        raise ValueError(f"{name} {value} um is outside the layout's coordinate range")
+    return float(value)
+
+
+def um(value, name="size"):
     """Convert um to database units, refusing values off the 1 nm database grid."""
+    value = number(name, value)
     units = round(value / DBU)
     if abs(units * DBU - value) > 1e-9:
-        raise ValueError(f"{value} um is not on the 1 nm database grid")
+        raise ValueError(f"{name} {value} um is not on the 1 nm database grid")
     return units
+
+
+def grid_units(name, value):
+    """Convert um to database units, refusing values off the 5 nm manufacturing grid."""
+    value = number(name, value)
+    units = round(value / DBU)
+    if abs(units * DBU - value) > 1e-9 or not on_grid(units):
+        raise ValueError(f"{name} {value} um is off the {GRID} nm manufacturing grid")
+    return units
+
+
+def to_um(units):
+    return units * DBU
 
 
 def on_grid(units):
