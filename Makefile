@@ -3,12 +3,22 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all cells update-cells test signoff clean
+.PHONY: all packages cells update-cells test signoff clean
 
 all: cells
 
+# Install the pinned Python packages when one is missing or at another version
+packages:
+	@$(PYTHON) -m kiepair.packages requirements.txt; status=$$?; \
+	if [ $$status -eq 1 ]; then \
+		$(PYTHON) -m pip install --disable-pip-version-check -r requirements.txt && \
+		$(PYTHON) -m kiepair.packages requirements.txt; \
+	else \
+		exit $$status; \
+	fi
+
 # Draw layouts into build/gds and write schematics into build/cells
-cells:
+cells: packages
 	$(PYTHON) -m kiepair.build build/gds build/cells
 
 # Copy freshly written schematics over the committed ones
