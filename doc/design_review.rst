@@ -1,17 +1,19 @@
 Design review
 =============
 
-This table is the result of the design review of the kiepair plan, which was
-held before any design work began. Each fix is carried in the kiepair
-architecture plan, and the figures in the failing cases are the design
-review's own hand calculations and short ngspice runs.
+This table is the result of the design review of the kiepair plan. The first
+round (R1 to R10) was held before any design work began. The second round
+(R11 to R17) read the library specification and the next steps of the order
+of work and ran schematic and extracted simulations. Each fix is carried in
+the kiepair architecture plan, and the figures in the failing cases are the
+design review's own hand calculations and ngspice runs.
 
 Findings
 --------
 
 The last column gives the test or sign-off run that covers a finding today.
-Where that test does not exist yet, it names the step of the order of work in
-the kiepair architecture plan that will add it.
+Where that test does not exist yet, it names the step in the kiepair
+architecture plan, section Order of work, that will add it.
 
 .. list-table::
    :header-rows: 1
@@ -33,8 +35,9 @@ the kiepair architecture plan that will add it.
        dummy in both the schematic and the layout. The carry step is then 0
        against 62/63 LSB, a DNL of -1 LSB.
      - The fault entry msb_unit_removed, which must fail spec:dnl. It is not
-       built yet. It comes with the whole dac6 layout and its four faults,
-       step 5 of the order of work.
+       built yet. It needs the dc bench, so it comes in step 6 of the order
+       of work (switch pairs, drivers and the whole dac6 layout with its
+       benches and remaining faults).
    * - R2
      - A dummy of M_S and M_C whose shared diffusion has no contact extracts
        as two devices in series (M_C from VSS to the shared node, M_S from
@@ -47,9 +50,11 @@ the kiepair architecture plan that will add it.
        dropped as shorted devices.
      - ``signoff run signoff/dac6.toml`` passes lvs on dac6_unit (2 devices,
        4 ports) and on dac6_bias (11 devices, 3 ports). The devices of the
-       two bias slice dummies are dropped as shorted devices. LVS of the unit
-       array and of the dac6 top level is not built yet. The array comes in
-       step 4 and the whole dac6 layout in step 5 of the order of work.
+       two bias slice dummies are dropped as shorted devices. LVS of the
+       arrays is not built yet. The unit array cell of the library
+       specification comes in step 3 (grid router and common-centroid unit
+       array), the dac6 array in step 5 and the dac6 top level in step 6 of
+       the order of work.
    * - R3
      - The only taps of the array were in its ring, 32 um apart top to bottom
        and over 100 um side to side. Magic's full rules flag n-diffusion more
@@ -60,8 +65,10 @@ the kiepair architecture plan that will add it.
        same place.
      - ``signoff run signoff/dac6.toml`` passes drc on dac6_unit and
        dac6_bias with the KLayout deck and with Magic's full rules. DRC of
-       the array and of the dac6 top level is not built yet (steps 4 and 5
-       of the order of work).
+       the arrays is not built yet. The unit array cell of the library
+       specification comes in step 3 (grid router and common-centroid unit
+       array), the dac6 array in step 5 and the dac6 top level in step 6 of
+       the order of work.
    * - R4
      - The unit, bias slice, switch and driver cells are listed for sign-off,
        but a bare device cell has no tap. Extracted alone, such a cell has
@@ -75,7 +82,8 @@ the kiepair architecture plan that will add it.
        dac6_bias, each with its own p+ tap strip to VSS and, in the bias
        slice, a dummy unit at each end with every terminal and the shared
        diffusion on VSS. The switch and driver cells are not built yet. They
-       come in step 5 of the order of work.
+       come in step 6 of the order of work (switch pairs, drivers and the
+       whole dac6 layout).
    * - R5
      - Cutting one end of a VCAS line that is strapped at both ends leaves
        every gate biased, so full scale stays at 63 uA. Cutting a whole row
@@ -91,8 +99,8 @@ the kiepair architecture plan that will add it.
        -1 LSB must fail.
      - The fault entries cascode_gate_open_reference,
        cascode_gate_open_unit and cascode_gate_open_unit_dnl. They are not
-       built yet. They come with the whole dac6 layout and its four faults,
-       step 5 of the order of work.
+       built yet. They come in step 6 of the order of work, with the whole
+       dac6 layout, its benches and the remaining faults.
    * - R6
      - The Verilog-A comparison test reads an extracted netlist, but CI runs
        ``make`` and ``make test`` before ``signoff run``, and ``make`` writes
@@ -101,7 +109,8 @@ the kiepair architecture plan that will add it.
      - The test runs ``signoff extract signoff/dac6.toml dac6`` first and
        fails if that fails.
      - The Verilog-A comparison test on a fresh clone in CI. It is not built
-       yet. It comes with the views in step 7 of the order of work.
+       yet. It comes in step 8 of the order of work, with the LEF, xschem
+       symbol, Verilog-A model and datasheet.
    * - R7
      - The rule-table test looked every rule up in the kit's KLayout deck,
        which has no poly.4, poly.7, poly.8, licon.5 and above, or difftap.4
@@ -124,9 +133,11 @@ the kiepair architecture plan that will add it.
        decoding, so each code starts from the last solution. Every issue that
        changes a bench or adds a fault times the CI run under
        ``taskset -c 0,1`` and keeps it under 50 minutes there.
-     - The recorded 2-core timing of the CI run. It is not built yet. The dc
-       bench and its faults come in step 5 and the 40-sample runs in step 6
-       of the order of work.
+     - The 2-core timing of the CI run, recorded on the CI run time page.
+       The entry there covers the unit bench only. The dc bench and its
+       faults are not built yet and come in step 6 of the order of work
+       (the whole dac6 layout with its benches). The 40-sample runs come in
+       step 7 (Monte Carlo, corners and crossings).
    * - R9
      - The noise budget left out the array's own noise. Eq. 19 gives
        3.1 pA/rtHz for the 63 units (31 nV/rtHz at the output), and with the
@@ -136,8 +147,9 @@ the kiepair architecture plan that will add it.
      - The budget is corrected, and a 9 pF VBN capacitor (about 1,100 um2,
        about 53 nV/rtHz) is weighed against area.
      - The noise stretch row and the eq. 19 comparison in the ACM study.
-       Neither is built yet. The eq. 19 comparison comes in step 2 and the
-       noise row in step 6 of the order of work.
+       Neither is built yet. The eq. 19 comparison comes in step 4 (ACM
+       equations, fits and sizing code) and the noise row in step 7
+       (Monte Carlo, corners and the stretch rows) of the order of work.
    * - R10
      - The unit sigma left out the kit's geometry factor on the VT offset,
        (0.008 x 8/L + 0.992)(0.035 x 7/W + 0.965)(0.001 x 56/(W L) + 0.999).
@@ -146,9 +158,104 @@ the kiepair architecture plan that will add it.
        55 percent low at small sizes.
      - medium
      - size_unit() uses the factor.
-     - A sizing test against a schematic Monte Carlo of the chosen unit. The
-       sizing code (size_unit) and its test are not built yet. They come in
-       step 2 of the order of work.
+     - A sizing test of size_unit() against a Monte Carlo of the chosen unit,
+       in the form set by R11. The sizing code and its test are not built
+       yet. They come in step 4 of the order of work (ACM equations, fits
+       and sizing code).
+   * - R11
+     - A sigma estimated from 40 samples has a relative standard error of
+       11 percent. A perfect prediction then falls outside a 15 percent
+       tolerance with a probability of 0.19, and with two geometries a third
+       of all fixed seeds fail. A run of 1000 devices at 2/8, split into
+       groups of 40, put 3 of 25 groups outside 15 percent. The W = 0.42 um
+       case of R10 was also quoted with the W term alone (1.55), while the
+       whole factor at 0.42/1.75 is 1.71.
+     - high
+     - A sizing prediction is tested against one deck of at least 1000
+       devices on the kit's combined model library, which signoff loads, and
+       must lie within 10 percent (a standard error of 2.2 percent, about
+       50 s of run time). The geometry factor is always the full product,
+       with L stated.
+     - The sizing test of size_unit(). It is not built yet. It comes in
+       step 4 of the order of work (ACM equations, fits and sizing code).
+   * - R12
+     - The project copy of the locked pending list accepts only a locked
+       key, that key with /schematic, or that key with :ITEM. Renaming
+       kiepair:acm:eq8_eq9_eq11 to kiepair:acm:eq9 gave LOCK FAIL, which
+       would turn CI red.
+     - medium
+     - A partly built item keeps its key and narrows its reason, or uses
+       the :ITEM form.
+     - This is a process rule and has no test of its own. The lock check
+       of ``signoff run`` on every landing fails on a renamed row.
+   * - R13
+     - At tt an nfet finger of 6/1.2 peaks at a gm/ID of 26.9 1/V near
+       i_f = 2e-4, and at i_f = 0.01 gm/ID is still 4 percent (tt) to
+       5.4 percent (ff) below its peak, where the ACM form is within
+       0.25 percent. Reading n at i_f = 0.01 biases it by that much, and a
+       flatness check would reject every real sweep. Synthetic ACM data
+       can't show the problem.
+     - medium
+     - n and Is are fitted together over i_f from 0.01 to 100. n is also
+       read from the gm/ID maximum of a sweep down to about i_f = 1e-4, and
+       both values are reported. The short form in ``make test`` is checked
+       on the kit's own devices against a stated range.
+     - The fit tests and the ACM study. Neither is built yet. They come in
+       step 4 of the order of work (ACM equations, fits and sizing code).
+   * - R14
+     - KLayout accepts ``SaveLayoutOptions().write_timestamp = False``
+       without complaint and still writes the BGNLIB and BGNSTR dates, so a
+       byte compare of two builds would fail.
+     - low
+     - The layout writer sets ``gds2_write_timestamps = False``.
+     - tests/test_build.py::test_builds_are_byte_identical, which builds
+       the layouts twice and compares the GDS files byte for byte.
+   * - R15
+     - With a driver of two inverters, the gate signals of bit 5 crossed at
+       0.19, 0.15 and 0.08 V (tt, ss, ff) while N_5 sits near 1.0 V, so both
+       switches were off for a moment. N_5 fell to 0.77, 0.59 and 0.92 V,
+       and VCAS was kicked by 17 to 23 mV. No row failed (settling 5 to
+       6 ns), but at ss the cascode drain nearly reached the 0.57 V of the
+       headroom budget, and the glitch feeds the SFDR row. Pull-downs
+       lengthened to 0.6 um moved the crossing only to 0.16 to 0.33 V and
+       deepened the dip (0.49 V at ss).
+     - medium
+     - The driver is a make-before-break circuit whose crossing lies above
+       N_k plus the threshold of the switch. The settle bench prints the crossing
+       voltage and the lowest N_5.
+     - The settle bench. It is not built yet. It comes in step 6 of the
+       order of work (switch pairs, drivers and the whole dac6 layout with
+       its benches).
+   * - R16
+     - R9 put the VBN pole near 0.7 MHz and the total at 78 nV/rtHz. A
+       schematic .noise run gave 147, 149 and 144 nV/rtHz at 1 MHz (tt, ss,
+       ff). The 67 gates on VBN (about 6 pF) and the 25 kOhm of the
+       reference place the pole near 1 MHz, so the reference noise, with its
+       gain of 63/4, is barely filtered.
+     - medium (stretch row)
+     - The sizing step chooses a larger VBN capacitor, more reference
+       units, or both, weighed against area. The noise stretch row reports
+       the result.
+     - The noise comparison of the ACM study and the noise stretch row.
+       Neither is built yet. The noise comparison comes in step 4 (ACM
+       equations, fits and sizing code) and the noise row in step 7
+       (Monte Carlo, corners and the stretch rows) of the order of work.
+   * - R17
+     - A 500 ns transient with a 10 ps step over 63 extracted units and the
+       extracted bias slice (about 15,000 resistors) took 11 minutes 18 s
+       and 4.3 GB with every vector kept. Three corners in parallel would
+       need 13 GB, and on 2 cores the settle bench alone would take about
+       34 minutes. The same circuit over 200 ns with a 50 ps step and three
+       saved vectors took 41 s and 180 MB.
+     - high
+     - Every transient bench saves only the vectors it measures and keeps
+       its window short, a few ns before the step and about 150 ns after
+       it. Each issue that adds a bench records its time and peak memory
+       under ``taskset -c 0,1``.
+     - The settle bench and its 2-core time and peak memory, recorded on
+       the CI run time page. The settle bench is not built yet. It comes in
+       step 6 of the order of work (switch pairs, drivers and the whole
+       dac6 layout with its benches).
 
 The budgets that the design review recomputed for headroom, compliance,
 settling, DNL and INL, and area all held against their limits.
