@@ -2,6 +2,7 @@
 
 import ast
 import sys
+import tomllib
 from importlib import metadata
 from pathlib import Path
 
@@ -77,3 +78,12 @@ def test_pins_are_exactly_what_the_project_imports():
     pinned = {name.lower() for name, _ in read_pins(ROOT / "requirements.txt")}
     print("imported", sorted(imported), "pinned", sorted(pinned))
     assert imported == pinned
+
+
+def test_pyproject_pins_match_requirements():
+    with open(ROOT / "pyproject.toml", "rb") as handle:
+        project = tomllib.load(handle)["project"]
+    declared = project["dependencies"] + project["optional-dependencies"]["test"]
+    pinned = [f"{name}=={version}" for name, version in read_pins(ROOT / "requirements.txt")]
+    print("pyproject", declared, "requirements", pinned)
+    assert sorted(declared) == sorted(pinned)
