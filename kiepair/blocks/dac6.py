@@ -1,11 +1,13 @@
 # dac6 cells
 
+import os
+
 import klayout.db as db
 
 from kiepair import tech
 from kiepair.devices import MODELS, Gate, check_size, draw_row
 from kiepair.draw import box, label, new_layout, write_gds
-from kiepair.netlist import Mos, Subcircuit
+from kiepair.netlist import Mos, Subcircuit, write
 from kiepair.rings import draw_tap_strip
 from kiepair.wire import M1_ENCLOSURE, MCON, mcon_column, mcon_row
 
@@ -158,9 +160,6 @@ def bias_schematic():
 
 def build(gds_folder, cells_folder):
     """Draw the dac6 cells and write their schematics."""
-    from kiepair.netlist import write
-    import os
-
     layout = new_layout()
     unit = unit_cell(layout, "unit")
     bias = bias_cell(layout)

@@ -109,10 +109,6 @@ def rule(name):
     return um(RULES[name][0])
 
 
-def rule_um(name):
-    return RULES[name][0]
-
-
 def number(name, value):
     """A finite size or coordinate in um, refusing anything else by name."""
     if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
