@@ -4,27 +4,27 @@ kiepair is a Python library on klayout.db that draws matched SKY130 1.8 V struct
 
 ## Set-up
 
-You need the machine's EDA tools on PATH (KLayout, Magic, Netgen, ngspice), the sky130A kit under `$PDK_ROOT`, Python 3.11 with the packages listed in requirements.txt, and the sign-off command `signoff`, which is installed and tested on the machine and is not part of this repository.
-
-On a fresh machine these two commands build and test everything:
+You need Python 3.11 with pip, the machine's EDA tools on PATH (KLayout, Magic, Netgen, ngspice), the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which is installed and tested on the machine and is not part of this repository. The Python packages are pinned in requirements.txt, and `make` installs them with pip when one is missing or at another version, so on a fresh machine these two commands build and test everything (a virtual environment is a good home for the packages):
 
 ```
 make
 make test
 ```
 
-`make` draws every layout into build/gds and writes every schematic into build/cells. The committed schematics in cells/ must equal the written ones, which sign-off checks. After you change a generator, run `make update-cells` and commit cells/ with the generator.
+`make` draws every layout into build/gds and writes every schematic into build/cells. The committed schematics in cells/ must equal the written ones, which sign-off checks. After you change a generator, run `make update-cells` and commit cells/ with the generator. To use kiepair from your own scripts, run `pip install -e .` in the checkout. The kiepair user guide gives the library calls, which take sizes in um.
 
 ## Sign-off
 
 `make signoff` runs `signoff run signoff/dac6.toml`. Read `signoff help` for what it checks. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, and nothing is signed off yet.
 
-CI runs `bash .ci/run`, which installs the Python packages, runs `make`, `make test` and `signoff run signoff/dac6.toml`, prints signoff/pending and fails when any step fails.
+CI runs `bash .ci/run`, which runs `make` (installing the Python packages), `make test` and `signoff run signoff/dac6.toml`, prints signoff/pending and fails when any step fails.
 
 ## Documents
 
+The documents are in doc/.
+
 | document | contents |
 |---|---|
-| doc/user_guide.rst | library calls, cells, benches and sign-off figures |
-| doc/design_review.rst | findings of the design review and what covers each |
-| doc/ci_time.rst | CI run time on two cores |
+| kiepair user guide | set-up, library calls, cells, benches and sign-off figures |
+| Design review | findings of the design review and what covers each |
+| CI run time | CI run time on two cores |
