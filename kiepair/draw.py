@@ -13,12 +13,18 @@ def new_layout():
     return layout
 
 
+def check_layout(layout):
+    """Refuse anything but a layout in kiepair's database unit."""
+    if not isinstance(layout, db.Layout):
+        raise ValueError(f"layout must be a klayout.db.Layout, not {layout!r}")
+    if abs(layout.dbu - tech.DBU) > 1e-12:
+        raise ValueError(f"layout database unit {layout.dbu} um differs from kiepair's {tech.DBU} um")
+
+
 def check_cell(cell):
-    """Refuse anything but a cell of a layout in kiepair's database unit."""
     if not isinstance(cell, db.Cell):
         raise ValueError(f"cell must be a klayout.db.Cell, not {cell!r}")
-    if abs(cell.layout().dbu - tech.DBU) > 1e-12:
-        raise ValueError(f"layout database unit {cell.layout().dbu} um differs from kiepair's {tech.DBU} um")
+    check_layout(cell.layout())
 
 
 def write_gds(layout, path):
@@ -66,6 +72,8 @@ def contact_row(start, stop, size, space):
 
 def read_layout(path):
     """Read a GDS file, failing on a missing or unreadable one."""
+    if not isinstance(path, (str, os.PathLike)):
+        raise ValueError(f"layout path must be a file name, not {path!r}")
     if not os.path.isfile(path):
         raise ValueError(f"no such layout file: {path}")
     layout = db.Layout()

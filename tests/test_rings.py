@@ -84,6 +84,30 @@ def test_guarded_shapes_in_database_units_refused():
         ring_closure(cell, [db.Box(0, 0, 10, 10)])
 
 
+@pytest.mark.parametrize("guarded", [None, db.DBox(0, 0, 1, 1), "box"])
+def test_guarded_not_a_list_refused(guarded):
+    layout, cell, _ = guarded_cell()
+    print(f"guarded {guarded!r}")
+    with pytest.raises(ValueError, match="guarded must be a list"):
+        ring_closure(cell, guarded)
+
+
+@pytest.mark.parametrize("path, name, words", [
+    (None, "guarded", "layout path must be a file name"),
+    (3, "guarded", "layout path must be a file name"),
+    ("guarded.gds", None, "cell name must be a non-empty string"),
+    ("guarded.gds", "", "cell name must be a non-empty string"),
+])
+def test_gds_arguments_refused(tmp_path, path, name, words):
+    layout, _, _ = guarded_cell()
+    write_gds(layout, tmp_path / "guarded.gds")
+    if isinstance(path, str):
+        path = str(tmp_path / path)
+    print(f"ring_closure_gds({path!r}, {name!r})")
+    with pytest.raises(ValueError, match=words):
+        ring_closure_gds(path, name)
+
+
 def test_unknown_ring_layer_fails():
     layout, cell, guarded = guarded_cell()
     with pytest.raises(ValueError, match="unknown ring layer"):

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from kiepair import tech
-from kiepair.draw import box, contact_row, layer, new_layout
+from kiepair.draw import box, check_layout, contact_row, layer, new_layout
 
 MODELS = {
     "nfet_01v8": "sky130_fd_pr__nfet_01v8",
@@ -233,8 +233,7 @@ def _device_cell(model, w, l, fingers, gate, dummies, kit, layout):
         raise ValueError(f"gate contact must be {', '.join(GATE_CONTACTS)}, not {gate!r}")
     if layout is None:
         layout = new_layout()
-    elif not isinstance(layout, db.Layout) or abs(layout.dbu - tech.DBU) > 1e-12:
-        raise ValueError(f"layout must be a klayout.db.Layout with a database unit of {tech.DBU} um")
+    check_layout(layout)
     name = f"{model}_w{round(w * 1000)}_l{round(l * 1000)}_f{fingers}"
     cell = layout.create_cell(name)
     gates = [Gate(w, l, gate) for _ in range(fingers)]

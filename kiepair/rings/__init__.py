@@ -146,6 +146,8 @@ def draw_substrate_ring(cell, inner, width=TAP_HEIGHT):
 
 def ring_closure_gds(path, cell_name, ring_layer="tap"):
     """Ring closure of a cell in a GDS file, guarding every diffusion in it."""
+    if not isinstance(cell_name, str) or not cell_name:
+        raise ValueError(f"cell name must be a non-empty string, not {cell_name!r}")
     layout = read_layout(path)
     if not layout.has_cell(cell_name):
         raise ValueError(f"cell {cell_name} is not in {path}")
@@ -164,6 +166,8 @@ def ring_closure(cell, guarded, ring_layer="tap"):
     if cell is None:
         raise ValueError("no cell to check")
     check_cell(cell)
+    if not isinstance(guarded, (list, tuple)):
+        raise ValueError(f"guarded must be a list of DBox or DPolygon in um, not {guarded!r}")
     shapes = []
     for item in guarded:
         if not isinstance(item, (db.DBox, db.DPolygon, db.DSimplePolygon)):
