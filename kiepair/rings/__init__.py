@@ -99,7 +99,7 @@ def substrate_ring(cell, inner, width=tech.to_um(TAP_HEIGHT)):
     width = tech.grid_units("width", width)
     if width < RING_MIN_WIDTH:
         raise ValueError(f"ring width {tech.to_um(width):.3f} um is below {tech.to_um(RING_MIN_WIDTH):.3f} um, "
-                         "an mcon covered by met1 (ct.1 and 791_m1.4)")
+                         "an mcon covered by met1 (791_m1.4)")
     ring = draw_substrate_ring(cell, db.Box(left, bottom, right, top), width)
     return ring.bbox().to_dtype(tech.DBU)
 
