@@ -3,18 +3,30 @@ CI run time
 
 CI must end within 60 minutes on a machine that may have only two cores, and
 every change to a bench or a fault is timed under ``taskset -c 0,1`` to keep
-the run below 50 minutes there.
+the run below 50 minutes there. The peak memory is the largest resident size
+of any one process of the run, as GNU time reports it.
 
 .. list-table::
    :header-rows: 1
+   :widths: 40 40 10 10
 
    * - Run
      - What it ran
      - Wall time
-   * - ``taskset -c 0,1 bash .ci/run`` on a fresh clone, HOME an empty folder, Python packages already installed
-     - ``make``, ``make test`` (117 tests), ``signoff run signoff/dac6.toml`` with drc, lvs and pex of dac6_unit and dac6_bias and the unit bench at tt, ss and ff
-     - 12 s
+     - Peak memory
+   * - ``taskset -c 0,1 bash .ci/run`` on a fresh clone, HOME an empty
+       folder, the machine's Python with the packages already installed
+     - ``make``, ``make test`` (234 tests), ``signoff run
+       signoff/dac6.toml`` with drc, lvs and pex of dac6_unit and dac6_bias
+       and the unit bench at tt, ss and ff
+     - 11.4 s
+     - 412 MB
+   * - the same in a new virtual environment that held only pip and
+       setuptools
+     - the same, after ``make`` had downloaded and installed klayout, pytest
+       and pytest's own dependencies
+     - 15.0 s
+     - 410 MB
 
-Note that the run above did not download the Python packages. On a new
-machine, ``pip install -r requirements.txt`` adds the time to fetch scipy,
-matplotlib and pytest.
+Both runs ended in ``SIGNOFF OPEN``, with every failing item on the pending
+list.

@@ -44,14 +44,14 @@ folder.
    * - Command
      - Wall time and result
    * - ``make``
-     - 4.3 s, including the download and install of klayout, pytest and
+     - 4.5 s, including the download and install of klayout, pytest and
        pytest's own dependencies
    * - ``make test``
-     - 5.0 s, 224 tests passed
+     - 5.3 s, 234 tests passed
    * - ``pip install -e .`` (another new environment)
-     - 5.3 s, after which ``import kiepair`` works from any folder
+     - 4.9 s, after which ``import kiepair`` works from any folder
    * - ``bash .ci/run`` (a third new environment, under ``taskset -c 0,1``)
-     - 16.3 s, ending in ``SIGNOFF OPEN``
+     - 15.0 s, ending in ``SIGNOFF OPEN``
 
 Building and sign-off
 ---------------------
