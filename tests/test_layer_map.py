@@ -5,8 +5,6 @@ import pytest
 from kiepair.tech import LAYERS
 from kiepair.tech.layer_map import (
     LayerFileError,
-    LayerMismatch,
-    check_layers,
     kit_name,
     layer_file,
     layer_problems,
@@ -75,8 +73,6 @@ def test_changed_entry_fails(key, numbers, kit):
     assert len(problems) == 1
     assert problems[0].startswith(f"{key}: ")
     assert f"{numbers[0]}/{numbers[1]}" in problems[0] and kit in problems[0]
-    with pytest.raises(LayerMismatch, match=key):
-        check_layers(table)
 
 
 def test_unknown_key_fails():
@@ -121,7 +117,7 @@ def test_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     print("checking the table with PDK_ROOT set to an empty directory")
     with pytest.raises(LayerFileError, match="not found"):
-        check_layers(LAYERS)
+        layer_problems(LAYERS)
 
 
 @pytest.mark.parametrize("text, message", [

@@ -11,14 +11,6 @@ class LayerFileError(Exception):
     """A layer properties file is missing or cannot be read as one."""
 
 
-class LayerMismatch(Exception):
-    """Table entries that differ from the layer properties file."""
-
-    def __init__(self, problems):
-        super().__init__("\n".join(problems))
-        self.problems = problems
-
-
 SOURCE = re.compile(r"^(?P<layer>\d+)/(?P<datatype>\d+)(?:@\d+)?$")
 NAME_NUMBER = re.compile(r"^(?P<name>.*?)\s+-\s+(?P<layer>\d+)/(?P<datatype>\d+)$")
 
@@ -108,9 +100,3 @@ def layer_problems(table, path=None):
         elif found != numbers:
             problems.append(f"{key}: table {wanted}, kit {name} {found[0]}/{found[1]}{elsewhere}")
     return problems
-
-
-def check_layers(table, path=None):
-    problems = layer_problems(table, path)
-    if problems:
-        raise LayerMismatch(problems)
