@@ -36,6 +36,8 @@ drc
  edge4way *poly allfetsstd 420 allfets 0 0 \\
 \t"Transistor width < %d (diff/tap.2)"
  width xpc/li 350 "poly resistor contact width < %d (licon.1b + 2 * li.5)"
+ spacing pc allpdifflv,allpdiffmv 235 touching_illegal \\
+\t"poly contact spacing to P-diffusion < %d (licon.9 + psdm.5a)"
  variants (full)
  cifmaxwidth ptap_missing 0 bend_illegal \\
 \t"N-diff distance to P-tap must be < 15.0um (LU.2)"
@@ -85,6 +87,8 @@ def test_magic_sample_values(tmp_path):
     assert rules["LU.2"] == [15.0]
     assert rules["poly.11"] == []
     assert "licon.1b + 2 * li.5" not in rules and "li.5" not in rules
+    assert rules["licon.9 + psdm.5a"] == [0.235]
+    assert "licon.9" not in rules and "psdm.5a" not in rules
 
 
 @pytest.mark.parametrize("name, kind", [

@@ -44,6 +44,10 @@ RULES = {
     "difftap.1": (0.15, "klayout"),
     "difftap.3": (0.27, "klayout"),
     "diff/tap.2": (0.42, "magic"),
+    "diff/tap.8": (0.18, "magic"),
+    "diff/tap.9": (0.34, "magic"),
+    "diff/tap.10": (0.18, "magic"),
+    "diff/tap.11": (0.13, "magic"),
     "nwell.1": (0.84, "klayout"),
     "nwell.2a": (1.27, "klayout"),
     "poly.1a": (0.15, "klayout"),
@@ -67,6 +71,7 @@ RULES = {
     "licon.7": (0.12, "magic"),
     "licon.8": (0.05, "magic"),
     "licon.8a": (0.08, "magic"),
+    "licon.9 + psdm.5a": (0.235, "magic"),
     "licon.11": (0.055, "magic"),
     "licon.14": (0.19, "magic"),
     "li.1": (0.17, "klayout"),
@@ -97,6 +102,7 @@ RULES = {
 # Device limits of the kit's 1.8 V models
 DEVICE_LIMITS = {
     "sky130_fd_pr__nfet_01v8": {"w_min": RULES["diff/tap.2"][0], "l_min": RULES["poly.1a"][0]},
+    "sky130_fd_pr__pfet_01v8": {"w_min": RULES["diff/tap.2"][0], "l_min": RULES["poly.1a"][0]},
 }
 
 

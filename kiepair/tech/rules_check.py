@@ -51,6 +51,7 @@ NO_DISTANCE = ("rect_only", "angles", "exact_overlap")
 DIRECTIVES = ("style", "scalefactor", "cifstyle", "variants")
 RULE_NAME = re.compile(r"\((?P<name>[^()]*)\)\s*$")
 PLAIN_NAME = re.compile(r"^[A-Za-z0-9_./]+$")
+SUM_NAME = re.compile(r"^[A-Za-z0-9_./]+(?: \+ [A-Za-z0-9_./]+)+$")
 LITERAL_VALUE = re.compile(r"[<>]\s*(?P<value>\d+(?:\.\d+)?)\s*um(?P<area>\^2|²)?")
 INTEGER = re.compile(r"^\d+$")
 
@@ -176,11 +177,15 @@ def read_magic_deck(path):
         if message is None:
             raise DeckError(f"{path}:{number}: {keyword} rule without a message")
 
-        # Skip rules named by a combination such as (licon.1b + 2 * li.5)
+        # Keep a sum of rules such as (licon.9 + psdm.5a) under its whole
+        # name, and skip other combinations such as (licon.1b + 2 * li.5)
         named = RULE_NAME.search(message)
-        if named is None or not PLAIN_NAME.match(named["name"].strip()):
+        if named is None:
             continue
-        values = rules.setdefault(named["name"].strip(), [])
+        name = " ".join(named["name"].split())
+        if not PLAIN_NAME.match(name) and not SUM_NAME.match(name):
+            continue
+        values = rules.setdefault(name, [])
         value = magic_value(path, number, keyword, fields, message)
         if value is not None:
             values.append(value)
