@@ -1,11 +1,13 @@
-# nfet_01v8 generator
+# nfet_01v8 and pfet_01v8 generators
 
 import klayout.db as db
 import pytest
 
 from kiepair import tech
-from kiepair.devices import nfet
+from kiepair.devices import nfet, pfet
 from kiepair.draw import layer, new_layout, region
+
+GENERATORS = [nfet, pfet]
 
 
 def channel(device):
@@ -15,45 +17,139 @@ def channel(device):
     return sorted((box.left, box.width(), box.height()) for box in (polygon.bbox() for polygon in gates.each()))
 
 
+@pytest.mark.parametrize("generator", GENERATORS)
 @pytest.mark.parametrize("w, l, fingers", [(0.42, 0.15, 1), (2.0, 8.0, 1), (1.0, 0.5, 4)])
-def test_channel_matches_size(w, l, fingers):
-    print(f"nfet w={w} l={l} fingers={fingers}")
-    device = nfet(w, l, fingers)
+def test_channel_matches_size(generator, w, l, fingers):
+    print(f"{generator.__name__} w={w} l={l} fingers={fingers}")
+    device = generator(w, l, fingers)
     gates = channel(device)
     assert len(gates) == fingers
     for _, length, width in gates:
         assert (length, width) == (tech.um(l), tech.um(w))
 
 
-def test_every_edge_on_grid():
-    device = nfet(1.0, 0.5, 3, gate="both", dummies=True)
+@pytest.mark.parametrize("generator", GENERATORS)
+def test_every_edge_on_grid(generator):
+    device = generator(1.0, 0.5, 3, gate="both", dummies=True)
     layout = device.cell.layout()
+    points = 0
     for index in layout.layer_indexes():
         for shape in device.cell.shapes(index).each():
-            for point in shape.polygon.each_point_hull():
+            if shape.is_text():
+                corners = [db.Point(shape.text.x, shape.text.y)]
+            else:
+                corners = list(shape.polygon.each_point_hull())
+            for point in corners:
+                points += 1
                 assert point.x % tech.GRID == 0 and point.y % tech.GRID == 0
+    print(f"{generator.__name__}: {points} points on the {tech.GRID} nm grid")
 
 
-def test_terminals_alternate():
-    device = nfet(1.0, 0.5, 4)
-    print("sources and drains", len(device.terminals["S"]), len(device.terminals["D"]))
-    assert len(device.terminals["S"]) == 3
-    assert len(device.terminals["D"]) == 2
-    assert device.terminals["G"]
+def columns(device, name, metal="li1"):
+    return [shape for layer_name, shape in device.terminals[name] if layer_name == metal]
+
+
+@pytest.mark.parametrize("generator", GENERATORS)
+def test_terminals_alternate(generator):
+    device = generator(1.0, 0.5, 4)
+    print("sources and drains", len(columns(device, "S")), len(columns(device, "D")))
+    assert len(columns(device, "S")) == 3
+    assert len(columns(device, "D")) == 2
+    assert len(columns(device, "G")) == 1
+    for name in "SDG":
+        assert len(columns(device, name, "met1")) == 1
 
 
 def test_terminals_in_um():
     device = nfet(1.0, 0.5, 2)
-    li = region(device.cell, "li1")
     for name, shapes in device.terminals.items():
         for metal, shape in shapes:
             print(name, metal, shape)
-            assert metal == "li1"
+            assert metal in ("li1", "met1")
             assert isinstance(shape, db.DBox)
-            assert not (li & db.Region(shape.to_itype(tech.DBU))).is_empty()
-    sources = [shape for _, shape in device.terminals["S"]]
+            drawn = region(device.cell, metal)
+            assert not (drawn & db.Region(shape.to_itype(tech.DBU))).is_empty()
+    sources = columns(device, "S")
     assert sources[0].left < sources[1].left
     assert abs(sources[0].height() - 1.0) < 0.2
+
+
+def nets(device):
+    """Nets of li1, mcon and met1, without poly, keyed by the labels on them."""
+    layout = device.layout
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, device.cell, []))
+    li = l2n.make_layer(layout.layer(*tech.LAYERS["li1"]), "li1")
+    mcon = l2n.make_layer(layout.layer(*tech.LAYERS["mcon"]), "mcon")
+    met1 = l2n.make_polygon_layer(layout.layer(*tech.LAYERS["met1"]), "met1")
+    labels = l2n.make_text_layer(layout.layer(*tech.LAYERS["met1.label"]), "labels")
+    for one in (li, mcon, met1):
+        l2n.connect(one)
+    l2n.connect(li, mcon)
+    l2n.connect(mcon, met1)
+    l2n.connect(met1, labels)
+    l2n.extract_netlist()
+    return l2n, li
+
+
+def net_at(l2n, li, box):
+    net = l2n.probe_net(li, box.center())
+    assert net is not None, f"nothing in li1 at {box}"
+    return net.expanded_name()
+
+
+@pytest.mark.parametrize("generator", GENERATORS)
+@pytest.mark.parametrize("gate", ["top", "bottom", "both"])
+@pytest.mark.parametrize("fingers", [1, 2, 5])
+def test_fingers_strapped_and_labelled(generator, gate, fingers):
+    device = generator(1.0, 0.5, fingers, gate=gate, dummies=True)
+    l2n, li = nets(device)
+    found = {name: {net_at(l2n, li, shape) for shape in columns(device, name)} for name in "SDG"}
+    print(f"{generator.__name__} gate={gate} fingers={fingers}: {found}")
+    for name in "SDG":
+        assert found[name] == {name}
+    bars = columns(device, "G")
+    assert len(bars) == (2 if gate == "both" else 1)
+
+
+@pytest.mark.parametrize("generator", GENERATORS)
+def test_labels_have_pins(generator):
+    device = generator(0.42, 0.15)
+    texts = sorted(shape.text.string for shape in device.cell.shapes(layer(device.layout, "met1.label")).each())
+    pins = region(device.cell, "met1.pin")
+    print("labels", texts, "pins", pins.count())
+    assert texts == ["D", "G", "S"]
+    assert pins.count() == 3
+    assert (pins - region(device.cell, "met1")).is_empty()
+
+
+def test_pfet_in_own_nwell():
+    device = pfet(0.42, 0.15)
+    diff = region(device.cell, "diff")
+    well = region(device.cell, "nwell")
+    enclosure = tech.rule("diff/tap.8")
+    print("diffusion", diff.bbox(), "n-well", well.bbox())
+    assert (diff.sized(enclosure) - well).is_empty()
+    assert min(well.bbox().width(), well.bbox().height()) >= tech.rule("nwell.1")
+    assert region(device.cell, "nsdm").is_empty()
+    assert (diff.sized(tech.rule("psd.5a")) - region(device.cell, "psdm")).is_empty()
+
+
+def test_nfet_has_no_nwell():
+    device = nfet(0.42, 0.15)
+    print("n-well shapes", region(device.cell, "nwell").count())
+    assert region(device.cell, "nwell").is_empty()
+    assert region(device.cell, "psdm").is_empty()
+
+
+@pytest.mark.parametrize("generator, rule", [(nfet, "licon.14"), (pfet, "licon.9 + psdm.5a")])
+def test_gate_contact_clear_of_diffusion(generator, rule):
+    device = generator(1.0, 0.5, gate="both")
+    diff = region(device.cell, "diff")
+    contacts = region(device.cell, "licon1") & region(device.cell, "poly")
+    gaps = sorted({min(abs(contact.bbox().bottom - diff.bbox().top), abs(diff.bbox().bottom - contact.bbox().top))
+                   for contact in contacts.each()})
+    print(f"{generator.__name__}: gate contacts {gaps} nm from diffusion, rule {rule} {tech.rule(rule)} nm")
+    assert gaps == [tech.rule(rule)]
 
 
 def poly_widths(device):
@@ -79,8 +175,9 @@ def test_gate_bar_centred_on_short_gate():
     assert bar.center().x == gate.center().x
 
 
-def test_both_gate_ends_give_two_bars():
-    device = nfet(0.42, 0.15, gate="both")
+@pytest.mark.parametrize("generator", GENERATORS)
+def test_both_gate_ends_give_two_bars(generator):
+    device = generator(0.42, 0.15, gate="both")
     print("poly widths", poly_widths(device))
     assert poly_widths(device) == [150, 270, 270]
 
@@ -94,10 +191,11 @@ def test_dummies_add_two_poly_lines_outside_diffusion():
     assert (extra & region(dummied.cell, "diff")).is_empty()
 
 
+@pytest.mark.parametrize("generator", GENERATORS)
 @pytest.mark.parametrize("w, l", [(0.42, 0.15), (0.425, 0.155)])
-def test_limits_just_inside(w, l):
-    print(f"accepts w={w} l={l}")
-    nfet(w, l)
+def test_limits_just_inside(generator, w, l):
+    print(f"{generator.__name__} accepts w={w} l={l}")
+    generator(w, l)
 
 
 @pytest.mark.parametrize("arguments, words", [
@@ -111,6 +209,11 @@ def test_limits_just_inside(w, l):
     (dict(w=0.42, l=0.15, fingers=True), "fingers"),
     (dict(w=0.42, l=0.15, kit="nokit"), "kit"),
     (dict(w=0.42, l=0.15, gate="left"), "gate contact"),
+    (dict(w=0.42, l=0.15, gate="none"), "gate contact"),
+    (dict(w=0.42, l=0.15, dummies="yes"), "dummies must be True or False"),
+    (dict(w=0.42, l=0.15, name="two words"), "cell name"),
+    (dict(w=0.42, l=0.15, name=""), "cell name"),
+    (dict(w=0.42, l=0.15, name=7), "cell name"),
     (dict(w=float("nan"), l=0.15), "width must be a finite number"),
     (dict(w=0.42, l=float("nan")), "length must be a finite number"),
     (dict(w=float("inf"), l=0.15), "width must be a finite number"),
@@ -124,26 +227,46 @@ def test_limits_just_inside(w, l):
     (dict(w=3e6, l=0.15), "width 3000000.0 um is outside the layout's coordinate range"),
     (dict(w=0.42, l=0.15, layout="layout"), "layout must be a klayout.db.Layout"),
 ])
-def test_bad_input_refused(arguments, words):
-    print("refuses", arguments)
+@pytest.mark.parametrize("generator", GENERATORS)
+def test_bad_input_refused(generator, arguments, words):
+    print(generator.__name__, "refuses", arguments)
     with pytest.raises(ValueError, match=words):
-        nfet(**arguments)
+        generator(**arguments)
 
 
-def test_layout_of_other_unit_refused():
+@pytest.mark.parametrize("generator", GENERATORS)
+def test_layout_of_other_unit_refused(generator):
     layout = db.Layout()
     layout.dbu = 0.005
     print("layout database unit", layout.dbu)
     with pytest.raises(ValueError, match="database unit"):
-        nfet(0.42, 0.15, layout=layout)
+        generator(0.42, 0.15, layout=layout)
 
 
-def test_refused_call_leaves_layout_untouched():
+@pytest.mark.parametrize("generator", GENERATORS)
+def test_refused_call_leaves_layout_untouched(generator):
     layout = new_layout()
     with pytest.raises(ValueError):
-        nfet(0.42, 0.15, gate="left", layout=layout)
+        generator(0.42, 0.15, gate="left", layout=layout)
     print("cells after a refused call", layout.cells())
     assert layout.cells() == 0
+
+
+def test_second_cell_of_one_name_refused():
+    layout = new_layout()
+    nfet(0.42, 0.15, layout=layout, name="pair_half")
+    with pytest.raises(ValueError, match="already holds a cell pair_half"):
+        pfet(0.42, 0.15, layout=layout, name="pair_half")
+    print("cells", [cell.name for cell in layout.each_cell()])
+
+
+def test_two_sizes_share_a_layout():
+    layout = new_layout()
+    small = nfet(0.42, 0.15, layout=layout)
+    large = pfet(2.0, 8.0, 2, layout=layout)
+    print("cells", small.cell.name, large.cell.name)
+    assert small.cell.name != large.cell.name
+    assert layout.cells() == 2
 
 
 def test_unknown_device_refused():

@@ -5,18 +5,25 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from kiepair import tech
-from kiepair.draw import box, check_layout, contact_row, layer, new_layout
+from kiepair.draw import box, check_layout, contact_row, label, layer, new_layout
+from kiepair.wire import M1_ENCLOSURE, MCON, mcon_column
 
 MODELS = {
     "nfet_01v8": "sky130_fd_pr__nfet_01v8",
+    "pfet_01v8": "sky130_fd_pr__pfet_01v8",
 }
+KINDS = {"nfet_01v8": "n", "pfet_01v8": "p"}
 
 GATE_CONTACTS = ("top", "bottom", "both", "none")
+
+# A whole device cell needs a gate contact to label G
+DEVICE_GATES = ("top", "bottom", "both")
 
 # Contacted row dimensions
 LICON = tech.rule("licon.3")
 LICON_SPACE = tech.rule("licon.2")
 GATE_ROW_GAP = tech.rule("licon.14")
+P_GATE_ROW_GAP = max(GATE_ROW_GAP, tech.rule("licon.9 + psdm.5a"))
 BAR_ENCLOSURE = tech.rule("licon.8a")
 STEP_WIDE = tech.rule("poly.7")
 
@@ -157,8 +164,9 @@ def draw_row(cell, x0, y0, gates, kind="n", implant=True, join_bars=False, bar_i
 
     # Draw gates with their contact bars
     poly_extension = tech.rule("poly.8")
-    bar_top_licon = y0 + top + GATE_ROW_GAP
-    bar_bottom_licon = y0 - GATE_ROW_GAP - LICON
+    gap = GATE_ROW_GAP if kind == "n" else P_GATE_ROW_GAP
+    bar_top_licon = y0 + top + gap
+    bar_bottom_licon = y0 - gap - LICON
     bars = {"top": [], "bottom": []}
     for index, ((left, rightmost), gate) in enumerate(zip(gate_x, gates)):
         if gate.contact not in GATE_CONTACTS:
@@ -188,7 +196,7 @@ def draw_row(cell, x0, y0, gates, kind="n", implant=True, join_bars=False, bar_i
 
     # Cover with implant
     if implant:
-        grow = tech.rule("nsd.5a")
+        grow = tech.rule("nsd.5a" if kind == "n" else "psd.5a")
         extent = diff.bbox().enlarged(grow, grow)
         box(cell, "nsdm" if kind == "n" else "psdm", extent.left, extent.bottom, extent.right, extent.top)
     return row
@@ -227,17 +235,25 @@ def _gate_bar(cell, row, group, licon_bottom, end, inset):
         row.gate_li[index][end] = li
 
 
-def _device_cell(model, w, l, fingers, gate, dummies, kit, layout):
+def _device_cell(model, w, l, fingers, gate, dummies, kit, layout, name):
     check_size(model, w, l, fingers, kit)
-    if gate not in GATE_CONTACTS:
-        raise ValueError(f"gate contact must be {', '.join(GATE_CONTACTS)}, not {gate!r}")
+    if gate not in DEVICE_GATES:
+        raise ValueError(f"gate contact must be {', '.join(DEVICE_GATES)}, not {gate!r}")
+    if not isinstance(dummies, bool):
+        raise ValueError(f"dummies must be True or False, not {dummies!r}")
     if layout is None:
         layout = new_layout()
     check_layout(layout)
-    name = f"{model}_w{round(w * 1000)}_l{round(l * 1000)}_f{fingers}"
+    kind = KINDS[model]
+    if name is None:
+        name = f"{model}_w{round(w * 1000)}_l{round(l * 1000)}_f{fingers}_{gate}{'_dummies' if dummies else ''}"
+    if not isinstance(name, str) or not name.isidentifier():
+        raise ValueError(f"cell name must be a word of letters, digits and underscores, not {name!r}")
+    if layout.has_cell(name):
+        raise ValueError(f"layout already holds a cell {name}")
     cell = layout.create_cell(name)
     gates = [Gate(w, l, gate) for _ in range(fingers)]
-    row = draw_row(cell, 0, 0, gates, join_bars=True)
+    row = draw_row(cell, 0, 0, gates, kind=kind, join_bars=True)
 
     # Add end poly dummies
     if dummies:
@@ -248,17 +264,75 @@ def _device_cell(model, w, l, fingers, gate, dummies, kit, layout):
         box(cell, "poly", row.left - gap - length, -extension, row.left - gap, height + extension)
         box(cell, "poly", row.right + gap, -extension, row.right + gap + length, height + extension)
 
+    # Put the p diffusion in its own n-well
+    if kind == "p":
+        enclosure = tech.rule("diff/tap.8")
+        well = db.Region(row.diff).bbox().enlarged(enclosure, enclosure)
+        shortfall = tech.snap_up(max(0, tech.rule("nwell.1") - well.height()) // 2)
+        box(cell, "nwell", well.left, well.bottom - shortfall, well.right, well.top + shortfall)
+
+    straps = _strap(cell, row, gate)
+    for name, shape in straps.items():
+        label(cell, "met1", name, shape)
     terminals = {
-        "S": row.sd_li[0::2],
-        "D": row.sd_li[1::2],
-        "G": [shape for bars in row.gate_li[:1] for shape in bars.values()],
+        "S": [("li1", shape) for shape in row.sd_li[0::2]] + [("met1", straps["S"])],
+        "D": [("li1", shape) for shape in row.sd_li[1::2]] + [("met1", straps["D"])],
+        "G": [("li1", shape) for shape in _gate_bars(row)] + [("met1", straps["G"])],
     }
-    terminals = {name: [("li1", shape.to_dtype(tech.DBU)) for shape in shapes]
+    terminals = {name: [(metal, shape.to_dtype(tech.DBU)) for metal, shape in shapes]
                  for name, shapes in terminals.items()}
     return Device(layout, cell, MODELS[model], w, l, fingers, terminals)
 
 
-def nfet(w, l, fingers=1, gate="top", dummies=False, kit="sky130A", layout=None):
-    """An nfet_01v8 of finger width w and length l in um, with shared source and drain diffusion between fingers."""
-    return _device_cell("nfet_01v8", w, l, fingers, gate, dummies, kit, layout)
+def _gate_bars(row):
+    bars = []
+    for end in ("top", "bottom"):
+        if end in row.gate_li[0]:
+            bars.append(row.gate_li[0][end])
+    return bars
 
+
+def _strap(cell, row, gate):
+    """Join sources below the row and drains above it in met1, and bring the gate out on the left.
+
+    Returns the S and D straps and the G pad, in database units.
+    """
+    space = tech.rule("m1.2")
+    pads = [mcon_column(cell, column) for column in row.sd_li]
+    sources, drains = pads[0::2], pads[1::2]
+
+    # Join sources under the lowest drain pad and drains over the highest source pad
+    source_top = min(pad.bottom for pad in drains) - space
+    drain_bottom = max(pad.top for pad in sources) + space
+    height = MCON + 2 * M1_ENCLOSURE
+    straps = {}
+    for name, group, low, high in (("S", sources, source_top - height, source_top),
+                                   ("D", drains, drain_bottom, drain_bottom + height)):
+        left, right = group[0].left, group[-1].right
+        straps[name] = box(cell, "met1", left, low, right, high)
+        for pad in group:
+            box(cell, "met1", pad.left, min(pad.bottom, low), pad.right, max(pad.top, high))
+
+    # Bring the gate bars out to a pad left of the first source
+    bars = _gate_bars(row)
+    pad_right = sources[0].left - space - M1_ENCLOSURE
+    pad_left = pad_right - MCON
+    li_left = pad_left
+    for bar in bars:
+        box(cell, "li1", li_left, bar.bottom, bar.left + tech.GRID, bar.top)
+    if len(bars) == 2:
+        box(cell, "li1", li_left, bars[1].bottom, li_left + MCON, bars[0].top)
+    first = bars[0]
+    li = db.Box(pad_left, first.bottom, pad_left + MCON, first.top)
+    straps["G"] = mcon_column(cell, li)
+    return straps
+
+
+def nfet(w, l, fingers=1, gate="top", dummies=False, kit="sky130A", layout=None, name=None):
+    """An nfet_01v8 of finger width w and length l in um, its fingers strapped and labelled S, D and G."""
+    return _device_cell("nfet_01v8", w, l, fingers, gate, dummies, kit, layout, name)
+
+
+def pfet(w, l, fingers=1, gate="top", dummies=False, kit="sky130A", layout=None, name=None):
+    """A pfet_01v8 of finger width w and length l in um in its own n-well, strapped and labelled as nfet."""
+    return _device_cell("pfet_01v8", w, l, fingers, gate, dummies, kit, layout, name)
