@@ -4,11 +4,12 @@ import klayout.db as db
 import pytest
 
 from kiepair import tech
-from kiepair.devices import Gate, draw_row
+from kiepair.devices import Gate, draw_row, nfet, pfet
 from kiepair.draw import layer, new_layout, region, write_gds
-from kiepair.rings import ring_closure, ring_closure_gds, substrate_ring, tap_strip
+from kiepair.rings import nwell_ring, ring_closure, ring_closure_gds, ring_device, substrate_ring, tap_strip
 
 INNER = db.DBox(-1.0, -1.0, 5.0, 4.0)
+RINGS = [substrate_ring, nwell_ring]
 
 
 def guarded_cell():
@@ -120,11 +121,13 @@ def test_nothing_guarded_fails():
         ring_closure(cell, [])
 
 
-def test_ring_outer_edge_returned(cell):
-    outer = substrate_ring(cell, INNER, 0.5)
+@pytest.mark.parametrize("ring", RINGS)
+def test_ring_outer_edge_returned(ring, cell):
+    outer = ring(cell, INNER, 0.5)
     print("outer edge", outer)
     assert outer == db.DBox(-1.5, -1.5, 5.5, 4.5)
-    assert cell.dbbox().enlarged(-0.125, -0.125) == outer
+    implant = region(cell, "psdm" if ring is substrate_ring else "nsdm")
+    assert implant.bbox().to_dtype(tech.DBU).enlarged(-0.125, -0.125) == outer
 
 
 def test_ring_implant_covers_tap(cell):
@@ -138,10 +141,11 @@ def test_ring_implant_covers_tap(cell):
     assert hole.bbox() == db.Box(-1000, -1000, 5000, 4000).enlarged(-grow, -grow)
 
 
+@pytest.mark.parametrize("ring", RINGS)
 @pytest.mark.parametrize("width", [0.23, 0.235, 0.41])
-def test_ring_width_just_inside(width, cell):
-    print(f"ring of width {width} um")
-    substrate_ring(cell, INNER, width)
+def test_ring_width_just_inside(ring, width, cell):
+    print(f"{ring.__name__} of width {width} um")
+    ring(cell, INNER, width)
     assert ring_closure(cell, [db.DBox(0, 0, 1, 1)]) == []
 
 
@@ -159,10 +163,11 @@ def test_ring_width_just_inside(width, cell):
     (True, "width must be a finite number"),
     (1e7, "coordinate range"),
 ])
-def test_ring_width_refused(width, words, cell):
-    print(f"ring of width {width!r}")
+@pytest.mark.parametrize("ring", RINGS)
+def test_ring_width_refused(ring, width, words, cell):
+    print(f"{ring.__name__} of width {width!r}")
     with pytest.raises(ValueError, match=words):
-        substrate_ring(cell, INNER, width)
+        ring(cell, INNER, width)
 
 
 @pytest.mark.parametrize("inner", [
@@ -170,9 +175,10 @@ def test_ring_width_refused(width, words, cell):
     (0, 0, 0.63, 5.0),
     [0, 0, 5.0, 0.63],
 ])
-def test_ring_inner_just_inside(inner, cell):
-    print(f"inner box {inner}")
-    substrate_ring(cell, inner)
+@pytest.mark.parametrize("ring", RINGS)
+def test_ring_inner_just_inside(ring, inner, cell):
+    print(f"{ring.__name__} inner box {inner}")
+    ring(cell, inner)
 
 
 @pytest.mark.parametrize("inner, words", [
@@ -180,7 +186,7 @@ def test_ring_inner_just_inside(inner, cell):
     ((1.0, 1.0, 1.0, 5.0), "empty"),
     ((2.0, 0, 1.0, 1.0), "empty"),
     ((0, 1.0, 1.0, 0), "empty"),
-    ((0, 0, 0.625, 5.0), "side 0.625 um is below 0.630 um.*psdm.1"),
+    ((0, 0, 0.625, 5.0), "side 0.625 um is below 0.630 um.*[pn]sdm.1 .* after [pn]sd.5a"),
     ((0, 0, 5.0, 0.625), "side 0.625 um is below 0.630 um"),
     ((0, 0, 1.003, 1.0), "inner right 1.003 um is off the 5 nm"),
     ((0, float("nan"), 1.0, 1.0), "inner bottom must be a finite number"),
@@ -190,23 +196,157 @@ def test_ring_inner_just_inside(inner, cell):
     (None, "DBox or"),
     (db.Box(0, 0, 1000, 1000), "DBox or"),
 ])
-def test_ring_inner_refused(inner, words, cell):
-    print(f"inner box {inner!r}")
+@pytest.mark.parametrize("ring", RINGS)
+def test_ring_inner_refused(ring, inner, words, cell):
+    print(f"{ring.__name__} inner box {inner!r}")
     with pytest.raises(ValueError, match=words):
-        substrate_ring(cell, inner)
+        ring(cell, inner)
 
 
-def test_ring_needs_a_cell():
+@pytest.mark.parametrize("ring, rules", [(substrate_ring, "psdm.1 .* psd.5a"), (nwell_ring, "nsdm.1 .* nsd.5a")])
+def test_ring_inner_names_its_own_implant(ring, rules, cell):
+    with pytest.raises(ValueError, match=rules) as error:
+        ring(cell, (0, 0, 0.625, 5.0))
+    print(error.value)
+
+
+@pytest.mark.parametrize("ring", RINGS)
+def test_ring_needs_a_cell(ring):
     with pytest.raises(ValueError, match="klayout.db.Cell"):
-        substrate_ring(None, INNER)
+        ring(None, INNER)
 
 
-def test_ring_refuses_other_database_unit():
+@pytest.mark.parametrize("ring", RINGS)
+def test_ring_refuses_other_database_unit(ring):
     layout = db.Layout()
     layout.dbu = 0.005
     cell = layout.create_cell("coarse")
     with pytest.raises(ValueError, match="database unit"):
-        substrate_ring(cell, INNER)
+        ring(cell, INNER)
+
+
+def test_nwell_ring_layers(cell):
+    nwell_ring(cell, INNER)
+    taps = region(cell, "tap")
+    well = region(cell, "nwell")
+    grow = tech.rule("nsd.5a")
+    print("tap", taps.bbox(), "n-well", well.bbox())
+    assert (taps.sized(tech.rule("diff/tap.10")) - well).is_empty()
+    assert (db.Region(INNER.to_itype(tech.DBU)) - well).is_empty()
+    assert (taps.sized(grow) - region(cell, "nsdm")).is_empty()
+    assert region(cell, "nsdm").holes().bbox() == INNER.to_itype(tech.DBU).enlarged(-grow, -grow)
+    assert region(cell, "psdm").is_empty()
+    for metal in ("li1", "met1"):
+        assert (taps ^ region(cell, metal)).is_empty()
+
+
+def nested_rings():
+    """An n-well ring inside a substrate ring, each around its own diffusion."""
+    layout = new_layout()
+    cell = layout.create_cell("nested")
+    row = draw_row(cell, 0, 0, [Gate(1.0, 0.5, "top")], kind="p")
+    device = [polygon.to_dtype(tech.DBU) for polygon in row.diff]
+    inner = db.DBox(-1.0, -1.0, 2.0, 2.5)
+    outer = nwell_ring(cell, inner)
+    substrate_ring(cell, outer.enlarged(1.5, 1.5))
+    return layout, cell, device, inner
+
+
+def test_implant_picks_one_of_two_rings():
+    layout, cell, device, inner = nested_rings()
+    print("both rings counted together:", ring_closure(cell, device))
+    assert ring_closure(cell, device)
+    for implant in ("psdm", "nsdm"):
+        faults = ring_closure(cell, device, implant=implant)
+        print(f"ring under {implant}:", faults)
+        assert faults == []
+
+
+def test_implant_ring_cut_reported():
+    layout, cell, device, inner = nested_rings()
+    cut = db.Box(-1500, 0, -900, 500)
+    taps = region(cell, "tap") - db.Region(cut)
+    cell.shapes(layer(layout, "tap")).clear()
+    cell.shapes(layer(layout, "tap")).insert(taps)
+    print("n-well ring cut:", ring_closure(cell, device, implant="nsdm"))
+    assert ring_closure(cell, device, implant="nsdm")
+    assert ring_closure(cell, device, implant="psdm") == []
+
+
+@pytest.mark.parametrize("implant", ["ndiff", "", "tap", 1])
+def test_unknown_implant_fails(implant):
+    layout, cell, device, inner = nested_rings()
+    with pytest.raises(ValueError, match="implant must be one of"):
+        ring_closure(cell, device, implant=implant)
+
+
+def test_implant_without_ring_fails():
+    layout, cell, guarded = guarded_cell()
+    with pytest.raises(ValueError, match="no tap under nsdm shapes"):
+        ring_closure(cell, guarded, implant="nsdm")
+
+
+@pytest.mark.parametrize("generator, implant, other", [(nfet, "psdm", "nsdm"), (pfet, "nsdm", "psdm")])
+def test_device_ring_kind(generator, implant, other):
+    device = generator(1.0, 0.5, 2)
+    extent = device.cell.dbbox()
+    outer = ring_device(device)
+    guarded = [polygon.to_dtype(tech.DBU) for polygon in region(device.cell, "diff").each()]
+    print(f"{generator.__name__}: extent {extent}, ring {outer}")
+    assert outer == extent.enlarged(0.3 + 0.41, 0.3 + 0.41)
+    assert ring_closure(device.cell, guarded, implant=implant) == []
+    with pytest.raises(ValueError, match=f"no tap under {other}"):
+        ring_closure(device.cell, guarded, implant=other)
+    assert [metal for metal, _ in device.terminals["B"]] == ["met1"]
+
+
+def test_device_ring_label():
+    device = pfet(0.42, 0.15)
+    outer = ring_device(device, width=0.5)
+    texts = {shape.text.string: shape.text for shape in device.cell.shapes(layer(device.layout, "met1.label")).each()}
+    strap = device.terminals["B"][0][1]
+    print("labels", sorted(texts), "B strap", strap)
+    assert sorted(texts) == ["B", "D", "G", "S"]
+    assert strap == db.DBox(outer.left, outer.bottom, outer.right, outer.bottom + 0.5)
+    assert strap.contains(db.DPoint(texts["B"].x * tech.DBU, texts["B"].y * tech.DBU))
+
+
+@pytest.mark.parametrize("clearance", [0.17, 0.175])
+def test_device_ring_clearance_just_inside(clearance):
+    device = nfet(0.42, 0.15)
+    extent = device.cell.dbbox()
+    outer = ring_device(device, clearance=clearance)
+    print(f"clearance {clearance} um: ring {outer}")
+    assert outer.left == pytest.approx(extent.left - clearance - 0.41)
+
+
+@pytest.mark.parametrize("clearance, words", [
+    (0.165, "clearance 0.165 um is below 0.170 um.*li.3"),
+    (0, "below 0.170 um"),
+    (0.172, "clearance 0.172 um is off the 5 nm"),
+    (float("nan"), "clearance must be a finite number"),
+    ("0.3", "clearance must be a finite number"),
+])
+def test_device_ring_clearance_refused(clearance, words):
+    device = nfet(0.42, 0.15)
+    with pytest.raises(ValueError, match=words):
+        ring_device(device, clearance=clearance)
+    print("refused", clearance, "and left the device without a ring:", "B" not in device.terminals)
+    assert "B" not in device.terminals
+    assert region(device.cell, "tap").is_empty()
+
+
+def test_device_ring_refuses_other_input():
+    device = nfet(0.42, 0.15)
+    with pytest.raises(ValueError, match="kiepair.devices.Device"):
+        ring_device(device.cell)
+    with pytest.raises(ValueError, match="kiepair.devices.Device"):
+        ring_device(None)
+    ring_device(device)
+    with pytest.raises(ValueError, match="already has a ring"):
+        ring_device(device)
+    with pytest.raises(ValueError, match="ring width 0.225 um is below"):
+        ring_device(nfet(0.42, 0.15), width=0.225)
 
 
 def test_tap_strip_returns_um(cell):
@@ -297,3 +437,30 @@ def test_unknown_cell_fails(tmp_path):
     write_gds(layout, path)
     with pytest.raises(ValueError, match="not in"):
         ring_closure_gds(str(path), "absent")
+
+
+def met1_enclosure_faults(cell):
+    """mcons without m1.5 of met1 on two opposite sides and 791_m1.4 on the other two."""
+    met1 = region(cell, "met1")
+    wide, narrow = tech.rule("m1.5"), tech.rule("791_m1.4")
+    faults = []
+    for polygon in region(cell, "mcon").each():
+        cut = polygon.bbox()
+        if not any((db.Region(cut.enlarged(dx, dy)) - met1).is_empty() for dx, dy in ((wide, narrow), (narrow, wide))):
+            faults.append(cut)
+    return faults
+
+
+@pytest.mark.parametrize("ring", RINGS)
+@pytest.mark.parametrize("width", [0.23, 0.235, 0.25, 0.3, 0.41])
+def test_ring_mcon_enclosure(ring, width):
+    # Step the inner side over 0.6 um in grid steps, so every leftover of the cut rows occurs
+    short = []
+    for step in range(120):
+        side = round(0.63 + step * 0.005, 3)
+        layout = new_layout()
+        cell = layout.create_cell("sweep")
+        ring(cell, (0, 0, side, 1.59), width)
+        short += [(side, cut) for cut in met1_enclosure_faults(cell)]
+    print(f"{ring.__name__} width {width}: inner sides 0.63 to 1.225 um, mcons short of met1: {short[:4]}")
+    assert short == []

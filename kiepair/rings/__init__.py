@@ -5,7 +5,8 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from kiepair import tech
-from kiepair.draw import box, check_cell, contact_row, layer, read_layout
+from kiepair.devices import MODELS, Device
+from kiepair.draw import box, check_cell, contact_row, label, layer, read_layout
 
 LICON = tech.rule("licon.3")
 MCON = tech.rule("ct.1_a")
@@ -14,10 +15,14 @@ MCON = tech.rule("ct.1_a")
 TAP_HEIGHT = LICON + 2 * tech.rule("licon.7")
 TAP_MIN_LENGTH = TAP_HEIGHT
 
-# The narrowest ring still covers an mcon with met1 (791_m1.4), and its
-# implant hole keeps psdm.1 after growing psd.5a past the inner tap edge.
+# The narrowest ring still covers an mcon with met1 (791_m1.4)
 RING_MIN_WIDTH = MCON + 2 * tech.rule("791_m1.4")
-RING_MIN_INNER = tech.rule("psdm.1") + 2 * tech.rule("psd.5a")
+
+# Space in um between a device cell's extent and the inner edge of its ring
+RING_CLEARANCE = 0.3
+RING_CLEARANCE_MIN = tech.RULES["li.3"][0]
+
+IMPLANTS = (None, "psdm", "nsdm")
 
 
 @dataclass
@@ -79,6 +84,25 @@ def substrate_ring(cell, inner, width=tech.to_um(TAP_HEIGHT)):
     li1, mcon and a met1 strap over its whole width.  Returns the ring's outer
     edge as a DBox in um.
     """
+    inner, width = _ring_arguments(cell, inner, width, "psdm.1", "psd.5a")
+    ring = draw_substrate_ring(cell, inner, width)
+    return ring.bbox().to_dtype(tech.DBU)
+
+
+def nwell_ring(cell, inner, width=tech.to_um(TAP_HEIGHT)):
+    """A closed n+ tap ring in n-well around the box inner, all in um.
+
+    The n-well covers the ring and everything inside it.  The ring carries
+    licon, li1, mcon and a met1 strap, which is the VDD connection.  Returns
+    the ring's outer edge as a DBox in um.
+    """
+    inner, width = _ring_arguments(cell, inner, width, "nsdm.1", "nsd.5a")
+    ring = draw_nwell_ring(cell, inner, width)
+    return ring.bbox().to_dtype(tech.DBU)
+
+
+def _ring_arguments(cell, inner, width, spacing_rule, enclosure_rule):
+    """Check a ring's cell, inner box and width, returning them in database units."""
     check_cell(cell)
     if isinstance(inner, db.DBox):
         if inner.empty():
@@ -93,19 +117,35 @@ def substrate_ring(cell, inner, width=tech.to_um(TAP_HEIGHT)):
     if right <= left or top <= bottom:
         raise ValueError(f"inner box ({tech.to_um(left)}, {tech.to_um(bottom)}, "
                          f"{tech.to_um(right)}, {tech.to_um(top)}) um is empty")
-    if min(right - left, top - bottom) < RING_MIN_INNER:
+    # Keep the implant hole wide enough after the implant grows past the inner tap edge
+    minimum = tech.rule(spacing_rule) + 2 * tech.rule(enclosure_rule)
+    if min(right - left, top - bottom) < minimum:
         raise ValueError(f"inner box side {tech.to_um(min(right - left, top - bottom)):.3f} um is below "
-                         f"{tech.to_um(RING_MIN_INNER):.3f} um, psdm.1 across the implant hole after psd.5a")
+                         f"{tech.to_um(minimum):.3f} um, {spacing_rule} across the implant hole "
+                         f"after {enclosure_rule}")
     width = tech.grid_units("width", width)
     if width < RING_MIN_WIDTH:
         raise ValueError(f"ring width {tech.to_um(width):.3f} um is below {tech.to_um(RING_MIN_WIDTH):.3f} um, "
                          "an mcon covered by met1 (791_m1.4)")
-    ring = draw_substrate_ring(cell, db.Box(left, bottom, right, top), width)
-    return ring.bbox().to_dtype(tech.DBU)
+    return db.Box(left, bottom, right, top), width
 
 
 def draw_substrate_ring(cell, inner, width=TAP_HEIGHT):
-    """substrate_ring in database units, for the library's own cells.
+    """substrate_ring in database units, for the library's own cells."""
+    return _draw_ring(cell, inner, width, "psdm")
+
+
+def draw_nwell_ring(cell, inner, width=TAP_HEIGHT):
+    """nwell_ring in database units, for the library's own cells."""
+    ring = _draw_ring(cell, inner, width, "nsdm")
+    enclosure = tech.rule("diff/tap.10")
+    well = ring.bbox().enlarged(enclosure, enclosure)
+    cell.shapes(layer(cell.layout(), "nwell")).insert(well)
+    return ring
+
+
+def _draw_ring(cell, inner, width, implant_layer):
+    """Tap ring with its implant, cuts and straps.
 
     Contacts stop short of the corners on the side segments, so the cuts of
     two segments never meet closer than licon.2 and ct.2.
@@ -117,20 +157,23 @@ def draw_substrate_ring(cell, inner, width=TAP_HEIGHT):
     ring = db.Region(db.Box(left, bottom, right, top)) - db.Region(inner)
     tap_layer = layer(cell.layout(), "tap")
     cell.shapes(tap_layer).insert(ring)
-    grow = tech.rule("psd.5a")
+    grow = tech.rule("psd.5a" if implant_layer == "psdm" else "nsd.5a")
     implant = db.Region(db.Box(left - grow, bottom - grow, right + grow, top + grow)) - \
         db.Region(inner.enlarged(-grow, -grow))
-    cell.shapes(layer(cell.layout(), "psdm")).insert(implant)
+    cell.shapes(layer(cell.layout(), implant_layer)).insert(implant)
 
     # Cut rows along the four sides
     edge = tech.rule("licon.7")
     offset = (width - LICON) // 2
     offset -= offset % tech.GRID
     corner_gap = width + tech.rule("ct.2")
+    # A narrow ring gives the corner mcon less than m1.5 across the ring, so
+    # it gets m1.5 along the ring instead.
+    end = max(offset, tech.rule("m1.5"))
     for y in (bottom + offset, top - offset - LICON):
         for column in contact_row(left + edge, right - edge, LICON, tech.rule("licon.2")):
             box(cell, "licon1", column, y, column + LICON, y + LICON)
-        for column in contact_row(left + offset, right - offset, MCON, tech.rule("ct.2")):
+        for column in contact_row(left + end, right - end, MCON, tech.rule("ct.2")):
             box(cell, "mcon", column, y, column + MCON, y + MCON)
     for x in (left + offset, right - offset - LICON):
         for row in contact_row(bottom + corner_gap, top - corner_gap, LICON, tech.rule("licon.2")):
@@ -144,7 +187,36 @@ def draw_substrate_ring(cell, inner, width=TAP_HEIGHT):
     return ring
 
 
-def ring_closure_gds(path, cell_name, ring_layer="tap"):
+def ring_device(device, clearance=RING_CLEARANCE, width=tech.to_um(TAP_HEIGHT)):
+    """Ring a device cell clearance um clear of everything drawn in it, and label the ring B.
+
+    An nfet gets a substrate ring and a pfet an n-well ring.  Returns the
+    ring's outer edge as a DBox in um and adds the ring's met1 to the
+    device's terminals under B.
+    """
+    if not isinstance(device, Device):
+        raise ValueError(f"device must be a kiepair.devices.Device, not {device!r}")
+    if "B" in device.terminals:
+        raise ValueError(f"device cell {device.cell.name} already has a ring")
+    clear = tech.grid_units("clearance", clearance)
+    if clear < tech.um(RING_CLEARANCE_MIN):
+        raise ValueError(f"clearance {tech.to_um(clear):.3f} um is below {RING_CLEARANCE_MIN:.3f} um, "
+                         "the li1 spacing between ring and device (li.3)")
+    extent = device.cell.dbbox()
+    inner = extent.enlarged(tech.to_um(clear), tech.to_um(clear))
+    if device.model == MODELS["pfet_01v8"]:
+        outer = nwell_ring(device.cell, inner, width)
+    else:
+        outer = substrate_ring(device.cell, inner, width)
+
+    # Label the lower side of the ring
+    strap = db.Box(*(tech.um(value) for value in (outer.left, outer.bottom, outer.right, outer.bottom + width)))
+    label(device.cell, "met1", "B", strap)
+    device.terminals["B"] = [("met1", strap.to_dtype(tech.DBU))]
+    return outer
+
+
+def ring_closure_gds(path, cell_name, ring_layer="tap", implant=None):
     """Ring closure of a cell in a GDS file, guarding every diffusion in it."""
     if not isinstance(cell_name, str) or not cell_name:
         raise ValueError(f"cell name must be a non-empty string, not {cell_name!r}")
@@ -154,14 +226,16 @@ def ring_closure_gds(path, cell_name, ring_layer="tap"):
     cell = layout.cell(cell_name)
     diffusion = db.Region(cell.begin_shapes_rec(layer(layout, "diff")))
     diffusion.merge()
-    return _closure(cell, list(diffusion.each()), ring_layer)
+    return _closure(cell, list(diffusion.each()), ring_layer, implant)
 
 
-def ring_closure(cell, guarded, ring_layer="tap"):
+def ring_closure(cell, guarded, ring_layer="tap", implant=None):
     """Report whether the merged tap shapes of a cell form one closed ring.
 
     guarded holds DBox or DPolygon shapes in um, each of which must lie in the
-    ring's hole.  Returns a list of faults, empty when the ring is closed.
+    ring's hole.  With implant psdm or nsdm, only ring_layer under that
+    implant counts, which picks the substrate or the n-well ring of a cell
+    that has both.  Returns a list of faults, empty when the ring is closed.
     """
     if cell is None:
         raise ValueError("no cell to check")
@@ -173,22 +247,28 @@ def ring_closure(cell, guarded, ring_layer="tap"):
         if not isinstance(item, (db.DBox, db.DPolygon, db.DSimplePolygon)):
             raise ValueError(f"guarded shapes must be DBox or DPolygon in um, not {item!r}")
         shapes.append(item.to_itype(tech.DBU))
-    return _closure(cell, shapes, ring_layer)
+    return _closure(cell, shapes, ring_layer, implant)
 
 
-def _closure(cell, guarded, ring_layer):
+def _closure(cell, guarded, ring_layer, implant):
     if ring_layer not in tech.LAYERS:
         raise ValueError(f"unknown ring layer {ring_layer!r}")
+    if implant not in IMPLANTS:
+        raise ValueError(f"implant must be one of {', '.join(map(str, IMPLANTS))}, not {implant!r}")
     taps = db.Region(cell.begin_shapes_rec(layer(cell.layout(), ring_layer)))
+    name = ring_layer
+    if implant is not None:
+        taps &= db.Region(cell.begin_shapes_rec(layer(cell.layout(), implant)))
+        name = f"{ring_layer} under {implant}"
     taps.merge()
     if taps.is_empty():
-        raise ValueError(f"cell {cell.name} has no {ring_layer} shapes")
+        raise ValueError(f"cell {cell.name} has no {name} shapes")
     if not guarded:
         raise ValueError("no guarded devices given")
     rings = [polygon for polygon in taps.each() if polygon.holes() > 0]
     faults = []
     if len(rings) != 1:
-        faults.append(f"{len(rings)} {ring_layer} polygons with a hole, expected one closed ring")
+        faults.append(f"{len(rings)} {name} polygons with a hole, expected one closed ring")
         return faults
     ring = rings[0]
     if ring.holes() != 1:

@@ -1,0 +1,34 @@
+# Ring closure of a cell in a GDS file
+
+import argparse
+import sys
+
+from kiepair.rings import ring_closure_gds
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(prog="python3 -m kiepair.rings",
+                                     description="Check that a cell's guard ring is closed around every diffusion.")
+    parser.add_argument("gds")
+    parser.add_argument("cell")
+    parser.add_argument("--layer", default="tap", help="ring layer, tap, li1 or met1 (default tap)")
+    parser.add_argument("--implant", choices=("psdm", "nsdm"), help="count only the ring layer under this implant")
+    options = parser.parse_args(arguments)
+
+    # Check one cell
+    print(f"ring closure of {options.cell} in {options.gds} on {options.layer}"
+          + (f" under {options.implant}" if options.implant else ""))
+    try:
+        faults = ring_closure_gds(options.gds, options.cell, options.layer, options.implant)
+    except ValueError as error:
+        print(f"error: {error}")
+        print("ring closure ERROR")
+        return 2
+    for fault in faults:
+        print(f"fault: {fault}")
+    print("ring closure FAIL" if faults else "ring closure PASS")
+    return 1 if faults else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
