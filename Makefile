@@ -3,7 +3,7 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all packages cells update-cells test signoff clean
+.PHONY: all packages cells update-cells check-rings test signoff clean
 
 all: cells
 
@@ -25,11 +25,16 @@ cells: packages
 update-cells: cells
 	cp build/cells/*.spice cells/
 
-test: cells
+# Check the guard ring of every library device cell
+check-rings: cells
+	$(PYTHON) -m kiepair.blocks.primitives rings build/gds
+
+test: cells check-rings
 	$(PYTHON) -m pytest -q tests
 
 signoff: cells
 	signoff run signoff/dac6.toml
+	signoff run signoff/primitives.toml
 
 clean:
 	rm -rf build

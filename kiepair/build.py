@@ -2,7 +2,7 @@
 
 import sys
 
-from kiepair.blocks import dac6
+from kiepair.blocks import dac6, primitives
 
 
 def main(arguments):
@@ -12,6 +12,10 @@ def main(arguments):
     # Draw dac6 cells and write schematics
     print(f"drawing dac6 cells into {gds_folder}, schematics into {cells_folder}")
     dac6.build(gds_folder, cells_folder)
+
+    # Draw the library's device cells
+    print(f"drawing device cells into {gds_folder}, schematics into {cells_folder}")
+    primitives.build(gds_folder, cells_folder)
     print("done")
 
 

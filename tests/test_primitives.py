@@ -1,0 +1,153 @@
+# Library device cells and their ring check
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from kiepair.blocks import primitives
+from kiepair.draw import layer, read_layout, write_gds
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("primitives")
+    print("building device cells into", folder)
+    primitives.build(str(folder / "gds"), str(folder / "cells"))
+    return folder
+
+
+def copy_of(built, tmp_path):
+    gds = tmp_path / "gds"
+    gds.mkdir()
+    for name, *_ in primitives.DEVICE_CELLS:
+        (gds / f"{name}.gds").write_bytes((built / "gds" / f"{name}.gds").read_bytes())
+    return gds
+
+
+def cut_left_segment(path, name):
+    """Remove the tap of a ring's left side, as the planted fault does."""
+    layout = read_layout(path)
+    cell = layout.cell(name)
+    taps = db.Region(cell.shapes(layer(layout, "tap")))
+    left = taps.bbox().left
+    side = db.Box(left, taps.bbox().bottom + 500, left + 410, taps.bbox().top - 500)
+    remaining = taps - db.Region(side)
+    cell.shapes(layer(layout, "tap")).clear()
+    cell.shapes(layer(layout, "tap")).insert(remaining)
+    write_gds(layout, path)
+
+
+@pytest.mark.parametrize("entry", primitives.DEVICE_CELLS, ids=[entry[0] for entry in primitives.DEVICE_CELLS])
+def test_cell_labels(built, entry):
+    name = entry[0]
+    layout = read_layout(built / "gds" / f"{name}.gds")
+    top = layout.top_cell()
+    texts = sorted(shape.text.string for shape in top.shapes(layer(layout, "met1.label")).each())
+    print(name, "top cell", top.name, "labels", texts)
+    assert top.name == name
+    assert texts == ["B", "D", "G", "S"]
+
+
+@pytest.mark.parametrize("entry", primitives.DEVICE_CELLS, ids=[entry[0] for entry in primitives.DEVICE_CELLS])
+def test_schematic_repeats_each_finger(built, entry):
+    name, generator, w, l, fingers, _, _ = entry
+    text = (built / "cells" / f"{name}.spice").read_text()
+    devices = [line for line in text.splitlines() if line.startswith("X")]
+    print(text)
+    assert f".subckt {name} S D G B" in text
+    assert len(devices) == fingers
+    model = f"sky130_fd_pr__{generator}_01v8"
+    for line in devices:
+        assert line.split()[1:6] == ["D", "G", "S", "B", model]
+        assert f"W={w:g}" in line and f"L={l:g}" in line and "nf=1" in line
+        assert "m=" not in line.lower()
+
+
+def test_every_ring_closed(built):
+    assert primitives.check_rings(str(built / "gds")) == 0
+
+
+@pytest.mark.parametrize("victim", ["nfet_four", "pfet_min"])
+def test_cut_ring_counted(built, tmp_path, victim):
+    gds = copy_of(built, tmp_path)
+    cut_left_segment(gds / f"{victim}.gds", victim)
+    print(f"{victim} ring cut")
+    assert primitives.check_rings(str(gds)) == 1
+
+
+def test_missing_and_garbled_cells_counted(built, tmp_path):
+    gds = copy_of(built, tmp_path)
+    (gds / "nfet_min.gds").unlink()
+    (gds / "pfet_long.gds").write_bytes(b"not a stream file")
+    print("one cell missing and one garbled")
+    assert primitives.check_rings(str(gds)) == 2
+
+
+def test_cell_of_wrong_kind_counted(built, tmp_path):
+    gds = copy_of(built, tmp_path)
+    layout = read_layout(gds / "nfet_min.gds")
+    layout.rename_cell(layout.top_cell().cell_index(), "pfet_min")
+    write_gds(layout, gds / "pfet_min.gds")
+    print("an nfet cell stored as pfet_min, whose ring is no n-well ring")
+    assert primitives.check_rings(str(gds)) == 1
+
+
+@pytest.mark.parametrize("arguments", [[], ["rings"], ["check", "build/gds"], ["rings", "a", "b"]])
+def test_usage_error(arguments):
+    print("arguments", arguments)
+    assert primitives.main(arguments) == 2
+
+
+def run_module(module, *arguments):
+    result = subprocess.run([sys.executable, "-m", module, *map(str, arguments)], capture_output=True, text=True,
+                            env={**os.environ, "PYTHONPATH": str(ROOT)}, timeout=60)
+    print(result.stdout, result.stderr)
+    return result
+
+
+def test_folder_command_pass_and_fail(built, tmp_path):
+    result = run_module("kiepair.blocks.primitives", "rings", built / "gds")
+    assert result.returncode == 0
+    assert result.stdout.splitlines()[-1] == "ring closure PASS: 0 of 8 cells open"
+    gds = copy_of(built, tmp_path)
+    cut_left_segment(gds / "pfet_ends.gds", "pfet_ends")
+    result = run_module("kiepair.blocks.primitives", "rings", gds)
+    assert result.returncode == 1
+    assert result.stdout.splitlines()[-1] == "ring closure FAIL: 1 of 8 cells open"
+
+
+def test_cell_command(built, tmp_path):
+    path = built / "gds" / "pfet_four.gds"
+    result = run_module("kiepair.rings", path, "pfet_four", "--implant", "nsdm")
+    assert (result.returncode, result.stdout.splitlines()[-1]) == (0, "ring closure PASS")
+
+    # Cut the ring
+    cut = tmp_path / "pfet_four.gds"
+    cut.write_bytes(path.read_bytes())
+    cut_left_segment(cut, "pfet_four")
+    result = run_module("kiepair.rings", cut, "pfet_four", "--implant", "nsdm")
+    assert (result.returncode, result.stdout.splitlines()[-1]) == (1, "ring closure FAIL")
+
+    # Ask for the wrong ring
+    result = run_module("kiepair.rings", path, "pfet_four", "--implant", "psdm")
+    assert (result.returncode, result.stdout.splitlines()[-1]) == (2, "ring closure ERROR")
+
+
+@pytest.mark.parametrize("arguments", [
+    ["absent.gds", "pfet_four"],
+    ["garbled.gds", "pfet_four"],
+    ["pfet_four.gds", "absent"],
+    ["pfet_four.gds", "pfet_four", "--layer", "nokit"],
+])
+def test_cell_command_errors(built, tmp_path, arguments):
+    (tmp_path / "garbled.gds").write_bytes(b"not a stream file")
+    (tmp_path / "pfet_four.gds").write_bytes((built / "gds" / "pfet_four.gds").read_bytes())
+    result = run_module("kiepair.rings", *[tmp_path / item if item.endswith(".gds") else item for item in arguments])
+    assert result.returncode == 2
+    assert result.stdout.splitlines()[-1] == "ring closure ERROR"
