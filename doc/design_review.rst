@@ -81,9 +81,11 @@ architecture plan, section Order of work, that will add it.
      - ``signoff run signoff/dac6.toml`` passes lvs on dac6_unit and
        dac6_bias, each with its own p+ tap strip to VSS and, in the bias
        slice, a dummy unit at each end with every terminal and the shared
-       diffusion on VSS. The switch and driver cells are not built yet. They
-       come in step 6 of the order of work (switch pairs, drivers and the
-       whole dac6 layout).
+       diffusion on VSS. ``signoff run signoff/primitives.toml`` passes lvs
+       on eight library device cells, each nfet in a substrate ring and each
+       pfet in an n-well ring, with the ring labelled B. The switch and
+       driver cells are not built yet. They come in step 6 of the order of
+       work (switch pairs, drivers and the whole dac6 layout).
    * - R5
      - Cutting one end of a VCAS line that is strapped at both ends leaves
        every gate biased, so full scale stays at 63 uA. Cutting a whole row

@@ -1,10 +1,12 @@
 kiepair user guide
 ==================
 
-kiepair is a Python library on klayout.db that draws SKY130 nfet_01v8 devices
-from the kit's layer rules, together with p+ tap strips and substrate rings,
-and the cells of dac6, a 6-bit current-steering DAC built from them. Every
-layout is drawn in code. Every schematic is written by its own script from the
+kiepair is a Python library on klayout.db that draws SKY130 nfet_01v8 and
+pfet_01v8 devices from the kit's layer rules, together with p+ tap strips,
+substrate rings and n-well rings, and the cells of dac6, a 6-bit
+current-steering DAC built from them. A device can be drawn as a whole cell,
+its fingers strapped in met1, its terminals labelled and its ring around it,
+ready for DRC and LVS on its own. Every layout is drawn in code. Every schematic is written by its own script from the
 circuit (devices, sizes and nets), never from the placed layout, so LVS
 compares two views that were made apart.
 
@@ -72,9 +74,14 @@ Run every step from the root of the checkout.
    * - ``make test``
      - runs the tests
      - pytest report
+   * - ``make check-rings``
+     - checks that the ring of every library device cell is closed
+     - ring closure report
    * - ``make signoff``
-     - runs ``signoff run signoff/dac6.toml``
-     - build/signoff/dac6/report.json
+     - runs ``signoff run`` on signoff/dac6.toml and on
+       signoff/primitives.toml
+     - build/signoff/dac6/report.json,
+       build/signoff/primitives/report.json
 
 Layouts are written without GDS time stamps, so two builds of the same
 sources give byte-identical files.
@@ -83,7 +90,11 @@ The committed schematics in cells/ must equal the ones that ``make`` writes
 into build/cells, which sign-off checks. After you change a generator, run
 ``make update-cells`` and commit cells/ together with the generator.
 
-Only a sign-off run whose last line is ``SIGNOFF PASS`` is signed off. A last
+There are two sign-off configurations. signoff/dac6.toml holds the cells of
+dac6 and their benches. signoff/primitives.toml holds the library's own device
+cells, and later the matched structures drawn from them, against the
+specification of the library cells. Only a sign-off run whose last line is
+``SIGNOFF PASS`` is signed off. A last
 line of ``SIGNOFF OPEN`` means that every failure is listed in
 signoff/pending, which holds the open items a row each.
 
@@ -164,6 +175,106 @@ met1 strap run along the bottom, the VBN met1 line lies at y = 0.62 to
 0.85 um and the VCAS met1 line at y = 3.57 to 3.80 um. Every line reaches both
 edges of the frame, so cells abut in a row and their lines join.
 
+Library device cells
+--------------------
+
+signoff/primitives.toml signs off eight device cells, drawn by
+kiepair/blocks/primitives.py. Each holds one device made with ``nfet`` or
+``pfet`` and ringed with ``ring_device`` at the default clearance, an nfet in
+a substrate ring and a pfet in an n-well ring. Every cell has the ports S, D,
+G and B, labelled on met1. Its schematic gives one transistor per finger, each
+with nf=1, between the same four nets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 9 9 10 12 10 18
+
+   * - Cell
+     - Device
+     - W (um)
+     - L (um)
+     - Fingers
+     - Gate contacts
+     - End dummies
+     - Area (um2)
+   * - nfet_min
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - 1
+     - top
+     - no
+     - 8.2942
+   * - nfet_four
+     - nfet_01v8
+     - 2
+     - 1
+     - 4
+     - top
+     - yes
+     - 42.178
+   * - nfet_ends
+     - nfet_01v8
+     - 1
+     - 0.5
+     - 2
+     - both
+     - no
+     - 14.378
+   * - nfet_long
+     - nfet_01v8
+     - 2
+     - 8
+     - 1
+     - bottom
+     - no
+     - 48.7
+   * - pfet_min
+     - pfet_01v8
+     - 0.42
+     - 0.15
+     - 1
+     - top
+     - no
+     - 9.2415
+   * - pfet_four
+     - pfet_01v8
+     - 2
+     - 1
+     - 4
+     - top
+     - yes
+     - 44.133
+   * - pfet_ends
+     - pfet_01v8
+     - 1
+     - 0.5
+     - 2
+     - both
+     - no
+     - 15.804
+   * - pfet_long
+     - pfet_01v8
+     - 2
+     - 8
+     - 1
+     - bottom
+     - no
+     - 51.136
+
+The areas are the ``CELL.area_um2`` figures of ``signoff run
+signoff/primitives.toml``, in which every cell passed drc, lvs and pex. The
+specification rows of signoff/primitives.toml describe the matched structures
+that are not drawn yet, so they stand in signoff/pending and the run ends in
+``SIGNOFF OPEN``.
+
+``make check-rings`` runs the ring check below on every device cell in
+build/gds and ends with ``ring closure PASS`` or ``ring closure FAIL``. The
+configuration plants one fault to prove that the check works. The patch
+tests/faults/nwell_ring_segment.patch leaves the left tap segment out of
+every n-well ring, and ``make check-rings`` must then report the open rings
+of the four pfet cells and fail.
+
 Library calls
 -------------
 
@@ -180,8 +291,10 @@ infinity, a string, None or a bool), a size off the grid or beyond the
 layout's 32-bit coordinate range, a size that breaks a kit rule, and an empty
 region.
 
-``kiepair.devices.nfet(w, l, fingers=1, gate="top", dummies=False, kit="sky130A", layout=None)``
-draws an nfet_01v8 in a new cell and returns a ``Device``.
+``kiepair.devices.nfet(w, l, fingers=1, gate="top", dummies=False, kit="sky130A", layout=None, name=None)``
+draws an nfet_01v8 as a whole cell and returns a ``Device``.
+``kiepair.devices.pfet`` takes the same arguments and draws a pfet_01v8 in its
+own n-well.
 
 .. list-table::
    :header-rows: 1
@@ -196,23 +309,40 @@ draws an nfet_01v8 in a new cell and returns a ``Device``.
      - number of gate fingers, a whole number of at least 1, which share
        source and drain diffusion
    * - ``gate``
-     - where the gate contact bars go: ``top``, ``bottom``, ``both`` or
-       ``none``
+     - where the gate contact bars go: ``top``, ``bottom`` or ``both``
    * - ``dummies``
-     - adds a poly dummy of length ``l`` at both ends of the row
+     - ``True`` adds a poly dummy of length ``l`` at both ends of the row
    * - ``kit``
      - the PDK, which must be sky130A
    * - ``layout``
      - a ``klayout.db.Layout`` with a 1 nm database unit to draw into, or a
        new one when not given
+   * - ``name``
+     - the cell name, letters, digits and underscores, which must be new in
+       the layout. By default it is made from the arguments, for example
+       ``nfet_01v8_w2000_l1000_f4_top_dummies``.
+
+Sources and drains alternate from the left, starting with a source. Every
+source and drain column carries a met1 pad over its li1. The sources are
+joined by a met1 strap below the row and the drains by one above it, and the
+gate bars are brought out in li1 to a met1 pad left of the first source. With
+``gate="both"`` the two bars are joined by an li1 line on the left. The
+labels S, D and G sit on these met1 shapes, so a device cell needs no wiring
+of its own before DRC and LVS. Note that the drain strap runs over the top
+gate bar, which adds a little gate-drain capacitance, and that the end
+dummies are poly only and tied to nothing.
+
+The n-well of a pfet reaches diff/tap.8 (0.18 um) beyond its diffusion and is
+at least nwell.1 (0.84 um) high. The gate contacts of a pfet keep 0.235 um
+from the diffusion instead of the 0.19 um of licon.14 in an nfet, because a
+poly contact must keep licon.9 from the psdm, which reaches psdm.5a past the
+diffusion.
 
 The ``Device`` holds ``layout``, ``cell``, ``model`` (the kit's subcircuit
 name), ``w``, ``l``, ``fingers`` and ``terminals``. The terminals map S, D and
-G to lists of ``(layer, DBox)`` pairs in um, each an li1 shape of that
-terminal. Sources and drains alternate from the left, starting with a source.
-The gates of all fingers share one contact bar at each contacted end, but
-sources and drains are not strapped to each other yet, so a multi-finger
-device needs its own source and drain wiring.
+G to lists of ``(layer, DBox)`` pairs in um. Each list holds the li1 shapes of
+that terminal (the source or drain columns or the gate bars) and ends with its
+met1 strap or pad. ``ring_device`` adds B.
 
 ``kiepair.rings.tap_strip(cell, left, right, bottom, implant_bottom=None, implant_top=None)``
 draws a horizontal p+ tap strip into ``cell`` with licon1, li1, mcon and a
@@ -229,6 +359,12 @@ right, top)`` in um. The ring carries licon1, li1, mcon and a met1 strap over
 its whole width, and its psdm grows psd.5a beyond the tap on both edges. It
 returns the outer edge of the tap as a DBox in um.
 
+``kiepair.rings.nwell_ring(cell, inner, width=0.41)`` draws a closed n+ tap
+ring in the same way, with nsdm grown nsd.5a beyond the tap. Its n-well
+covers the ring and everything inside it and reaches diff/tap.10 (0.18 um)
+beyond the ring's outer edge. The met1 strap is the ring's supply connection,
+normally VDD. It returns the outer edge of the tap as a DBox in um.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 20 50
@@ -241,24 +377,51 @@ returns the outer edge of the tap as a DBox in um.
      - an mcon of 0.17 um with 0.03 um of met1 on both sides (791_m1.4)
    * - smallest side of ``inner``
      - 0.63 um
-     - the implant hole must keep 0.38 um of psdm spacing (psdm.1) after
-       psd.5a on both sides
+     - the implant hole must keep 0.38 um of implant spacing (psdm.1 or
+       nsdm.1) after psd.5a or nsd.5a on both sides
 
-Both limits were tried once with ``signoff run --only drc`` on a set of
-throw-away cells outside the project. Rings of width 0.23 um around an inner
-box of 0.63 um and of 5 um by 3 um, and a tap strip of 0.41 um, had no
-violation in KLayout's deck or Magic's full rules. A ring one grid step
-narrower failed 791_m1.4, and an inner box of 0.62 um failed psdm.1. CI does
-not repeat that run.
+Both limits were tried with ``signoff run --only drc`` on throw-away cells
+outside the project, which KLayout's deck and Magic's full rules checked. For
+both ring kinds, rings of width 0.23 um around inner boxes of 0.63 um, of
+5 um by 3 um and of twelve square sizes from 0.63 to 1.18 um had no
+violation. A ring of width 0.225 um failed 791_m1.4 and met1.4, and an inner
+box of 0.62 um failed psdm.1 or nsdm.1. An earlier run of the same kind had
+shown that the corner mcon of a 0.23 um ring broke m1.5, so the corner mcons
+of the top and bottom rows now keep m1.5 from the ring's ends, and
+tests/test_rings.py sweeps inner sizes from 0.63 to 1.225 um to hold that. CI
+does not repeat the DRC runs.
 
-``kiepair.rings.ring_closure(cell, guarded, ring_layer="tap")`` returns the
-faults of a ring as a list of strings, empty when the merged shapes of
-``ring_layer`` (tap, li1 or met1) form exactly one polygon with one hole and
-every shape of ``guarded`` lies in that hole. ``guarded`` holds DBox or
-DPolygon shapes in um. ``kiepair.rings.ring_closure_gds(path, cell_name,
-ring_layer="tap")`` does the same for a cell read from a GDS file and guards
-every diffusion in it. Both raise ValueError for a missing cell, file or
-layer, an unreadable file and an empty ``guarded`` list.
+``kiepair.rings.ring_device(device, clearance=0.3, width=0.41)`` rings a
+``Device`` from ``nfet`` or ``pfet``, ``clearance`` um clear of everything
+drawn in its cell, implants and n-well included. An nfet gets a substrate
+ring and a pfet an n-well ring. The ring is labelled B on the met1 of its
+lower side and added to ``device.terminals`` under B. It returns the outer
+edge of the tap as a DBox in um. The clearance must be at least 0.17 um, the
+li1 spacing between ring and device (li.3), and a device can be ringed only
+once. Four devices ringed at a clearance of 0.17 um had no violation in the
+same kind of run: an nfet of 0.42/0.15 in a ring 0.41 um wide, a pfet of four
+2/1 fingers with dummies and both gate contacts, a pfet of 0.42/0.15 with a
+bottom gate contact in a ring 0.23 um wide, and an nfet of 2/8 in a ring
+0.23 um wide.
+
+``kiepair.rings.ring_closure(cell, guarded, ring_layer="tap", implant=None)``
+returns the faults of a ring as a list of strings, empty when the merged
+shapes of ``ring_layer`` (tap, li1 or met1) form exactly one polygon with one
+hole and every shape of ``guarded`` lies in that hole. ``guarded`` holds DBox
+or DPolygon shapes in um. With ``implant`` set to ``psdm`` or ``nsdm``, only
+the ring layer under that implant counts, which picks the substrate ring or
+the n-well ring of a cell that has both. ``kiepair.rings.ring_closure_gds(path,
+cell_name, ring_layer="tap", implant=None)`` does the same for a cell read
+from a GDS file and guards every diffusion in it. Both raise ValueError for a
+missing cell, file or layer, an unknown implant, an unreadable file and an
+empty ``guarded`` list.
+
+The same check runs from the shell::
+
+   python3 -m kiepair.rings FILE.gds CELL [--layer tap] [--implant psdm | nsdm]
+
+It prints each fault and ends with ``ring closure PASS`` (exit 0),
+``ring closure FAIL`` (exit 1) or ``ring closure ERROR`` (exit 2).
 
 ``kiepair.draw.write_gds(layout, path)`` writes a layout without GDS time
 stamps.
@@ -271,34 +434,37 @@ passes.
 Example
 ~~~~~~~
 
-The script below draws a four-finger device with end dummies, rings it 1 um
-clear of its implant, checks the ring and writes the layout. It is run by
-tests/test_user_guide.py, and its GDS had no violation in a
-``signoff run --only drc`` of the throw-away cells named above.
+The script below draws a four-finger pfet with end dummies and gate contacts
+at both ends, rings it in its own n-well, checks the ring and writes the
+layout. It is run by tests/test_user_guide.py. Its GDS passed drc and lvs in
+a ``signoff run --only drc,lvs`` of throw-away cells outside the project,
+which CI does not repeat.
 
 .. code-block:: python
 
-   from kiepair.devices import nfet
+   from kiepair.devices import pfet
    from kiepair.draw import write_gds
-   from kiepair.rings import ring_closure, substrate_ring
+   from kiepair.rings import ring_closure, ring_device
 
    # Draw a four-finger device with end dummies
-   device = nfet(2.0, 1.0, fingers=4, gate="top", dummies=True)
+   device = pfet(2.0, 1.0, fingers=4, gate="both", dummies=True, name="pfet_ringed")
    extent = device.cell.dbbox()
    print("device", extent.width(), "um by", extent.height(), "um")
 
-   # Ring it 1 um clear of its implant
-   outer = substrate_ring(device.cell, extent.enlarged(1.0, 1.0))
+   # Ring it in its own n-well
+   outer = ring_device(device)
    print("ring outer edge", outer)
+   print("terminals", " ".join(sorted(device.terminals)))
 
    # Check the ring and write the layout
-   print("ring faults", ring_closure(device.cell, [extent]))
-   write_gds(device.layout, "nfet_ringed.gds")
+   print("ring faults", ring_closure(device.cell, [extent], implant="nsdm"))
+   write_gds(device.layout, "pfet_ringed.gds")
 
 It prints::
 
-   device 7.61 um by 2.59 um
-   ring outer edge (-2.49,-1.54;7.94,3.87)
+   device 7.61 um by 3.01 um
+   ring outer edge (-1.79,-1.215;7.24,3.215)
+   terminals B D G S
    ring faults []
 
 Supply check

@@ -46,7 +46,7 @@ def test_example_runs_and_prints_what_the_guide_says(tmp_path):
     print(result.stdout, result.stderr)
     assert result.returncode == 0
     assert result.stdout == expected
-    assert (tmp_path / "nfet_ringed.gds").stat().st_size > 0
+    assert (tmp_path / "pfet_ringed.gds").stat().st_size > 0
 
 
 def test_missing_block_fails():
