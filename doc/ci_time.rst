@@ -16,17 +16,21 @@ of any one process of the run, as GNU time reports it.
      - Peak memory
    * - ``taskset -c 0,1 bash .ci/run`` on a fresh clone, HOME an empty
        folder, the machine's Python with the packages already installed
-     - ``make``, ``make test`` (234 tests), ``signoff run
-       signoff/dac6.toml`` with drc, lvs and pex of dac6_unit and dac6_bias
-       and the unit bench at tt, ss and ff
-     - 11.4 s
+     - ``make``, ``make test`` (398 tests and the ring check of eight device
+       cells), ``signoff run signoff/dac6.toml`` with drc, lvs and pex of
+       dac6_unit and dac6_bias and the unit bench at tt, ss and ff, and
+       ``signoff run signoff/primitives.toml`` with drc, lvs and pex of eight
+       device cells and one planted fault
+     - 21.1 s
      - 412 MB
    * - the same in a new virtual environment that held only pip and
        setuptools
      - the same, after ``make`` had downloaded and installed klayout, pytest
        and pytest's own dependencies
-     - 15.0 s
-     - 410 MB
+     - 19.9 s
+     - 412 MB
 
-Both runs ended in ``SIGNOFF OPEN``, with every failing item on the pending
-list.
+Both runs ended in ``SIGNOFF OPEN`` for both configurations, with every
+failing item on the pending list. Before the library device cells were
+added, when CI signed off dac6 alone with 234 tests, the same two runs took
+11.4 s and 15.0 s with a peak of 412 MB and 410 MB.

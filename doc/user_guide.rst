@@ -46,14 +46,14 @@ folder.
    * - Command
      - Wall time and result
    * - ``make``
-     - 4.5 s, including the download and install of klayout, pytest and
+     - 2.7 s, including the download and install of klayout, pytest and
        pytest's own dependencies
    * - ``make test``
-     - 5.3 s, 234 tests passed
+     - 6.5 s, 398 tests passed and every device cell ring closed
    * - ``pip install -e .`` (another new environment)
-     - 4.9 s, after which ``import kiepair`` works from any folder
+     - 3.2 s, after which ``import kiepair`` works from any folder
    * - ``bash .ci/run`` (a third new environment, under ``taskset -c 0,1``)
-     - 15.0 s, ending in ``SIGNOFF OPEN``
+     - 19.9 s, ending in ``SIGNOFF OPEN`` for both configurations
 
 Building and sign-off
 ---------------------
