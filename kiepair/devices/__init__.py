@@ -271,9 +271,9 @@ def _device_cell(model, w, l, fingers, gate, dummies, kit, layout, name):
         shortfall = tech.snap_up(max(0, tech.rule("nwell.1") - well.height()) // 2)
         box(cell, "nwell", well.left, well.bottom - shortfall, well.right, well.top + shortfall)
 
-    straps = _strap(cell, row, gate)
-    for name, shape in straps.items():
-        label(cell, "met1", name, shape)
+    straps = _strap(cell, row)
+    for terminal, shape in straps.items():
+        label(cell, "met1", terminal, shape)
     terminals = {
         "S": [("li1", shape) for shape in row.sd_li[0::2]] + [("met1", straps["S"])],
         "D": [("li1", shape) for shape in row.sd_li[1::2]] + [("met1", straps["D"])],
@@ -292,7 +292,7 @@ def _gate_bars(row):
     return bars
 
 
-def _strap(cell, row, gate):
+def _strap(cell, row):
     """Join sources below the row and drains above it in met1, and bring the gate out on the left.
 
     Returns the S and D straps and the G pad, in database units.
