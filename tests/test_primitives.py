@@ -143,7 +143,7 @@ def test_cell_command(built, tmp_path):
     ["absent.gds", "pfet_four"],
     ["garbled.gds", "pfet_four"],
     ["pfet_four.gds", "absent"],
-    ["pfet_four.gds", "pfet_four", "--layer", "nokit"],
+    ["pfet_four.gds", "pfet_four", "--layer", "metal9"],
 ])
 def test_cell_command_errors(built, tmp_path, arguments):
     (tmp_path / "garbled.gds").write_bytes(b"not a stream file")
