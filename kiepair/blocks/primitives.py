@@ -3,7 +3,7 @@
 import os
 import sys
 
-from kiepair.devices import nfet, pfet
+from kiepair.devices import MODELS, nfet, pfet
 from kiepair.draw import write_gds
 from kiepair.netlist import Mos, Subcircuit, write
 from kiepair.rings import ring_closure_gds, ring_device
@@ -22,6 +22,19 @@ DEVICE_CELLS = [
     ("pfet_long", "pfet", 2.0, 8.0, 1, "bottom", False),
 ]
 
+# Structure cells: name, ports, units in um
+MIRROR_W, MIRROR_L, MIRROR_OUTPUTS = 2.0, 2.0, 4
+CASCODE_SOURCE = (2.0, 2.0)
+CASCODE_DEVICE = (2.0, 1.0)
+PAIR_W, PAIR_L, PAIR_FINGERS = 2.0, 1.0, 2
+
+STRUCTURE_PORTS = {
+    "nfet_mirror4": ["IN", "OUT", "VSS"],
+    "pfet_mirror4": ["IN", "OUT", "VDD"],
+    "nfet_cascode": ["IN", "OUT", "VCAS", "VSS"],
+    "nfet_pair": ["DA", "DB", "GA", "GB", "S", "VSS"],
+}
+
 GENERATORS = {"nfet": nfet, "pfet": pfet}
 IMPLANTS = {"nfet": "psdm", "pfet": "nsdm"}
 
@@ -36,6 +49,46 @@ def device_cell(name, generator, w, l, fingers, gate, dummies):
     return device, schematic
 
 
+def mirror_schematic(name, kind):
+    """1:4 mirror, reference and outputs with their sources on the supply."""
+    model = MODELS[f"{kind}_01v8"]
+    ports = STRUCTURE_PORTS[name]
+    supply = ports[2]
+    schematic = Subcircuit(name, ports)
+    schematic.add(Mos("MR", model, "IN", "IN", supply, supply, MIRROR_W, MIRROR_L))
+    for index in range(MIRROR_OUTPUTS):
+        schematic.add(Mos(f"MO{index}", model, "OUT", "IN", supply, supply, MIRROR_W, MIRROR_L))
+    return schematic
+
+
+def cascode_schematic(name):
+    """Cascoded 1:1 mirror with the source gates on the reference cascode drain."""
+    model = MODELS["nfet_01v8"]
+    schematic = Subcircuit(name, STRUCTURE_PORTS[name])
+    for side, drain in (("R", "IN"), ("O", "OUT")):
+        schematic.add(Mos(f"MS{side}", model, f"MID{side}", "IN", "VSS", "VSS", *CASCODE_SOURCE))
+        schematic.add(Mos(f"MC{side}", model, drain, "VCAS", f"MID{side}", "VSS", *CASCODE_DEVICE))
+    return schematic
+
+
+def pair_schematic(name):
+    """Matched pair, fingers in ABBA order on a common source."""
+    model = MODELS["nfet_01v8"]
+    schematic = Subcircuit(name, STRUCTURE_PORTS[name])
+    for index, side in enumerate("ABBA"):
+        schematic.add(Mos(f"M{side}{index}", model, f"D{side}", f"G{side}", "S", "VSS", PAIR_W, PAIR_L))
+    return schematic
+
+
+def structure_schematics():
+    return [
+        mirror_schematic("nfet_mirror4", "nfet"),
+        mirror_schematic("pfet_mirror4", "pfet"),
+        cascode_schematic("nfet_cascode"),
+        pair_schematic("nfet_pair"),
+    ]
+
+
 def build(gds_folder, cells_folder):
     """Draw every device cell and write its schematic."""
     os.makedirs(gds_folder, exist_ok=True)
@@ -45,6 +98,9 @@ def build(gds_folder, cells_folder):
         device, schematic = device_cell(*entry)
         write_gds(device.layout, os.path.join(gds_folder, f"{entry[0]}.gds"))
         write(os.path.join(cells_folder, f"{entry[0]}.spice"), [schematic], generator, f"{entry[0]} device cell")
+    for schematic in structure_schematics():
+        write(os.path.join(cells_folder, f"{schematic.name}.spice"), [schematic], generator,
+              f"{schematic.name} structure cell")
 
 
 def check_rings(gds_folder):
