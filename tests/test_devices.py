@@ -273,3 +273,32 @@ def test_unknown_device_refused():
     from kiepair.devices import check_size
     with pytest.raises(ValueError, match="unknown device"):
         check_size("nokit_fet", 1.0, 1.0)
+
+
+@pytest.mark.parametrize("widths", [(2.0, 1.0), (1.0, 2.0)], ids=["wide_first", "narrow_first"])
+def test_stepped_row_keeps_each_width(widths):
+    from kiepair.devices import Gate, STEP_NARROW, STEP_WIDE, draw_row
+    layout = new_layout()
+    cell = layout.create_cell("stepped")
+    row = draw_row(cell, 0, 0, [Gate(widths[0], 1.0), Gate(widths[1], 0.5)])
+    gates = region(cell, "diff") & region(cell, "poly")
+    gates.merge()
+    found = sorted((box.left, box.height()) for box in (polygon.bbox() for polygon in gates.each()))
+    print("gate widths", widths, "channels", found)
+    assert [height for _, height in found] == [tech.um(width) for width in widths]
+
+    # Keep the step poly.4 from the narrow gate and poly.7 from the wide one
+    diffusion = db.Region(row.diff)
+    narrow, wide = (1, 0) if widths[0] > widths[1] else (0, 1)
+    gate_boxes = [polygon.bbox() for polygon in region(cell, "poly").each() if polygon.bbox().height() > 0]
+    step_band = diffusion - db.Region(db.Box(row.left, 0, row.right, tech.um(min(widths))))
+    assert not step_band.is_empty()
+    band = step_band.bbox()
+    first, second = sorted((box for box in gate_boxes if box.bottom < 0), key=lambda box: box.left)[:2]
+    middle = (first.right, second.left)
+    step = band.left if wide == 1 else band.right
+    print("step at", step, "between", middle)
+    if wide == 1:
+        assert step - middle[0] >= STEP_NARROW and middle[1] - step >= STEP_WIDE
+    else:
+        assert middle[1] - step >= STEP_NARROW and step - middle[0] >= STEP_WIDE

@@ -85,29 +85,31 @@ def check_size(model, w, l, fingers=1, kit="sky130A"):
     tech.grid_units("length", l)
 
 
-def _sd_lengths(gates):
+def _sd_lengths(gates, inner=0):
     """Lengths of the source and drain regions between and beside the gates."""
     lengths = [SD_END]
     for left, right in zip(gates, gates[1:]):
         if left.w == right.w:
-            lengths.append(SD_INNER)
+            lengths.append(max(SD_INNER, inner))
         else:
-            lengths.append(max(SD_INNER, STEP_NARROW + STEP_WIDE))
+            lengths.append(max(SD_INNER, STEP_NARROW + STEP_WIDE, inner))
     lengths.append(SD_END)
     return lengths
 
 
-def draw_row(cell, x0, y0, gates, kind="n", implant=True, join_bars=False, bar_inset=0):
+def draw_row(cell, x0, y0, gates, kind="n", implant=True, join_bars=False, bar_inset=0, inner=0):
     """Draw gates along one diffusion with every source and drain contacted.
 
     Diffusions are aligned at the bottom edge y0.  A narrower gate next to a
     wider one gets a stepped diffusion, with the step kept 80 nm from the
-    narrow gate (poly.4) and 250 nm from the wide one (poly.7).
+    narrow gate (poly.4) and 250 nm from the wide one (poly.7).  join_bars
+    joins the contact bars of neighbouring gates contacted at the same end,
+    and inner widens the diffusion between gates to at least that length.
     """
     row = Row()
     widths = [tech.um(gate.w) for gate in gates]
     lengths = [tech.um(gate.l) for gate in gates]
-    sd = _sd_lengths(gates)
+    sd = _sd_lengths(gates, inner)
     top = max(widths)
 
     # Place gates
@@ -132,8 +134,8 @@ def draw_row(cell, x0, y0, gates, kind="n", implant=True, join_bars=False, bar_i
             pieces.append((region_left, region_left + STEP_NARROW, left_w))
             pieces.append((region_left + STEP_NARROW, region_right, right_w))
         else:
-            pieces.append((region_left, region_right - STEP_NARROW, right_w))
-            pieces.append((region_right - STEP_NARROW, region_right, left_w))
+            pieces.append((region_left, region_right - STEP_NARROW, left_w))
+            pieces.append((region_right - STEP_NARROW, region_right, right_w))
         if index < len(gates):
             pieces.append((gate_x[index][0], gate_x[index][1], widths[index]))
     diff = db.Region()
@@ -187,7 +189,14 @@ def draw_row(cell, x0, y0, gates, kind="n", implant=True, join_bars=False, bar_i
         if not entries:
             continue
         licon_bottom = bar_top_licon if end == "top" else bar_bottom_licon
-        groups = [entries] if join_bars else [[entry] for entry in entries]
+        groups = [[entry] for entry in entries]
+        if join_bars:
+            groups = [[entries[0]]]
+            for entry in entries[1:]:
+                if entry[0] == groups[-1][-1][0] + 1:
+                    groups[-1].append(entry)
+                else:
+                    groups.append([entry])
         for group in groups:
             _gate_bar(cell, row, group, licon_bottom, end, bar_inset)
 
