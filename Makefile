@@ -25,7 +25,7 @@ cells: packages
 update-cells: cells
 	cp build/cells/*.spice cells/
 
-# Check the guard ring of every library device cell
+# Check the guard ring of every library cell
 check-rings: cells
 	$(PYTHON) -m kiepair.blocks.primitives rings build/gds
 

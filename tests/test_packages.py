@@ -69,7 +69,8 @@ def imported_packages():
                 names.update(alias.name.split(".")[0] for alias in node.names)
             elif isinstance(node, ast.ImportFrom) and node.level == 0 and node.module:
                 names.add(node.module.split(".")[0])
-    return {name for name in names if name not in sys.stdlib_module_names and name != "kiepair"}
+    own = {"kiepair", *(helper.stem for helper in (ROOT / "tests").glob("*.py"))}
+    return {name for name in names if name not in sys.stdlib_module_names and name not in own}
 
 
 def test_pins_are_exactly_what_the_project_imports():

@@ -25,7 +25,7 @@ def built(tmp_path_factory):
 def copy_of(built, tmp_path):
     gds = tmp_path / "gds"
     gds.mkdir()
-    for name, *_ in primitives.DEVICE_CELLS:
+    for name, _ in primitives.ringed_cells():
         (gds / f"{name}.gds").write_bytes((built / "gds" / f"{name}.gds").read_bytes())
     return gds
 
@@ -69,11 +69,37 @@ def test_schematic_repeats_each_finger(built, entry):
         assert "m=" not in line.lower()
 
 
+@pytest.mark.parametrize("name", sorted(primitives.STRUCTURE_PORTS))
+def test_structure_labels(built, name):
+    layout = read_layout(built / "gds" / f"{name}.gds")
+    top = layout.top_cell()
+    texts = sorted(shape.text.string for shape in top.shapes(layer(layout, "met1.label")).each())
+    print(name, "top cell", top.name, "labels", texts)
+    assert top.name == name
+    assert texts == sorted(primitives.STRUCTURE_PORTS[name])
+
+
+@pytest.mark.parametrize("name", sorted(primitives.STRUCTURE_PORTS))
+def test_structure_schematic_ports(built, name):
+    text = (built / "cells" / f"{name}.spice").read_text()
+    print(text)
+    assert f".subckt {name} {' '.join(primitives.STRUCTURE_PORTS[name])}" in text
+    assert "m=" not in text.lower()
+
+
+def test_mirror_schematic_is_one_to_four(built):
+    text = (built / "cells" / "nfet_mirror4.spice").read_text()
+    devices = [line.split() for line in text.splitlines() if line.startswith("X")]
+    nets = sorted(tuple(device[1:5]) for device in devices)
+    print(nets)
+    assert nets == [("IN", "IN", "VSS", "VSS")] + [("OUT", "IN", "VSS", "VSS")] * 4
+
+
 def test_every_ring_closed(built):
     assert primitives.check_rings(str(built / "gds")) == 0
 
 
-@pytest.mark.parametrize("victim", ["nfet_four", "pfet_min"])
+@pytest.mark.parametrize("victim", ["nfet_four", "pfet_min", "pfet_mirror4", "nfet_pair"])
 def test_cut_ring_counted(built, tmp_path, victim):
     gds = copy_of(built, tmp_path)
     cut_left_segment(gds / f"{victim}.gds", victim)
@@ -114,12 +140,12 @@ def run_module(module, *arguments):
 def test_folder_command_pass_and_fail(built, tmp_path):
     result = run_module("kiepair.blocks.primitives", "rings", built / "gds")
     assert result.returncode == 0
-    assert result.stdout.splitlines()[-1] == "ring closure PASS: 0 of 8 cells open"
+    assert result.stdout.splitlines()[-1] == "ring closure PASS: 0 of 12 cells open"
     gds = copy_of(built, tmp_path)
     cut_left_segment(gds / "pfet_ends.gds", "pfet_ends")
     result = run_module("kiepair.blocks.primitives", "rings", gds)
     assert result.returncode == 1
-    assert result.stdout.splitlines()[-1] == "ring closure FAIL: 1 of 8 cells open"
+    assert result.stdout.splitlines()[-1] == "ring closure FAIL: 1 of 12 cells open"
 
 
 def test_cell_command(built, tmp_path):

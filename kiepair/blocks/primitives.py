@@ -1,4 +1,4 @@
-# Library device cells
+# Library device and structure cells
 
 import os
 import sys
@@ -6,6 +6,7 @@ import sys
 from kiepair.devices import MODELS, nfet, pfet
 from kiepair.draw import write_gds
 from kiepair.netlist import Mos, Subcircuit, write
+from kiepair.place import cascode_mirror, matched_pair, mirror_1_to_n
 from kiepair.rings import ring_closure_gds, ring_device
 
 PORTS = ["S", "D", "G", "B"]
@@ -22,18 +23,20 @@ DEVICE_CELLS = [
     ("pfet_long", "pfet", 2.0, 8.0, 1, "bottom", False),
 ]
 
-# Structure cells: name, ports, units in um
+# Structure units in um
 MIRROR_W, MIRROR_L, MIRROR_OUTPUTS = 2.0, 2.0, 4
 CASCODE_SOURCE = (2.0, 2.0)
 CASCODE_DEVICE = (2.0, 1.0)
-PAIR_W, PAIR_L, PAIR_FINGERS = 2.0, 1.0, 2
+PAIR_W, PAIR_L = 2.0, 1.0
 
+# Structure cells with their ports and device kind
 STRUCTURE_PORTS = {
     "nfet_mirror4": ["IN", "OUT", "VSS"],
     "pfet_mirror4": ["IN", "OUT", "VDD"],
     "nfet_cascode": ["IN", "OUT", "VCAS", "VSS"],
     "nfet_pair": ["DA", "DB", "GA", "GB", "S", "VSS"],
 }
+STRUCTURE_KINDS = {name: name.split("_")[0] for name in STRUCTURE_PORTS}
 
 GENERATORS = {"nfet": nfet, "pfet": pfet}
 IMPLANTS = {"nfet": "psdm", "pfet": "nsdm"}
@@ -89,8 +92,18 @@ def structure_schematics():
     ]
 
 
+def structure_layouts():
+    """Draw every structure cell, each in a layout of its own."""
+    return [
+        mirror_1_to_n("nfet_01v8", MIRROR_W, MIRROR_L, MIRROR_OUTPUTS, name="nfet_mirror4"),
+        mirror_1_to_n("pfet_01v8", MIRROR_W, MIRROR_L, MIRROR_OUTPUTS, name="pfet_mirror4"),
+        cascode_mirror("nfet_01v8", *CASCODE_SOURCE, *CASCODE_DEVICE, outputs=1, name="nfet_cascode"),
+        matched_pair("nfet_01v8", PAIR_W, PAIR_L, name="nfet_pair"),
+    ]
+
+
 def build(gds_folder, cells_folder):
-    """Draw every device cell and write its schematic."""
+    """Draw every device and structure cell and write its schematic."""
     os.makedirs(gds_folder, exist_ok=True)
     os.makedirs(cells_folder, exist_ok=True)
     generator = "kiepair/blocks/primitives.py through make"
@@ -98,15 +111,22 @@ def build(gds_folder, cells_folder):
         device, schematic = device_cell(*entry)
         write_gds(device.layout, os.path.join(gds_folder, f"{entry[0]}.gds"))
         write(os.path.join(cells_folder, f"{entry[0]}.spice"), [schematic], generator, f"{entry[0]} device cell")
+    for structure in structure_layouts():
+        write_gds(structure.layout, os.path.join(gds_folder, f"{structure.cell.name}.gds"))
     for schematic in structure_schematics():
         write(os.path.join(cells_folder, f"{schematic.name}.spice"), [schematic], generator,
               f"{schematic.name} structure cell")
 
 
+def ringed_cells():
+    """Every device and structure cell with the kind of its ring."""
+    return [(entry[0], entry[1]) for entry in DEVICE_CELLS] + list(STRUCTURE_KINDS.items())
+
+
 def check_rings(gds_folder):
-    """Check the ring of every device cell, returning the number of cells that fail or can't be read."""
+    """Check the ring of every cell, returning the number of cells that fail or can't be read."""
     failed = 0
-    for name, generator, *_ in DEVICE_CELLS:
+    for name, generator in ringed_cells():
         path = os.path.join(gds_folder, f"{name}.gds")
         try:
             faults = ring_closure_gds(path, name, "tap", IMPLANTS[generator])
@@ -124,7 +144,7 @@ def main(arguments):
 
     # Check every ring
     failed = check_rings(arguments[1])
-    print(f"ring closure {'FAIL' if failed else 'PASS'}: {failed} of {len(DEVICE_CELLS)} cells open")
+    print(f"ring closure {'FAIL' if failed else 'PASS'}: {failed} of {len(ringed_cells())} cells open")
     return 1 if failed else 0
 
 

@@ -1,0 +1,116 @@
+# ngspice bench runner
+
+import math
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ERROR_MARKERS = ("error", "warning", "singular", "aborted", "not available", "too small")
+TIMEOUT_S = 60
+RELATIVE_TOLERANCE = 1e-4
+
+# one thread, a fixed seed, and the compatibility mode and digits that signoff sets
+SPICE_INIT = "set num_threads=1\nset rndseed=1\nset ngbehavior=hsa\nset numdgt=10\n"
+
+
+class BenchError(Exception):
+    pass
+
+
+def parse_figures(text, names):
+    # Refuse any ngspice complaint. Figure lines are left out of the search,
+    # because a figure such as error_pct holds a marker in its name.
+    figure_line = re.compile(rf"\s*({'|'.join(map(re.escape, names))})\s*=")
+    for line in text.splitlines():
+        if figure_line.match(line):
+            continue
+        if any(marker in line.lower() for marker in ERROR_MARKERS):
+            raise BenchError(f"ngspice reported a problem: {line.strip()!r}")
+
+    # read each wanted figure once
+    figures = {}
+    for line in text.splitlines():
+        head = re.match(r"\s*(\w+)\s*=", line)
+        if not head or head.group(1) not in names:
+            continue
+
+        name = head.group(1)
+        match = re.fullmatch(rf"{name} = (\S+)", line)
+        if not match:
+            raise BenchError(f"figure line is not 'name = number': {line!r}")
+        try:
+            value = float(match.group(1))
+        except ValueError:
+            raise BenchError(f"figure {name} is not a number: {line!r}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"figure {name} is not finite: {line!r}")
+        if name in figures:
+            raise BenchError(f"figure {name} is printed twice")
+        figures[name] = value
+
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"figures missing from the output: {', '.join(missing)}")
+    return figures
+
+
+def wrap_bench(bench_text, stand_ins, vdd=1.8):
+    title, _, body = bench_text.partition("\n")
+    if not title.strip() or title.lstrip().startswith("."):
+        raise BenchError(f"bench does not begin with a title line: {title!r}")
+
+    # The title must stay first. Placed lower, ngspice reads "dac6 ..." as a diode card.
+    lines = [title, f".param vdd={vdd}", ".options rshunt=1e12"]
+    lines += [f'.include "{path}"' for path in stand_ins]
+    lines.append(body)
+    return "\n".join(lines)
+
+
+def run_bench(run_dir, bench, stand_ins, names, vdd=1.8):
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise BenchError("ngspice is not on PATH")
+
+    # write the wrapper deck
+    for path in stand_ins:
+        if not path.is_file():
+            raise BenchError(f"stand-in {path.name} is missing")
+
+    deck = run_dir / f"{bench.stem}_wrapped.sp"
+    deck.write_text(wrap_bench(bench.read_text(), stand_ins, vdd))
+
+    # pin one thread and a fixed seed
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    (run_dir / ".spiceinit").write_text(SPICE_INIT)
+
+    # run in batch mode
+    try:
+        result = subprocess.run(
+            [ngspice, "-b", deck.name],
+            cwd=run_dir,
+            env=env,
+            capture_output=True,
+            text=True,
+            timeout=TIMEOUT_S,
+        )
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice ran longer than {TIMEOUT_S} s on {bench.name}") from None
+    output = result.stdout + result.stderr
+    (run_dir / "ngspice.out").write_text(output)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode}:\n{output}")
+
+    # confirm the bench title was taken
+    title = bench.read_text().partition("\n")[0].strip()
+    if f"Circuit: {title}" not in output:
+        raise BenchError(f"ngspice did not take {title!r} as the title")
+    return parse_figures(output, names)
+
+
+def check_figures(figures, expected, absolute=0.0):
+    for name, value in expected.items():
+        print(f"  {name}: simulated {figures[name]:.6g}, hand {value:.6g}")
+        assert figures[name] == pytest.approx(value, rel=RELATIVE_TOLERANCE, abs=absolute), name
