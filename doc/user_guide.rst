@@ -3,10 +3,12 @@ kiepair user guide
 
 kiepair is a Python library on klayout.db that draws SKY130 nfet_01v8 and
 pfet_01v8 devices from the kit's layer rules, together with p+ tap strips,
-substrate rings and n-well rings, and the cells of dac6, a 6-bit
-current-steering DAC built from them. A device can be drawn as a whole cell,
-its fingers strapped in met1, its terminals labelled and its ring around it,
-ready for DRC and LVS on its own. Every layout is drawn in code. Every schematic is written by its own script from the
+substrate rings and n-well rings, the matched structures made of them
+(matched pairs, 1:N mirrors and cascoded mirrors), and the cells of dac6, a
+6-bit current-steering DAC. A device can be drawn as a whole cell, its fingers
+strapped in met1, its terminals labelled and its ring around it, ready for DRC
+and LVS on its own, and every structure is drawn in its own ring in the same
+way. Every layout is drawn in code. Every schematic is written by its own script from the
 circuit (devices, sizes and nets), never from the placed layout, so LVS
 compares two views that were made apart.
 
@@ -75,8 +77,11 @@ Run every step from the root of the checkout.
      - runs the tests
      - pytest report
    * - ``make check-rings``
-     - checks that the ring of every library device cell is closed
+     - checks that the ring of every library cell is closed
      - ring closure report
+   * - ``make check-pair``
+     - runs the pair bench through ``signoff sim`` at tt, ss and ff
+     - pair offset report
    * - ``make signoff``
      - runs ``signoff run`` on signoff/dac6.toml and on
        signoff/primitives.toml
@@ -92,8 +97,8 @@ into build/cells, which sign-off checks. After you change a generator, run
 
 There are two sign-off configurations. signoff/dac6.toml holds the cells of
 dac6 and their benches. signoff/primitives.toml holds the library's own device
-cells, and later the matched structures drawn from them, against the
-specification of the library cells. Only a sign-off run whose last line is
+and structure cells and their benches, against the specification of the
+library cells. Only a sign-off run whose last line is
 ``SIGNOFF PASS`` is signed off. A last
 line of ``SIGNOFF OPEN`` means that every failure is listed in
 signoff/pending, which holds the open items a row each.
@@ -263,17 +268,110 @@ with nf=1, between the same four nets.
      - 51.136
 
 The areas are the ``CELL.area_um2`` figures of ``signoff run
-signoff/primitives.toml``, in which every cell passed drc, lvs and pex. The
-specification rows of signoff/primitives.toml describe the matched structures
-that are not drawn yet, so they stand in signoff/pending and the run ends in
-``SIGNOFF OPEN``.
+signoff/primitives.toml``, in which every cell passed drc, lvs and pex.
 
-``make check-rings`` runs the ring check below on every device cell in
-build/gds and ends with ``ring closure PASS`` or ``ring closure FAIL``. The
-configuration plants one fault to prove that the check works. The patch
-tests/faults/nwell_ring_segment.patch leaves the left tap segment out of
-every n-well ring, and ``make check-rings`` must then report the open rings
-of the four pfet cells and fail.
+``make check-rings`` runs the ring check below on every device and structure
+cell in build/gds and ends with ``ring closure PASS`` or ``ring closure
+FAIL``. The patch tests/faults/nwell_ring_segment.patch, a planted fault of
+the configuration, leaves the left tap segment out of every n-well ring, and
+``make check-rings`` must then report the open rings of the four pfet cells
+and of pfet_mirror4 and fail.
+
+Library structure cells
+-----------------------
+
+Four structure cells of signoff/primitives.toml carry the rows of the
+library specification. They are drawn by kiepair/blocks/primitives.py with
+the calls of kiepair.place described under Library calls, and their
+schematics are written from the circuit by the same script. Dummies are tied
+to the supply in every terminal, so sign-off drops them as shorted devices
+and the schematics leave them out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 38 26 20
+
+   * - Cell
+     - Structure
+     - Ports
+     - Area (um2)
+   * - nfet_mirror4
+     - 1:4 nfet_01v8 mirror of 2/2 units in a substrate ring
+     - IN, OUT, VSS
+     - 95.614
+   * - pfet_mirror4
+     - 1:4 pfet_01v8 mirror of 2/2 units in an n-well ring
+     - IN, OUT, VDD
+     - 99.49
+   * - nfet_cascode
+     - cascoded 1:1 nfet_01v8 mirror, 2/2 sources, 2/1 cascodes
+     - IN, OUT, VCAS, VSS
+     - 89.487
+   * - nfet_pair
+     - nfet_01v8 pair of two 2/1 fingers a side, ABBA
+     - DA, DB, GA, GB, S, VSS
+     - 54.65
+
+Each row below was measured on the extracted netlists (parasitics rc) at the
+corners tt, ss and ff. The first four come from ``signoff run
+signoff/primitives.toml``, and the results are given in that corner order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 40 30
+
+   * - Row
+     - Limit
+     - Bench
+     - Result at tt, ss, ff
+   * - mirror_error
+     - within 0.5 %
+     - benches/primitives/mirror.sp: 2 uA into IN, OUT held at V(IN) by a
+       controlled source, Iout / (4 Iin) - 1
+     - -0.0042, -0.0036, -0.0049 %
+   * - pmirror_error
+     - within 0.5 %
+     - benches/primitives/pmirror.sp: the same with 2 uA out of IN
+     - -0.0020, -0.0017, -0.0023 %
+   * - cascode_rout
+     - at least 10 MOhm
+     - benches/primitives/cascode.sp: 5 uA into IN, VCAS at 1.0 V, OUT swept
+       from 1.0 to 1.4 V, slope between 1.15 and 1.25 V
+     - 73.9, 41.0, 112.8 MOhm
+   * - cascode_error
+     - within 1 %
+     - the same sweep, Iout / Iin - 1 at OUT = 1.2 V
+     - 0.147, 0.279, 0.095 %
+   * - pair_offset
+     - within 100 uV
+     - benches/primitives/pair.sp: 10 uA tail, drains held at 1.2 V, gates
+       at 1.0 V common mode, difference swept over plus and minus 1 mV in
+       10 uV steps, zero crossing of I(DA) - I(DB) by linear interpolation
+     - 0.21, -0.22, 0.21 uV
+
+The pair offset is not judged by ``signoff run``. signoff stops a deck that
+never uses ``{vdd}`` unless its row gives the reason, and the locked row of
+pair_offset has none, although the pair has no supply. The row therefore
+stands in signoff/pending as a tool item, and ``make check-pair`` (part of
+``make test``) runs the same bench through ``signoff sim`` on the extracted
+netlists at each corner and fails unless every corner reports the row as
+met. The pair offsets above come from that run.
+
+On the schematics (``signoff sim signoff/primitives.toml BENCH --schematic``
+at each corner) both mirror errors stay below 0.00003 % and the pair offset
+below 0.000001 uV, so the mirror and pair figures above are what the layout
+adds. The cascode error is almost the same on the schematic (0.142, 0.274 and
+0.089 %), because the input cascode runs at a lower drain voltage than the
+output cascode. Its output resistance is lowest at ss and 125 C.
+
+The configuration plants a second fault for the mirrors. The patch
+tests/faults/mirror_output_open.patch leaves the first output unit of every
+1:N mirror off the OUT strap, so its drain floats and nfet_mirror4 carries
+three units of output current. spec:mirror_error must then fail, and it
+gives -25.0 % at tt in ``signoff sim signoff/primitives.toml mirror`` on the
+patched copy.
+
+The array_error row waits for the unit array and stays in signoff/pending.
 
 Library calls
 -------------
@@ -343,6 +441,110 @@ name), ``w``, ``l``, ``fingers`` and ``terminals``. The terminals map S, D and
 G to lists of ``(layer, DBox)`` pairs in um. Each list holds the li1 shapes of
 that terminal (the source or drain columns or the gate bars) and ends with its
 met1 strap or pad. ``ring_device`` adds B.
+
+``kiepair.place`` places matched structures of one device kind in a cell of
+their own, each inside its ring, and returns a ``Structure`` that holds
+``layout``, ``cell``, ``model`` and ``ports``. The ports map each port name
+to a list of ``(layer, DBox)`` pairs in um, and each port is labelled on its
+met1 shape. ``device`` is ``"nfet_01v8"`` or ``"pfet_01v8"``. An nfet
+structure sits in a substrate ring labelled VSS, and a pfet structure sits
+in an n-well ring labelled VDD, which is also the bulk. The ``kit``,
+``layout`` and ``name`` arguments act as for ``nfet``, and the default name
+holds the device, the count and the sizes.
+
+Every unit of a structure has the same surroundings as its match. The units
+of a mirror each have a diffusion of their own, all at one pitch (0.3 um
+apart), and a dummy unit at each end of the row has its gate, source and
+drain on the supply. The diffusions, gates, contacts and gate bars are the
+same for every unit, and only the wiring above them differs.
+
+``kiepair.place.mirror_1_to_n(device, w, l, outputs, kit="sky130A", layout=None, name=None)``
+draws a 1:N mirror of units ``w`` by ``l`` um with ``outputs`` output units
+(1 to 16) and the reference unit in the middle of one row. Gate contacts
+are on top, and an li1 line joins every active gate bar, to which the
+reference drain is tied. The output drains rise in met1 to the OUT strap
+above the gate line, and the sources drop in li1 into the ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Shape
+   * - IN
+     - met1 pad on the reference drain, which is also every gate
+   * - OUT
+     - met1 strap above the row, joining every output drain
+   * - VSS or VDD
+     - met1 of the ring's lower side, joining every source
+
+``kiepair.place.cascode_mirror(device, source_w, source_l, cascode_w, cascode_l, outputs=1, kit="sky130A", layout=None, name=None)``
+draws a cascoded 1:N mirror in the same row order. Each unit is a source
+device and a cascode device on one diffusion, whose middle node is
+contacted in every unit. The source gates are contacted below the row and
+joined in li1 to the reference cascode drain, which is the low-voltage
+cascode connection, so the cascode gates take their own bias on VCAS. The
+cascode gates are contacted above the row and joined in li1. Sources drop in
+met1 into the ring. The two widths may differ, in which case the diffusion
+steps between the gates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Shape
+   * - IN
+     - met1 pad on the reference cascode drain, which is also every source
+       gate
+   * - OUT
+     - met1 strap above the row, joining every output cascode drain
+   * - VCAS
+     - met1 pad on the cascode gate line, above the reference middle node
+   * - VSS or VDD
+     - met1 of the ring's lower side, joining every source
+
+``kiepair.place.matched_pair(device, w, l, kit="sky130A", layout=None, name=None)``
+draws two fingers ``w`` by ``l`` um a side on one diffusion in the order
+A, B, B, A, so both sides share one centroid. The diffusion columns run DA,
+S, DB, S, DA, and a poly dummy sits at each end. The inner columns are
+widened to 0.37 um, so every gate sees poly at the same distance on both
+sides, dummies included. The A gates are contacted below the row and the B
+gates above it, each pair of bars joined in li1 and brought out to a met1
+pad past its dummy. The B drain rises in met1 above the row, and the sources
+and the A drains are joined by two met1 straps below it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Shape
+   * - DA, DB
+     - met1 strap below the row (DA), met1 column above it (DB)
+   * - GA, GB
+     - met1 pads at the right (GA) and left (GB) ends of the gate lines
+   * - S
+     - met1 strap below the row, joining both source columns
+   * - VSS or VDD
+     - met1 of the ring's lower side, the bulk
+
+Each call raises ValueError that names the parameter for an unknown device
+(a kind such as ``"nfet"`` included), an output count outside 1 to 16 or
+not a whole number, and a size that ``nfet`` would refuse. The structures
+were tried beyond the cells of signoff/primitives.toml in one ``signoff run
+--only drc,lvs`` of fourteen throw-away cells outside the project, in which
+KLayout's deck, Magic's full rules and LVS found no fault: nfet mirrors of
+one 0.42/0.15 output, three 1/0.5 outputs and sixteen 0.42/0.15 outputs,
+pfet mirrors of two 1/0.5 outputs and one 0.42/0.15 output, cascoded mirrors
+of 2/8 sources with 2.4/0.5 cascodes (two outputs), of 0.42/0.15 throughout,
+of pfet 2/2 with 2/1, of 2/1 with 1/0.5 (three outputs) and of pfet 0.5/0.3
+with 1/0.15 (two outputs), and pairs of nfet 0.42/0.15, pfet 2/1, nfet 5/0.5
+and pfet 0.42/0.15. An earlier run of the same cells found that a row whose
+first gate was wider than the second drew the step of its diffusion on the
+wrong side, which ``draw_row`` no longer does, and
+tests/test_devices.py::test_stepped_row_keeps_each_width holds it in both
+orders. CI does not repeat the DRC and LVS runs.
 
 ``kiepair.rings.tap_strip(cell, left, right, bottom, implant_bottom=None, implant_top=None)``
 draws a horizontal p+ tap strip into ``cell`` with licon1, li1, mcon and a
