@@ -16,21 +16,26 @@ of any one process of the run, as GNU time reports it.
      - Peak memory
    * - ``taskset -c 0,1 bash .ci/run`` on a fresh clone, HOME an empty
        folder, the machine's Python with the packages already installed
-     - ``make``, ``make test`` (398 tests and the ring check of eight device
-       cells), ``signoff run signoff/dac6.toml`` with drc, lvs and pex of
-       dac6_unit and dac6_bias and the unit bench at tt, ss and ff, and
-       ``signoff run signoff/primitives.toml`` with drc, lvs and pex of eight
-       device cells and one planted fault
-     - 21.1 s
+     - ``make``, ``make test`` (488 tests, the ring check of twelve library
+       cells and the pair bench through ``signoff sim`` at tt, ss and ff),
+       ``signoff run signoff/dac6.toml`` with drc, lvs and pex of dac6_unit
+       and dac6_bias and the unit bench at tt, ss and ff, and ``signoff run
+       signoff/primitives.toml`` with drc, lvs and pex of eight device cells
+       and four structure cells, the mirror, pmirror, cascode and pair
+       benches at tt, ss and ff, and two planted faults
+     - 29.5 s
      - 412 MB
    * - the same in a new virtual environment that held only pip and
        setuptools
      - the same, after ``make`` had downloaded and installed klayout, pytest
        and pytest's own dependencies
-     - 19.9 s
-     - 412 MB
+     - 31.6 s
+     - 411 MB
 
 Both runs ended in ``SIGNOFF OPEN`` for both configurations, with every
-failing item on the pending list. Before the library device cells were
-added, when CI signed off dac6 alone with 234 tests, the same two runs took
-11.4 s and 15.0 s with a peak of 412 MB and 410 MB.
+failing item on the pending list.
+
+Earlier runs of the same kind give the growth. With the eight device cells
+alone and 398 tests, the two runs took 21.1 s and 19.9 s with a peak of
+412 MB. When CI signed off dac6 alone with 234 tests, they took 11.4 s and
+15.0 s with a peak of 412 MB and 410 MB.

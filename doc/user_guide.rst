@@ -48,14 +48,15 @@ folder.
    * - Command
      - Wall time and result
    * - ``make``
-     - 2.7 s, including the download and install of klayout, pytest and
+     - 2.9 s, including the download and install of klayout, pytest and
        pytest's own dependencies
    * - ``make test``
-     - 6.5 s, 398 tests passed and every device cell ring closed
+     - 11.9 s, 488 tests passed, every library cell ring closed and the
+       pair offset met at tt, ss and ff
    * - ``pip install -e .`` (another new environment)
-     - 3.2 s, after which ``import kiepair`` works from any folder
+     - 4.3 s, after which ``import kiepair`` works from any folder
    * - ``bash .ci/run`` (a third new environment, under ``taskset -c 0,1``)
-     - 19.9 s, ending in ``SIGNOFF OPEN`` for both configurations
+     - 31.6 s, ending in ``SIGNOFF OPEN`` for both configurations
 
 Building and sign-off
 ---------------------
