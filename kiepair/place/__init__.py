@@ -12,7 +12,7 @@ from kiepair.wire import M1_ENCLOSURE, M1_END, MCON, mcon_column, mcon_row
 
 MAX_OUTPUTS = 16
 
-# Space between the diffusions of neighbouring units, difftap.3 and a grid step
+# Space between the diffusions of neighbouring units, difftap.3 rounded up to 0.3 um
 UNIT_SPACE = tech.rule("difftap.3") + 6 * tech.GRID
 
 # End poly dummies sit poly.4 off the diffusion, and the pair's inner
@@ -132,7 +132,7 @@ def mirror_1_to_n(device, w, l, outputs, kit="sky130A", layout=None, name=None):
         x = row.right + UNIT_SPACE
     _implant(cell, [row for _, row in units], kind)
     active = [row for role, row in units if role != "dummy"]
-    reference = next(row for role, row in units if role == "reference")
+    reference = units[_roles(outputs).index("reference")][1]
 
     # Join every active gate in li1 and tie the reference drain to it
     bars = [row.gate_li[0]["top"] for row in active]
@@ -146,11 +146,10 @@ def mirror_1_to_n(device, w, l, outputs, kit="sky130A", layout=None, name=None):
             _tie_gate_to_drain(cell, row.gate_li[0]["top"], row.sd_li[1])
 
     # Strap output drains above the gate line
-    pads = {id(row): mcon_column(cell, row.sd_li[1]) for row in active}
-    input_pad = pads[id(reference)]
+    input_pad = mcon_column(cell, reference.sd_li[1])
     label(cell, "met1", "IN", input_pad)
+    output_pads = [mcon_column(cell, row.sd_li[1]) for role, row in units if role == "output"]
     strap_bottom = tech.snap_up(max(line.top, input_pad.top + METAL_SPACE))
-    output_pads = [pads[id(row)] for role, row in units if role == "output"]
     strap = box(cell, "met1", min(pad.left for pad in output_pads), strap_bottom,
                 max(pad.right for pad in output_pads), strap_bottom + STRAP_HEIGHT)
     for pad in output_pads:
@@ -192,7 +191,7 @@ def cascode_mirror(device, source_w, source_l, cascode_w, cascode_l, outputs=1, 
         x = row.right + UNIT_SPACE
     _implant(cell, [row for _, row in units], kind)
     active = [row for role, row in units if role != "dummy"]
-    reference = next(row for role, row in units if role == "reference")
+    reference = units[_roles(outputs).index("reference")][1]
     reference_drain = reference.sd_li[2]
     reference_middle = reference.sd_li[1]
 
@@ -292,6 +291,7 @@ def matched_pair(device, w, l, kit="sky130A", layout=None, name=None):
     for index, strap in ((1, source), (3, source), (0, a_drain), (4, a_drain)):
         box(cell, "met1", pads[index].left, strap.bottom, pads[index].right, pads[index].top)
 
+    # Label the ports and ring the pair
     for text, shape in (("DA", a_drain), ("DB", b_drain), ("GA", a_pad), ("GB", b_pad), ("S", source)):
         label(cell, "met1", text, shape)
     _, supply = _ring(cell, kind)
