@@ -50,56 +50,23 @@ def test_parse_rejects_error_beside_error_pct():
         parse_figures(text, FIGURES["mirror"])
 
 
-# nfet mirror
+# nfet and pfet mirrors
 
-def test_nfet_mirror_above_four(tmp_path):
-    print("running the mirror bench with an output of 4.02 times the input")
-    figures = run_case(tmp_path, "mirror", "above.sp")
-
-    # 13.4 uS * 0.6 V out, 2 uA in
-    check_figures(figures, {"error_pct": mirror_error_pct(13.4 * 0.6, 2.0)}, ERROR_PCT_TOLERANCE)
-
-
-def test_nfet_mirror_below_four(tmp_path):
-    print("running the mirror bench with an output below four times the input")
-    figures = run_case(tmp_path, "mirror", "below.sp")
-
-    # 15.6 uS * 0.5 V + 0.5 V / 5 MOhm out, 2 uA in
-    check_figures(figures, {"error_pct": mirror_error_pct(15.6 * 0.5 + 0.5 / 5.0, 2.0)}, ERROR_PCT_TOLERANCE)
+# stand-in, output current in uA at 2 uA in, and the output's direction
+MIRROR_CASES = {
+    "above.sp": (13.4 * 0.6, "an output of 4.02 times the input"),
+    "below.sp": (15.6 * 0.5 + 0.5 / 5.0, "an output below four times the input"),
+    "reversed.sp": (-16.0 * 0.5, "an output that flows the wrong way"),
+}
 
 
-def test_nfet_mirror_reversed_output(tmp_path):
-    print("running the mirror bench with an output that sources current")
-    figures = run_case(tmp_path, "mirror", "reversed.sp")
-
-    # -16 uS * 0.5 V into OUT, 2 uA in
-    check_figures(figures, {"error_pct": mirror_error_pct(-16.0 * 0.5, 2.0)}, ERROR_PCT_TOLERANCE)
-
-
-# pfet mirror
-
-def test_pfet_mirror_above_four(tmp_path):
-    print("running the pmirror bench with an output of 4.02 times the input")
-    figures = run_case(tmp_path, "pmirror", "above.sp")
-
-    # 13.4 uS * 0.6 V out of OUT, 2 uA out of IN
-    check_figures(figures, {"error_pct": mirror_error_pct(13.4 * 0.6, 2.0)}, ERROR_PCT_TOLERANCE)
-
-
-def test_pfet_mirror_below_four(tmp_path):
-    print("running the pmirror bench with an output below four times the input")
-    figures = run_case(tmp_path, "pmirror", "below.sp")
-
-    # 15.6 uS * 0.5 V + 0.5 V / 5 MOhm out of OUT, 2 uA out of IN
-    check_figures(figures, {"error_pct": mirror_error_pct(15.6 * 0.5 + 0.5 / 5.0, 2.0)}, ERROR_PCT_TOLERANCE)
-
-
-def test_pfet_mirror_reversed_output(tmp_path):
-    print("running the pmirror bench with an output that sinks current")
-    figures = run_case(tmp_path, "pmirror", "reversed.sp")
-
-    # -16 uS * 0.5 V out of OUT, 2 uA out of IN
-    check_figures(figures, {"error_pct": mirror_error_pct(-16.0 * 0.5, 2.0)}, ERROR_PCT_TOLERANCE)
+@pytest.mark.parametrize("bench", ["mirror", "pmirror"])
+@pytest.mark.parametrize("case", sorted(MIRROR_CASES))
+def test_mirror_ratio(tmp_path, bench, case):
+    output_ua, words = MIRROR_CASES[case]
+    print(f"running the {bench} bench with {words}")
+    figures = run_case(tmp_path, bench, case)
+    check_figures(figures, {"error_pct": mirror_error_pct(output_ua, 2.0)}, ERROR_PCT_TOLERANCE)
 
 
 # cascoded mirror
