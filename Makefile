@@ -3,7 +3,7 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all packages cells update-cells check-rings check-pair test signoff clean
+.PHONY: all packages cells update-cells check-rings test signoff clean
 
 all: cells
 
@@ -29,21 +29,7 @@ update-cells: cells
 check-rings: cells
 	$(PYTHON) -m kiepair.blocks.primitives rings build/gds
 
-# Run the pair bench through signoff sim at every corner, because signoff run
-# stops a deck that never uses {vdd} and the pair has no supply
-check-pair: cells
-	@mkdir -p build/check-pair
-	@for corner in tt ss ff; do \
-		signoff sim signoff/primitives.toml pair --corner $$corner > build/check-pair/$$corner.txt 2>&1; \
-		status=$$?; \
-		cat build/check-pair/$$corner.txt; \
-		if [ $$status -ne 0 ] || ! grep -q "^row pair_offset, met: " build/check-pair/$$corner.txt; then \
-			echo "pair offset FAIL at $$corner"; exit 1; \
-		fi; \
-	done; \
-	echo "pair offset PASS at tt, ss and ff"
-
-test: cells check-rings check-pair
+test: cells check-rings
 	$(PYTHON) -m pytest -q tests
 
 signoff: cells

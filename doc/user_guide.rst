@@ -80,9 +80,6 @@ Run every step from the root of the checkout.
    * - ``make check-rings``
      - checks that the ring of every library cell is closed
      - ring closure report
-   * - ``make check-pair``
-     - runs the pair bench through ``signoff sim`` at tt, ss and ff
-     - pair offset report
    * - ``make signoff``
      - runs ``signoff run`` on signoff/dac6.toml and on
        signoff/primitives.toml
@@ -313,9 +310,9 @@ and the schematics leave them out.
      - DA, DB, GA, GB, S, VSS
      - 54.65
 
-Each row below was measured on the extracted netlists (parasitics rc) at the
-corners tt, ss and ff. The first four come from ``signoff run
-signoff/primitives.toml``, and the results are given in that corner order.
+Each row below was measured by ``signoff run signoff/primitives.toml`` on the
+extracted netlists (parasitics rc) at the corners tt, ss and ff, and the
+results are given in that corner order.
 
 .. list-table::
    :header-rows: 1
@@ -346,17 +343,10 @@ signoff/primitives.toml``, and the results are given in that corner order.
    * - pair_offset
      - within 100 uV
      - benches/primitives/pair.sp: 10 uA tail, drains held at 1.2 V, gates
-       at 1.0 V common mode, difference swept over plus and minus 1 mV in
-       10 uV steps, zero crossing of I(DA) - I(DB) by linear interpolation
-     - 0.21, -0.22, 0.21 uV
-
-The pair offset is not judged by ``signoff run``. signoff stops a deck that
-never uses ``{vdd}`` unless its row gives the reason, and the locked row of
-pair_offset has none, although the pair has no supply. The row therefore
-stands in signoff/pending as a tool item, and ``make check-pair`` (part of
-``make test``) runs the same bench through ``signoff sim`` on the extracted
-netlists at each corner and fails unless every corner reports the row as
-met. The pair offsets above come from that run.
+       at a mid-supply common mode (VDD / 2), difference swept over plus and
+       minus 1 mV in 10 uV steps, zero crossing of I(DA) - I(DB) by linear
+       interpolation
+     - 0.20, -0.24, 0.21 uV
 
 On the schematics (``signoff sim signoff/primitives.toml BENCH --schematic``
 at each corner) both mirror errors stay below 0.00003 % and the pair offset

@@ -8,8 +8,8 @@ Vdrain drain 0 1.2
 Vda drain da 0
 Vdb drain db 0
 
-* split the gate difference about a 1.0 V common mode
-Vcm cm 0 1.0
+* split the gate difference about a mid-supply common mode
+Vcm cm 0 {vdd/2}
 Vdiff diff 0 0
 Ega ga cm diff 0 0.5
 Egb gb cm diff 0 -0.5

@@ -1,6 +1,6 @@
 # kiepair
 
-kiepair is a Python library on klayout.db that draws matched SKY130 1.8 V structures from the kit's layer rules, and the blocks built from them. Its first block is dac6, a 6-bit binary-weighted current-steering DAC with a 1 uA LSB. Today the library draws nfet_01v8 and pfet_01v8 devices as whole cells (fingers strapped, terminals labelled), p+ tap strips, substrate rings and n-well rings, matched pairs, 1:N mirrors and cascoded mirrors, and the dac6 unit cell and bias slice. Eight library device cells and four structure cells, each in its ring, and the two dac6 cells pass DRC, LVS and extraction in sign-off, and the structure cells meet their rows of the library specification on their extracted netlists at every corner. signoff run does not judge the pair offset, because its bench has no supply, so `make check-pair` runs that bench through signoff sim and the row stays in signoff/pending as a tool item. What is not built yet stands in signoff/pending, which CI prints.
+kiepair is a Python library on klayout.db that draws matched SKY130 1.8 V structures from the kit's layer rules, and the blocks built from them. Its first block is dac6, a 6-bit binary-weighted current-steering DAC with a 1 uA LSB. Today the library draws nfet_01v8 and pfet_01v8 devices as whole cells (fingers strapped, terminals labelled), p+ tap strips, substrate rings and n-well rings, matched pairs, 1:N mirrors and cascoded mirrors, and the dac6 unit cell and bias slice. Eight library device cells and four structure cells, each in its ring, and the two dac6 cells pass DRC, LVS and extraction in sign-off, and the structure cells meet their rows of the library specification on their extracted netlists at every corner. What is not built yet stands in signoff/pending, which CI prints.
 
 ## Set-up
 
@@ -17,7 +17,7 @@ make test
 
 There are two sign-off configurations: signoff/dac6.toml for the dac6 cells and benches, and signoff/primitives.toml for the library's own device and structure cells and their benches. `make signoff` runs `signoff run` on both. Read `signoff help` for what it checks. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, and nothing is signed off yet.
 
-CI runs `bash .ci/run`, which runs `make` (installing the Python packages), `make test` (the tests, the ring check of every library cell and the pair bench through signoff sim) and `signoff run` on both configurations, prints signoff/pending and fails when any step fails.
+CI runs `bash .ci/run`, which runs `make` (installing the Python packages), `make test` (the tests and the ring check of every library cell) and `signoff run` on both configurations, prints signoff/pending and fails when any step fails.
 
 ## Documents
 
