@@ -48,15 +48,14 @@ folder.
    * - Command
      - Wall time and result
    * - ``make``
-     - 2.9 s, including the download and install of klayout, pytest and
+     - 2.6 s, including the download and install of klayout, pytest and
        pytest's own dependencies
    * - ``make test``
-     - 11.9 s, 488 tests passed, every library cell ring closed and the
-       pair offset met at tt, ss and ff
+     - 7.3 s, 483 tests passed and every library cell ring closed
    * - ``pip install -e .`` (another new environment)
-     - 4.3 s, after which ``import kiepair`` works from any folder
+     - 3.6 s, after which ``import kiepair`` works from any folder
    * - ``bash .ci/run`` (a third new environment, under ``taskset -c 0,1``)
-     - 31.6 s, ending in ``SIGNOFF OPEN`` for both configurations
+     - 26.3 s, ending in ``SIGNOFF OPEN`` for both configurations
 
 Building and sign-off
 ---------------------
