@@ -302,3 +302,23 @@ def test_stepped_row_keeps_each_width(widths):
         assert step - middle[0] >= STEP_NARROW and middle[1] - step >= STEP_WIDE
     else:
         assert middle[1] - step >= STEP_NARROW and step - middle[0] >= STEP_WIDE
+
+
+def test_joined_bars_stop_at_a_gate_contacted_elsewhere():
+    from kiepair.devices import Gate, draw_row
+    layout = new_layout()
+    cell = layout.create_cell("abba")
+    ends = ["bottom", "top", "top", "bottom"]
+    row = draw_row(cell, 0, 0, [Gate(2.0, 1.0, end) for end in ends], join_bars=True)
+    top = [bars["top"] for bars in row.gate_li if "top" in bars]
+    bottom = [bars["bottom"] for bars in row.gate_li if "bottom" in bars]
+    print("top bars", top, "bottom bars", bottom)
+
+    # Join the two middle gates and leave the outer ones apart
+    assert top[0] == top[1]
+    assert bottom[0] != bottom[1]
+    assert not db.Region(bottom[0]).interacting(db.Region(bottom[1])).count()
+    poly = region(cell, "poly")
+    poly.merge()
+    print("poly pieces", poly.count())
+    assert poly.count() == 3
