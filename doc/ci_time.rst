@@ -16,19 +16,19 @@ of any one process of the run, as GNU time reports it.
      - Peak memory
    * - ``taskset -c 0,1 bash .ci/run`` on a fresh clone, HOME an empty
        folder, the machine's Python with the packages already installed
-     - ``make``, ``make test`` (483 tests and the ring check of twelve
+     - ``make``, ``make test`` (484 tests and the ring check of twelve
        library cells), ``signoff run signoff/dac6.toml`` with drc, lvs and pex of dac6_unit
        and dac6_bias and the unit bench at tt, ss and ff, and ``signoff run
        signoff/primitives.toml`` with drc, lvs and pex of eight device cells
        and four structure cells, the mirror, pmirror, cascode and pair
        benches at tt, ss and ff, and two planted faults
-     - 27.9 s
-     - 411 MB
+     - 25.3 s
+     - 408 MB
    * - the same in a new virtual environment that held only pip and
        setuptools
      - the same, after ``make`` had downloaded and installed klayout, pytest
        and pytest's own dependencies
-     - 26.3 s
+     - 26.0 s
      - 411 MB
 
 Both runs ended in ``SIGNOFF OPEN`` for both configurations, with every

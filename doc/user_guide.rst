@@ -48,14 +48,14 @@ folder.
    * - Command
      - Wall time and result
    * - ``make``
-     - 2.6 s, including the download and install of klayout, pytest and
+     - 2.9 s, including the download and install of klayout, pytest and
        pytest's own dependencies
    * - ``make test``
-     - 7.3 s, 483 tests passed and every library cell ring closed
+     - 7.3 s, 484 tests passed and every library cell ring closed
    * - ``pip install -e .`` (another new environment)
-     - 3.6 s, after which ``import kiepair`` works from any folder
+     - 4.0 s, after which ``import kiepair`` works from any folder
    * - ``bash .ci/run`` (a third new environment, under ``taskset -c 0,1``)
-     - 26.3 s, ending in ``SIGNOFF OPEN`` for both configurations
+     - 26.0 s, ending in ``SIGNOFF OPEN`` for both configurations
 
 Building and sign-off
 ---------------------
