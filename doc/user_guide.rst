@@ -356,7 +356,8 @@ output cascode. Its output resistance is lowest at ss and 125 C.
 
 The configuration plants a second fault for the mirrors. The patch
 tests/faults/mirror_output_open.patch leaves the first output unit of every
-1:N mirror off the OUT strap, so its drain floats and nfet_mirror4 carries
+1:N mirror and cascoded mirror off the OUT strap, so its drain floats and
+nfet_mirror4 carries
 three units of output current. spec:mirror_error must then fail, and it
 gives -25.0 % at tt in ``signoff sim signoff/primitives.toml mirror`` on the
 patched copy.

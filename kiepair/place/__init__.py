@@ -111,6 +111,17 @@ def _tie_gate_to_drain(cell, bar, drain):
     box(cell, "li1", min(bar.right - LI_OVERLAP, drain.left), drain.top - LI_OVERLAP, drain.right, bar.top)
 
 
+def _output_strap(cell, pads, bottom):
+    """Join output drain pads to an OUT strap in met1 from bottom up, and label it."""
+    bottom = tech.snap_up(bottom)
+    strap = box(cell, "met1", min(pad.left for pad in pads), bottom, max(pad.right for pad in pads),
+                bottom + STRAP_HEIGHT)
+    for pad in pads:
+        box(cell, "met1", pad.left, pad.bottom, pad.right, strap.top)
+    label(cell, "met1", "OUT", strap)
+    return strap
+
+
 def mirror_1_to_n(device, w, l, outputs, kit="sky130A", layout=None, name=None):
     """A 1:N mirror of unit devices w by l um, the reference in the middle of one row.
 
@@ -149,12 +160,7 @@ def mirror_1_to_n(device, w, l, outputs, kit="sky130A", layout=None, name=None):
     input_pad = mcon_column(cell, reference.sd_li[1])
     label(cell, "met1", "IN", input_pad)
     output_pads = [mcon_column(cell, row.sd_li[1]) for role, row in units if role == "output"]
-    strap_bottom = tech.snap_up(max(line.top, input_pad.top + METAL_SPACE))
-    strap = box(cell, "met1", min(pad.left for pad in output_pads), strap_bottom,
-                max(pad.right for pad in output_pads), strap_bottom + STRAP_HEIGHT)
-    for pad in output_pads:
-        box(cell, "met1", pad.left, pad.bottom, pad.right, strap.top)
-    label(cell, "met1", "OUT", strap)
+    strap = _output_strap(cell, output_pads, max(line.top, input_pad.top + METAL_SPACE))
 
     # Ring the row and drop every source and dummy drain into it
     inner, supply = _ring(cell, kind)
@@ -216,12 +222,8 @@ def cascode_mirror(device, source_w, source_l, cascode_w, cascode_l, outputs=1, 
 
     # Strap output drains above the cascode gate line
     output_pads = [mcon_column(cell, row.sd_li[2]) for role, row in units if role == "output"]
-    strap_bottom = tech.snap_up(max(bias_line.top, bias_pad.top + METAL_SPACE, input_pad.top + METAL_SPACE))
-    strap = box(cell, "met1", min(pad.left for pad in output_pads), strap_bottom,
-                max(pad.right for pad in output_pads), strap_bottom + STRAP_HEIGHT)
-    for pad in output_pads:
-        box(cell, "met1", pad.left, pad.bottom, pad.right, strap.top)
-    label(cell, "met1", "OUT", strap)
+    strap = _output_strap(cell, output_pads,
+                          max(bias_line.top, bias_pad.top + METAL_SPACE, input_pad.top + METAL_SPACE))
 
     # Tie each dummy's gates to its own diffusion
     dummies = [row for role, row in units if role == "dummy"]
