@@ -43,7 +43,9 @@ def islands(cell):
 def check_ports(structure, expected):
     print("ports", sorted(structure.ports), "labels", labels(structure.cell))
     assert sorted(structure.ports) == sorted(expected)
-    assert labels(structure.cell) == sorted(expected)
+
+    # Label every shape of a port, the routed output drains each on its own
+    assert labels(structure.cell) == sorted(name for name, shapes in structure.ports.items() for _ in shapes)
     for name, shapes in structure.ports.items():
         for metal, shape in shapes:
             assert metal == "met1" and isinstance(shape, db.DBox), name

@@ -76,7 +76,10 @@ def test_structure_labels(built, name):
     texts = sorted(shape.text.string for shape in top.shapes(layer(layout, "met1.label")).each())
     print(name, "top cell", top.name, "labels", texts)
     assert top.name == name
-    assert texts == sorted(primitives.STRUCTURE_PORTS[name])
+
+    # Label every routed output drain OUT, and every other port once
+    outputs = primitives.MIRROR_OUTPUTS if "mirror" in name else 1
+    assert texts == sorted(primitives.STRUCTURE_PORTS[name] + ["OUT"] * (outputs - 1))
 
 
 @pytest.mark.parametrize("name", sorted(primitives.STRUCTURE_PORTS))

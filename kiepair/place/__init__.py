@@ -7,6 +7,7 @@ import klayout.db as db
 from kiepair import tech
 from kiepair.devices import KINDS, MODELS, SD_END, Gate, check_size, draw_row
 from kiepair.draw import box, check_layout, label, new_layout
+from kiepair.route import Net, port_pins, route
 from kiepair.rings import RING_CLEARANCE, TAP_HEIGHT, draw_nwell_ring, draw_substrate_ring
 from kiepair.wire import M1_ENCLOSURE, M1_END, MCON, mcon_column, mcon_row
 
@@ -111,15 +112,12 @@ def _tie_gate_to_drain(cell, bar, drain):
     box(cell, "li1", min(bar.right - LI_OVERLAP, drain.left), drain.top - LI_OVERLAP, drain.right, bar.top)
 
 
-def _output_strap(cell, pads, bottom):
-    """Join output drain pads to an OUT strap in met1 from bottom up, and label it."""
-    bottom = tech.snap_up(bottom)
-    strap = box(cell, "met1", min(pad.left for pad in pads), bottom, max(pad.right for pad in pads),
-                bottom + STRAP_HEIGHT)
+def _join_outputs(cell, pads, inner):
+    """Label every output drain pad OUT and join the pads with the router inside the ring."""
     for pad in pads:
-        box(cell, "met1", pad.left, pad.bottom, pad.right, strap.top)
-    label(cell, "met1", "OUT", strap)
-    return strap
+        label(cell, "met1", "OUT", pad)
+    route(cell, [Net("OUT", port_pins(cell, "OUT"))], area=inner.to_dtype(tech.DBU))
+    return pads
 
 
 def mirror_1_to_n(device, w, l, outputs, kit="sky130A", layout=None, name=None):
@@ -156,11 +154,10 @@ def mirror_1_to_n(device, w, l, outputs, kit="sky130A", layout=None, name=None):
         if role == "dummy":
             _tie_gate_to_drain(cell, row.gate_li[0]["top"], row.sd_li[1])
 
-    # Strap output drains above the gate line
+    # Pad the reference and output drains
     input_pad = mcon_column(cell, reference.sd_li[1])
     label(cell, "met1", "IN", input_pad)
     output_pads = [mcon_column(cell, row.sd_li[1]) for role, row in units if role == "output"]
-    strap = _output_strap(cell, output_pads, max(line.top, input_pad.top + METAL_SPACE))
 
     # Ring the row and drop every source and dummy drain into it
     inner, supply = _ring(cell, kind)
@@ -168,7 +165,11 @@ def mirror_1_to_n(device, w, l, outputs, kit="sky130A", layout=None, name=None):
         columns = row.sd_li if role == "dummy" else row.sd_li[:1]
         for column in columns:
             box(cell, "li1", column.left, inner.bottom - TAP_HEIGHT // 2, column.right, column.bottom + LI_OVERLAP)
-    ports = _ports(IN=input_pad, OUT=strap, **{SUPPLIES[kind]: supply})
+
+    # Route the output drains together
+    outputs = _join_outputs(cell, output_pads, inner)
+    ports = _ports(IN=input_pad, **{SUPPLIES[kind]: supply})
+    ports["OUT"] = [("met1", pad.to_dtype(tech.DBU)) for pad in outputs]
     return Structure(layout, cell, MODELS[device], ports)
 
 
@@ -220,10 +221,8 @@ def cascode_mirror(device, source_w, source_l, cascode_w, cascode_l, outputs=1, 
     box(cell, "met1", input_pad.left, input_line.bottom - M1_END, input_pad.right, input_pad.bottom + LI_OVERLAP)
     label(cell, "met1", "IN", input_pad)
 
-    # Strap output drains above the cascode gate line
+    # Pad the output drains
     output_pads = [mcon_column(cell, row.sd_li[2]) for role, row in units if role == "output"]
-    strap = _output_strap(cell, output_pads,
-                          max(bias_line.top, bias_pad.top + METAL_SPACE, input_pad.top + METAL_SPACE))
 
     # Tie each dummy's gates to its own diffusion
     dummies = [row for role, row in units if role == "dummy"]
@@ -241,7 +240,11 @@ def cascode_mirror(device, source_w, source_l, cascode_w, cascode_l, outputs=1, 
     for row in dummies:
         bar = row.gate_li[0]["bottom"]
         box(cell, "li1", bar.left, floor, bar.right, bar.top)
-    ports = _ports(IN=input_pad, OUT=strap, VCAS=bias_pad, **{SUPPLIES[kind]: supply})
+
+    # Route the output drains together
+    outputs = _join_outputs(cell, output_pads, inner)
+    ports = _ports(IN=input_pad, VCAS=bias_pad, **{SUPPLIES[kind]: supply})
+    ports["OUT"] = [("met1", pad.to_dtype(tech.DBU)) for pad in outputs]
     return Structure(layout, cell, MODELS[device], ports)
 
 

@@ -96,6 +96,12 @@ RULES = {
     "m2.6": (0.0676, "klayout"),
     "via2.1a_a": (0.2, "klayout"),
     "via2.2": (0.2, "klayout"),
+    "via2.4": (0.04, "klayout"),
+    "via2.5": (0.085, "klayout"),
+    "m3.1": (0.3, "klayout"),
+    "m3.2": (0.3, "klayout"),
+    "m3.4": (0.065, "klayout"),
+    "m3.6": (0.24, "klayout"),
     "LU.2": (15.0, "magic"),
 }
 

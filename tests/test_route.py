@@ -1,0 +1,318 @@
+# Grid router
+
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from kiepair import tech
+from kiepair.devices import nfet
+from kiepair.draw import label, layer, new_layout, write_gds
+from kiepair.route import METALS, STACK, TRACKS, VIAS, Net, Pin, RoutingError, port_pins, route
+
+CASES = Path(__file__).resolve().parent / "cases" / "router"
+CUTS = ("mcon", "via", "via2")
+VIAS_SPACE = {via.cut: via.space for via in VIAS.values()}
+
+
+def read_case(name):
+    with open(CASES / f"{name}.toml", "rb") as handle:
+        return tomllib.load(handle)
+
+
+def dbox(values):
+    return db.DBox(*values)
+
+
+def draw_case(case, name="case"):
+    """Draw a case's shapes and labels, and gather its nets."""
+    layout = new_layout()
+    cell = layout.create_cell(name)
+    for shape in case.get("shape", []):
+        shape_box = dbox(shape["box"]).to_itype(tech.DBU)
+        if "label" in shape:
+            label(cell, shape["layer"], shape["label"], shape_box)
+        else:
+            cell.shapes(layer(layout, shape["layer"])).insert(shape_box)
+    nets = []
+    for entry in case["net"]:
+        if "pins" in entry:
+            pins = [Pin(pin["layer"], dbox(pin["box"])) for pin in entry["pins"]]
+        else:
+            pins = port_pins(cell, entry["name"])
+        nets.append(Net(entry["name"], pins, entry.get("width")))
+    return layout, cell, nets
+
+
+def route_case(name, **options):
+    case = read_case(name)
+    layout, cell, nets = draw_case(case, name)
+    print(name, "nets", [(net.name, len(net.pins)) for net in nets])
+    before = drawn_before(cell, nets)
+    routed = route(cell, nets, area=dbox(case["area"]), **options)
+    return case, layout, cell, nets, routed, before
+
+
+def islands(cell):
+    """Trace the metal stack, returning the extractor and its regions."""
+    layout = cell.layout()
+    regions = {}
+    extractor = db.LayoutToNetlist(cell.name, layout.dbu)
+    for name in STACK:
+        index = layout.find_layer(*tech.LAYERS[name])
+        region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+        regions[name] = region.sized(-1) if name in CUTS else region
+        extractor.register(regions[name], name)
+        extractor.connect(regions[name])
+    for lower, upper in zip(STACK, STACK[1:]):
+        extractor.connect(regions[lower], regions[upper])
+    extractor.extract_netlist()
+    return extractor, regions
+
+
+def island_of(extractor, regions, pin):
+    found = extractor.probe_net(regions[pin.layer], pin.box.to_itype(tech.DBU).center())
+    assert found is not None, f"nothing under {pin}"
+    return found.cluster_id
+
+
+def check_joined(cell, nets):
+    """Every net on one island, and no two nets on the same one."""
+    extractor, regions = islands(cell)
+    seen = {}
+    for net in nets:
+        clusters = {island_of(extractor, regions, pin) for pin in net.pins}
+        print(net.name, "pins on", len(clusters), "island")
+        assert len(clusters) == 1, f"net {net.name} is split"
+        cluster = clusters.pop()
+        assert cluster not in seen, f"nets {seen.get(cluster)} and {net.name} are shorted"
+        seen[cluster] = net.name
+    return extractor, regions
+
+
+def drawn_before(cell, nets):
+    """Shapes of each layer drawn before routing, split into each net's own and the rest."""
+    extractor, regions = islands(cell)
+    own = {}
+    circuit = extractor.netlist().top_circuit()
+    for net in nets:
+        own[net.name] = {name: db.Region() for name in METALS}
+        for cluster in sorted({island_of(extractor, regions, pin) for pin in net.pins}):
+            for name in METALS:
+                own[net.name][name] += extractor.shapes_of_net(circuit.net_by_cluster_id(cluster), regions[name], True)
+
+    # Copy the layers, because a region read from a cell follows later edits of it
+    return {name: regions[name].sized(1 if name in CUTS else 0).merged() for name in STACK}, own
+
+
+def check_clearance(before, nets, routed):
+    """Every routed shape keeps its layer's spacing, square, from shapes of other nets and blockages."""
+    drawn, own = before
+    for net in nets:
+        for name in METALS:
+            mine = [shape.to_itype(tech.DBU) for metal, shape in routed[net.name].shapes if metal == name]
+            if not mine:
+                continue
+            others = drawn[name] - own[net.name][name]
+            for other in nets:
+                if other.name != net.name:
+                    others += db.Region([shape.to_itype(tech.DBU) for metal, shape in routed[other.name].shapes
+                                         if metal == name])
+            space = TRACKS[name].space
+            close = db.Region([shape.enlarged(space - 1, space - 1) for shape in mine]) & others
+            print(net.name, name, "shapes", len(mine), "within", space, "nm of another net:", close.count())
+            assert close.is_empty()
+
+    # Keep every routed cut its spacing from every other cut
+    for name in CUTS:
+        cuts = [shape.to_itype(tech.DBU) for net in nets for metal, shape in routed[net.name].shapes if metal == name]
+        every = db.Region(cuts) + drawn[name]
+        space = VIAS_SPACE[name]
+        for cut in cuts:
+            close = db.Region(cut.enlarged(space - 1, space - 1)) & (every - db.Region(cut))
+            assert close.is_empty(), f"{name} at {cut} is within {space} nm of another"
+        print(name, len(cuts), "routed cuts")
+
+
+@pytest.mark.parametrize("name", ["two_pin", "multi_pin", "blockage", "crossing", "supply_width", "near_cut", "rip_up", "joined_pins"])
+def test_case_routes(name):
+    case, layout, cell, nets, routed, before = route_case(name)
+    assert sorted(routed) == sorted(case["expect"]["routed"])
+    check_joined(cell, nets)
+    check_clearance(before, nets, routed)
+
+
+def test_wires_lie_on_tracks():
+    _, _, _, _, routed, _ = route_case("multi_pin")
+    for metal, shape in routed["A"].shapes:
+        if metal not in ("met2",):
+            continue
+        piece = shape.to_itype(tech.DBU)
+        centre = (piece.left + piece.right) // 2
+        print(metal, piece, "centre", centre)
+        assert centre % TRACKS["met2"].pitch == 0
+
+
+def test_supply_width():
+    _, _, _, _, routed, _ = route_case("supply_width")
+    widths = sorted({min(shape.width(), shape.height()) for metal, shape in routed["VDD"].shapes
+                     if metal in METALS})
+    print("VDD shape widths", widths)
+    assert widths and widths[0] >= 0.6 - 1e-9
+    signal = sorted({min(shape.width(), shape.height()) for metal, shape in routed["A"].shapes
+                     if metal in METALS})
+    print("A shape widths", signal)
+    assert signal[0] < 0.6
+
+
+def test_wire_leaving_pin_side_covers_pin():
+    _, _, _, nets, routed, _ = route_case("two_pin")
+    for pin in nets[0].pins:
+        below = [shape for metal, shape in routed["A"].shapes
+                 if metal == "met1" and shape.overlaps(pin.box) and shape.bottom < pin.box.bottom]
+        spans = [(shape.left, shape.right) for shape in below]
+        print("pin", pin.box, "wires out of its lower edge", spans)
+        assert below
+        assert any(shape.left <= pin.box.left and shape.right >= pin.box.right for shape in below)
+
+
+def test_joined_pins_need_no_wire():
+    _, _, _, nets, routed, _ = route_case("joined_pins")
+    print("A shapes", len(routed["A"].shapes), "B shapes", len(routed["B"].shapes))
+    assert routed["B"].shapes == []
+
+    # Reach the third pin of A once, from whichever joined pin is nearer
+    third = nets[0].pins[-1].box
+    assert all(shape.left >= 2.0 for metal, shape in routed["A"].shapes)
+    assert any(shape.overlaps(third) for metal, shape in routed["A"].shapes)
+
+
+def test_blocked_pin_goes_round():
+    case, _, cell, _, routed, _ = route_case("blockage")
+    plate = dbox(case["shape"][-1]["box"])
+    over = [shape for metal, shape in routed["A"].shapes if metal == "met2" and shape.overlaps(plate)]
+    print("met2 of A over the plate", over)
+    assert over == []
+
+
+def test_impossible_net_names_net_and_pin():
+    case = read_case("impossible")
+    layout, cell, nets = draw_case(case)
+    with pytest.raises(RoutingError) as caught:
+        route(cell, nets, area=dbox(case["area"]))
+    error = caught.value
+    print(error)
+    assert error.net == case["expect"]["net"]
+    assert [[round(value, 3) for value in (pin.box.left, pin.box.bottom, pin.box.right, pin.box.top)]
+            for pin in error.pins] == case["expect"]["unconnected"]
+    assert "net A could not be routed" in str(error)
+    assert "met1 (5.000, 0.500; 5.230, 1.500)" in str(error)
+
+
+def test_failed_net_is_ripped_up_and_retried():
+    case = read_case("rip_up")
+    layout, cell, nets = draw_case(case)
+    shapes = cell.bbox(), sum(cell.shapes(index).size() for index in layout.layer_indexes())
+    with pytest.raises(RoutingError) as caught:
+        route(cell, nets, area=dbox(case["area"]), retries=0)
+    print("without a retry:", caught.value)
+    assert caught.value.net in case["expect"]["routed"]
+
+    # Leave the cell as it was when routing fails
+    assert (cell.bbox(), sum(cell.shapes(index).size() for index in layout.layer_indexes())) == shapes
+
+    # Route every net with the retries
+    _, layout, cell, nets, routed, _ = route_case("rip_up")
+    check_joined(cell, nets)
+
+
+@pytest.mark.parametrize("name", ["off_grid", "unknown_layer"])
+def test_bad_pin_refused(name):
+    case = read_case(name)
+    layout, cell, nets = draw_case(case)
+    with pytest.raises(ValueError, match=case["expect"]["match"]) as caught:
+        route(cell, nets, area=dbox(case["area"]))
+    print(caught.value)
+
+
+def test_same_input_same_shapes(tmp_path):
+    runs = []
+    for index in range(2):
+        _, layout, cell, _, routed, _ = route_case("crossing")
+        path = tmp_path / f"crossing{index}.gds"
+        write_gds(layout, path)
+        runs.append(({name: result.shapes for name, result in routed.items()}, path.read_bytes()))
+    print("shapes", {name: len(shapes) for name, shapes in runs[0][0].items()})
+    assert runs[0][0] == runs[1][0]
+    assert runs[0][1] == runs[1][1]
+
+
+def test_pins_from_labelled_device_ports():
+    layout = new_layout()
+    top = layout.create_cell("pair_of_devices")
+    first = nfet(1.0, 0.5, name="left_device", layout=layout)
+    second = nfet(1.0, 0.5, name="right_device", layout=layout)
+    top.insert(db.CellInstArray(first.cell.cell_index(), db.Trans(0, 0)))
+    top.insert(db.CellInstArray(second.cell.cell_index(), db.Trans(6000, 0)))
+
+    # Join the left drain to the right gate, both found by their labels
+    drains = [pin for pin in port_pins(top, "D") if pin.box.right < 6]
+    gates = [pin for pin in port_pins(top, "G") if pin.box.left > 5]
+    print("drain", drains, "gate", gates)
+    assert len(drains) == 1 and len(gates) == 1
+    area = top.dbbox().enlarged(1.0, 1.0)
+    routed = route(top, [Net("X", drains + gates)], area=area)
+    check_joined(top, [Net("X", drains + gates)])
+    assert routed["X"].shapes
+
+
+def test_label_without_pin_refused():
+    layout = new_layout()
+    cell = layout.create_cell("empty")
+    label(cell, "met1", "A", db.Box(0, 0, 230, 2000))
+    with pytest.raises(ValueError, match="no pin labelled B"):
+        port_pins(cell, "B")
+
+
+BAD_NETS = {
+    "no pins": ([Net("A", [])], "net A has no pins"),
+    "same name twice": ([Net("A", [Pin("met1", db.DBox(0, 0, 0.23, 2))]),
+                         Net("A", [Pin("met1", db.DBox(0, 0, 0.23, 2))])], "net names must differ"),
+    "pins not a list": ([Net("A", "met1")], "pins of net A must be a list"),
+    "pin not a box": ([Net("A", [("met1", (0, 0, 1, 1))])], "must be a DBox"),
+    "pin off the 5 nm grid": ([Net("A", [Pin("met1", db.DBox(0, 0, 0.231, 2))])], "off the 5 nm"),
+    "empty name": ([Net("", [Pin("met1", db.DBox(0, 0, 0.23, 2))])], "non-empty string"),
+    "net not a net": (["A"], "must be a Net"),
+    "undrawn pin": ([Net("A", [Pin("met1", db.DBox(3, 3, 3.23, 5))])], "covers no drawn met1"),
+    "pin outside the area": ([Net("A", [Pin("met1", db.DBox(0, 0, 0.23, 2))])], "outside the routing area"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BAD_NETS))
+def test_bad_nets_refused(case):
+    nets, words = BAD_NETS[case]
+    layout = new_layout()
+    cell = layout.create_cell("bad")
+    cell.shapes(layer(layout, "met1")).insert(db.Box(0, 0, 230, 2000))
+    area = db.DBox(2, 2, 8, 8) if case == "pin outside the area" else db.DBox(-1, -1, 8, 8)
+    print(case, "must name", repr(words))
+    with pytest.raises(ValueError, match=words):
+        route(cell, nets, area=area)
+
+
+def test_shorted_nets_refused():
+    layout = new_layout()
+    cell = layout.create_cell("shorted")
+    cell.shapes(layer(layout, "met1")).insert(db.Box(0, 0, 5000, 230))
+    nets = [Net("A", [Pin("met1", db.DBox(0, 0, 0.23, 0.23))]), Net("B", [Pin("met1", db.DBox(4, 0, 4.23, 0.23))])]
+    with pytest.raises(ValueError, match="nets A and B are already joined"):
+        route(cell, nets, area=db.DBox(-1, -1, 6, 2))
+
+
+@pytest.mark.parametrize("retries", [-1, 1.5, True, "3"])
+def test_bad_retries_refused(retries):
+    case = read_case("two_pin")
+    layout, cell, nets = draw_case(case)
+    with pytest.raises(ValueError, match="retries"):
+        route(cell, nets, area=dbox(case["area"]), retries=retries)
