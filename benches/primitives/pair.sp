@@ -15,7 +15,7 @@ Ega ga cm diff 0 0.5
 Egb gb cm diff 0 -0.5
 xdut da db ga gb s 0 nfet_pair
 
-.dc Vdiff -1m 1m 10u
+.dc Vdiff -20m 20m 10u
 
 .control
 set num_threads=1
