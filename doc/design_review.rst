@@ -4,7 +4,9 @@ Design review
 This table is the result of the design review of the kiepair plan. The first
 round (R1 to R10) was held before any design work began. The second round
 (R11 to R17) read the library specification and the next steps of the order
-of work and ran schematic and extracted simulations. Each fix is carried in
+of work and ran schematic and extracted simulations. The third round (R18 to
+R23) read the steps from the router to the dac6 array and the switch
+drivers, and ran short schematic simulations. Each fix is carried in
 the kiepair architecture plan, and the figures in the failing cases are the
 design review's own hand calculations and ngspice runs.
 
@@ -258,6 +260,82 @@ architecture plan, section Order of work, that will add it.
        the CI run time page. The settle bench is not built yet. It comes in
        step 6 of the order of work (switch pairs, drivers and the whole
        dac6 layout with its benches).
+   * - R18
+     - The centroid test took its centre from the bounding box of every unit
+       and dummy cell. The bias slice sits inside the array's ring along its
+       lower edge and carries dummy units of its own, so the centre drops by
+       about 2 um, every bit misses the 5 nm tolerance on a clean build and
+       the dummy-row fault can't pass its clean copy.
+     - high
+     - The centre is that of the dummy ring, found by connectivity as the
+       dummies within one unit pitch of a traced bit unit, and the test
+       asserts that every ring position holds one.
+     - The centroid test and its dummy-row fault. Neither is built yet. They
+       come with the unit array in step 3 and with the dac6 array in step 5
+       of the order of work.
+   * - R19
+     - Sizing allowed a redraw only where a binding row's margin improved,
+       while the unit cell sets the array's area and a smaller source
+       spends DNL margin (a 2/4 source saves about 1,600 um2 for about
+       1.7 percent unit sigma). More reference units chosen for noise also
+       weaken the open reference cascode fault from N = 21.
+     - medium
+     - size_unit returns a table of candidate units with their predicted
+       DNL, INL and cell area, and the study records the choice and what it
+       does to that fault.
+     - The sizing study and its tests. Neither is built yet. They come in
+       step 4 of the order of work (ACM equations, fits and sizing code).
+   * - R20
+     - ``make test`` rebuilt every cell, the build test built three more
+       times and every planted fault rebuilt its copy, so the dac6 array
+       would be routed about 17 times a CI run.
+     - medium
+     - ``make test`` reuses the build of ``make``, the build tests share
+       their builds, each fault builds only its own configuration, and the
+       router's time on the largest routed cell is recorded with the count
+       of builds per CI run.
+     - ``python3 -m kiepair.route`` times the router on the routed library
+       cells, and the kiepair user guide, section Router, gives its figure
+       with the seven builds of the library cells in a CI run. The dac6
+       array, the largest routed cell to come, is not built yet. It comes
+       in step 5 of the order of work.
+   * - R21
+     - The plan's settle bench window was 100 ns before and 400 ns after
+       the step. At a 10 ps step that is 50,000 time points against 4,000
+       for 200 ns at 50 ps, which explains most of a factor of 16 in run
+       time.
+     - medium
+     - 5 ns before and 150 ns after the step, a step of at most 50 ps, only
+       the measured vectors saved, and settle_ns equal to the window's
+       length when the output is still outside the band at its end.
+     - The settle bench and its recorded time. It is not built yet. It
+       comes in step 6 of the order of work.
+   * - R22
+     - A 10 um unit pitch is 21.74 met2 pitches, so each column's drain pad
+       sits at another offset from the tracks, and the pad is narrower than
+       the met1 that a via needs. A router that takes on the grid to mean
+       on a track node refuses about half the units, and one that accepts
+       every pin can't fail its off-grid test.
+     - low
+     - A pin is on the grid when a track of its own layer crosses it, and
+       the router draws a stub along that track to the first via site, with
+       the via's landing pad. A pin that no track crosses is refused.
+     - The router follows this rule. tests/test_route.py routes pins at
+       several offsets from the tracks and refuses the off-grid pin of
+       tests/cases/router/off_grid.toml. The test on one row of 11 dac6
+       units is not written yet. It comes with the unit array in step 3 of
+       the order of work.
+   * - R23
+     - R15's fix asked for a driver crossing above N_k plus the threshold
+       of the switch. For the bit-5 switch that is 1.86, 1.67 and 2.05 V
+       (tt, ss, ff), above the supply at every corner, so no driver whose
+       high level stays at or below VDD can meet it.
+     - medium
+     - The criterion is the dip of N_5, at most 50 mV on both edges at
+       every corner, printed by the settle bench beside the crossing
+       voltage.
+     - The settle bench and its own row. Neither is built yet. They come in
+       step 6 of the order of work.
 
 The budgets that the design review recomputed for headroom, compliance,
 settling, DNL and INL, and area all held against their limits.

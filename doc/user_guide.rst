@@ -4,8 +4,9 @@ kiepair user guide
 kiepair is a Python library on klayout.db that draws SKY130 nfet_01v8 and
 pfet_01v8 devices from the kit's layer rules, together with p+ tap strips,
 substrate rings and n-well rings, the matched structures made of them
-(matched pairs, 1:N mirrors and cascoded mirrors), and the cells of dac6, a
-6-bit current-steering DAC. A device can be drawn as a whole cell, its fingers
+(matched pairs, 1:N mirrors and cascoded mirrors), a grid router on li1 and
+metal 1 to 3 that wires them, and the cells of dac6, a 6-bit current-steering
+DAC. A device can be drawn as a whole cell, its fingers
 strapped in met1, its terminals labelled and its ring around it, ready for DRC
 and LVS on its own, and every structure is drawn in its own ring in the same
 way. Every layout is drawn in code. Every schematic is written by its own script from the
@@ -293,17 +294,19 @@ and the schematics leave them out.
      - Ports
      - Area (um2)
    * - nfet_mirror4
-     - 1:4 nfet_01v8 mirror of 2/2 units in a substrate ring
+     - 1:4 nfet_01v8 mirror of 2/2 units in a substrate ring, output
+       drains joined by the router
      - IN, OUT, VSS
-     - 95.614
+     - 92.783
    * - pfet_mirror4
-     - 1:4 pfet_01v8 mirror of 2/2 units in an n-well ring
+     - 1:4 pfet_01v8 mirror of 2/2 units in an n-well ring, output
+       drains joined by the router
      - IN, OUT, VDD
-     - 99.49
+     - 96.644
    * - nfet_cascode
      - cascoded 1:1 nfet_01v8 mirror, 2/2 sources, 2/1 cascodes
      - IN, OUT, VCAS, VSS
-     - 89.487
+     - 83.997
    * - nfet_pair
      - nfet_01v8 pair of two 2/1 fingers a side, ABBA
      - DA, DB, GA, GB, S, VSS
@@ -311,41 +314,60 @@ and the schematics leave them out.
 
 Each row below was measured by ``signoff run signoff/primitives.toml`` on the
 extracted netlists (parasitics rc) at the corners tt, ss and ff, and the
-results are given in that corner order.
+results are given in that corner order. The rows hold the systematic error
+of the layout, which matching sets far below the spread that device mismatch
+gives each part. The last column is the standard deviation of the same
+figure over 100 fixed-seed mismatch samples of the extracted cell at tt,
+from ``signoff sim signoff/primitives.toml BENCH --samples 100``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 40 30
+   :widths: 14 12 36 22 16
 
    * - Row
      - Limit
      - Bench
      - Result at tt, ss, ff
+     - Mismatch sigma at tt
    * - mirror_error
      - within 0.5 %
      - benches/primitives/mirror.sp: 2 uA into IN, OUT held at V(IN) by a
        controlled source, Iout / (4 Iin) - 1
-     - -0.0042, -0.0036, -0.0049 %
+     - -0.0046, -0.0038, -0.0053 %
+     - 3.02 %
    * - pmirror_error
      - within 0.5 %
      - benches/primitives/pmirror.sp: the same with 2 uA out of IN
-     - -0.0020, -0.0017, -0.0023 %
+     - -0.0020, -0.0017, -0.0024 %
+     - 2.54 %
    * - cascode_rout
      - at least 10 MOhm
      - benches/primitives/cascode.sp: 5 uA into IN, VCAS at 1.0 V, OUT swept
        from 1.0 to 1.4 V, slope between 1.15 and 1.25 V
-     - 73.9, 41.0, 112.8 MOhm
+     - 74.0, 41.0, 112.9 MOhm
+     - 6.74 MOhm (58.3 to 94.4 MOhm)
    * - cascode_error
      - within 1 %
      - the same sweep, Iout / Iin - 1 at OUT = 1.2 V
      - 0.147, 0.279, 0.095 %
+     - 2.33 %
    * - pair_offset
      - within 100 uV
      - benches/primitives/pair.sp: 10 uA tail, drains held at 1.2 V, gates
        at a mid-supply common mode (VDD / 2), difference swept over plus and
-       minus 1 mV in 10 uV steps, zero crossing of I(DA) - I(DB) by linear
+       minus 20 mV in 10 uV steps, zero crossing of I(DA) - I(DB) by linear
        interpolation
      - 0.20, -0.24, 0.21 uV
+     - 3.09 mV
+
+The pair's sigma agrees with the kit's matching constant. Each 2/1 finger
+draws a VT offset of 3.356 mV / sqrt(2) times the geometry factor of 1.18,
+or 2.80 mV, and the difference of two sides of two fingers each has the same
+sigma of 2.80 mV, 10 percent under the 3.09 mV of the run. The pair bench
+swept only 1 mV either side of zero before, so 70 of 100 mismatch samples
+found no crossing. Its sweep now spans 20 mV either side, about six sigma,
+and every sample crossed, while the 10 uV step keeps the systematic figure
+as it was.
 
 On the schematics (``signoff sim signoff/primitives.toml BENCH --schematic``
 at each corner) both mirror errors stay below 0.00003 % and the pair offset
@@ -355,12 +377,12 @@ adds. The cascode error is almost the same on the schematic (0.142, 0.274 and
 output cascode. Its output resistance is lowest at ss and 125 C.
 
 The configuration plants a second fault for the mirrors. The patch
-tests/faults/mirror_output_open.patch leaves the first output unit of every
-1:N mirror and cascoded mirror off the OUT strap, so its drain floats and
-nfet_mirror4 carries
-three units of output current. spec:mirror_error must then fail, and it
-gives -25.0 % at tt in ``signoff sim signoff/primitives.toml mirror`` on the
-patched copy.
+tests/faults/mirror_output_open.patch leaves the OUT label off the first
+output drain of every 1:N mirror and cascoded mirror with more than one
+output, so the router leaves that drain off the OUT net, it floats, and
+nfet_mirror4 carries three units of output current. spec:mirror_error must
+then fail, and it gives -25.0 % at tt in ``signoff sim
+signoff/primitives.toml mirror`` on the patched copy.
 
 The array_error row waits for the unit array and stays in signoff/pending.
 
@@ -453,8 +475,9 @@ same for every unit, and only the wiring above them differs.
 draws a 1:N mirror of units ``w`` by ``l`` um with ``outputs`` output units
 (1 to 16) and the reference unit in the middle of one row. Gate contacts
 are on top, and an li1 line joins every active gate bar, to which the
-reference drain is tied. The output drains rise in met1 to the OUT strap
-above the gate line, and the sources drop in li1 into the ring.
+reference drain is tied. The sources drop in li1 into the ring. Each output
+drain carries a met1 pad labelled OUT, and after the ring is drawn the router
+joins the pads inside it, as described under Router.
 
 .. list-table::
    :header-rows: 1
@@ -465,7 +488,8 @@ above the gate line, and the sources drop in li1 into the ring.
    * - IN
      - met1 pad on the reference drain, which is also every gate
    * - OUT
-     - met1 strap above the row, joining every output drain
+     - met1 pad on every output drain, each labelled OUT, joined by the
+       router
    * - VSS or VDD
      - met1 of the ring's lower side, joining every source
 
@@ -476,8 +500,9 @@ contacted in every unit. The source gates are contacted below the row and
 joined in li1 to the reference cascode drain, which is the low-voltage
 cascode connection, so the cascode gates take their own bias on VCAS. The
 cascode gates are contacted above the row and joined in li1. Sources drop in
-met1 into the ring. The two widths may differ, in which case the diffusion
-steps between the gates.
+met1 into the ring, and the output cascode drains are labelled OUT and
+joined by the router as in the 1:N mirror. The two widths may differ, in
+which case the diffusion steps between the gates.
 
 .. list-table::
    :header-rows: 1
@@ -489,7 +514,8 @@ steps between the gates.
      - met1 pad on the reference cascode drain, which is also every source
        gate
    * - OUT
-     - met1 strap above the row, joining every output cascode drain
+     - met1 pad on every output cascode drain, each labelled OUT, joined by
+       the router
    * - VCAS
      - met1 pad on the cascode gate line, above the reference middle node
    * - VSS or VDD
@@ -675,6 +701,193 @@ It prints each finding and ends with ``supply check PASS`` (exit 0),
 ``supply check FAIL`` (exit 1) or ``supply check ERROR`` (exit 2). The
 n-taps are held against VDD unless you name another supply, and
 ``--no-supply`` states that the cell has no supply net at all.
+
+Router
+------
+
+``kiepair.route`` draws the wires between the labelled pins of a cell on a
+grid of tracks. The tracks of every layer lie at whole multiples of its pitch
+from the cell's origin, and a wire has the layer's minimum width unless its
+net is given a wider one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 16 16 44
+
+   * - Layer
+     - Pitch (um)
+     - Wire width (um)
+     - Spacing (um)
+     - Direction
+   * - li1
+     - 0.34
+     - 0.17 (li.1)
+     - 0.17 (li.3)
+     - both, at four times the cost per length, so it takes only short jogs
+   * - met1
+     - 0.34
+     - 0.14 (m1.1)
+     - 0.14 (m1.2)
+     - horizontal
+   * - met2
+     - 0.46
+     - 0.14 (m2.1)
+     - 0.14 (m2.2)
+     - vertical
+   * - met3
+     - 0.68
+     - 0.3 (m3.1)
+     - 0.3 (m3.2)
+     - horizontal
+
+The nodes of a layer lie where its tracks cross the tracks of the layers
+above and below it. A via joins two neighbouring layers at a node, and a
+stack is a column of vias at one node. Each cut has one landing pad on each
+of its metals, longer along the metal's own direction, and a via costs as
+much as 0.7 um of wire.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 18 26 26
+
+   * - Cut
+     - Size (um)
+     - Spacing (um)
+     - Lower pad (um)
+     - Upper pad (um)
+   * - mcon
+     - 0.17 (ct.1_a)
+     - 0.19 (ct.2)
+     - li1 0.17 by 0.17
+     - met1 0.23 by 0.29 (791_m1.4, m1.5)
+   * - via
+     - 0.15 (via.1a_a)
+     - 0.17 (via.2)
+     - met1 0.26 by 0.32 (via.4a, via.5a)
+     - met2 0.26 by 0.32 (m2.4, m2.5)
+   * - via2
+     - 0.2 (via2.1a_a)
+     - 0.2 (via2.2)
+     - met2 0.28 by 0.37 (via2.4, via2.5)
+     - met3 0.33 by 0.33 (m3.4)
+
+These pads also meet every minimum area rule without a check of their own.
+The smallest pieces are a via pad alone on met1 (0.26 by 0.32 um against
+0.083 um2 of m1.6) and one met3 step between two via2 pads (0.3 by 0.79 um
+against 0.24 um2 of m3.6).
+
+``kiepair.route.route(cell, nets, area=None, retries=3)`` routes the nets and
+draws their shapes into ``cell``. Each entry of ``nets`` is a
+``Net(name, pins, width=None)`` or a ``(name, pins)`` pair, and each pin is a
+``Pin(layer, box)`` or a ``(layer, DBox)`` pair in um on li1, met1, met2 or
+met3, the form of the ports and terminals that the structures and devices
+return. ``kiepair.route.port_pins(cell, name)`` returns the pin shape under
+every label ``name`` of the cell and of its instances, so you can route
+between the labelled ports of placed cells. ``width`` in um widens every
+wire, stub and pad of a supply net. ``area`` is a DBox in um that every wire
+keeps inside, by default the extent of the cell. The call returns a
+dictionary of ``Routed`` results, whose ``shapes`` list the wires, pads,
+stubs, fills and cuts of each net as ``(layer, DBox)`` pairs in um.
+
+A pin is on the grid when a track of its own layer crosses it, wherever the
+pin sits between the tracks. The router then draws a stub along that track
+from the pin to the nearest via site on either side, or starts at a via site
+inside the pin. Where the wire sticks out of the pin across its track, it
+covers the pin's whole length, because a wire that ended inside the pin
+would leave a neck narrower than the width rule at the pin's edge. A pin
+that no track of its layer crosses is refused as off the grid.
+
+Every shape drawn in the cell before the call is a blockage. The router
+traces each pin through li1, mcon, met1, via, met2, via2 and met3 to find
+the shapes of its own net, and a wire, stub or pad keeps its layer's spacing
+from every other shape, which is measured as a square around the shape, so
+it is never less than the rule's distance. A cut keeps the cut spacing from
+every other cut, including the cuts of its own net. Gaps narrower than the
+spacing between the shapes of one net are filled after routing. Pins that
+drawn shapes already join count as one, so such a net needs no wire.
+
+Each net is routed as a tree. An A* search over the three-layer-plus-li1
+grid runs from the tree to the nearest pin not yet reached, until every pin
+is joined. Nets with a width go first, then the rest in the order given.
+When a net fails, everything routed so far is ripped up and the failed net
+is routed first, at most ``retries`` times, and then the call raises
+``RoutingError``. Its ``net`` and ``pins`` attributes, and its message,
+give the net and the pins it left unconnected. A failed call draws nothing.
+There is no random choice, and ties are broken by node coordinates, so the
+same input always gives the same shapes, and the byte-compare test of the
+build covers every routed cell.
+
+The call raises ValueError for a pin off the grid, a pin on another layer
+(met4 or poly, say), a pin off the 5 nm grid, outside ``area`` or over no
+drawn shape of its layer, a net without pins, two nets with one name, two
+nets already joined by drawn shapes, a label that no pin shape carries, and
+a bad ``retries``.
+
+The tests in tests/test_route.py route the cases of tests/cases/router: two
+pins, four pins on four layers, a pin in a cup of another net under a met2
+plate, two crossing nets, a supply of 0.6 um beside a signal, a pin next to
+a via of its own net, three nets that only route after a rip-up, and pins
+already joined. Each must route with every net on one island, no two nets
+joined, and every routed shape its layer's spacing from the shapes of other
+nets. A pin shut in on every layer must raise RoutingError naming its net
+and pin, and a pin off the grid or on met4 must raise ValueError.
+
+Routed cells
+~~~~~~~~~~~~
+
+``mirror_1_to_n`` and ``cascode_mirror`` label every output drain pad OUT
+and route the OUT net inside the ring after the ring and the source drops
+are drawn, so the ring, the gate lines and the IN pad are blockages. In
+nfet_mirror4 and pfet_mirror4 the output pads beside each other are joined
+on met1, and the route crosses over the reference on met3. The signed-off
+figures of both cells are under Library structure cells.
+
+The matched pair keeps its fixed straps. At 0.42/0.15 its five drain and
+source pads are 0.37 um high and 0.52 um apart, so a single met1 track
+crosses them and no via site keeps m1.2 from the next pad. A trial that
+routed the pair's sources and A drains raised RoutingError on the sources
+at that size.
+
+The routed cells were tried beyond signoff/primitives.toml in one
+``signoff run --only drc,lvs`` of 59 throw-away cells outside the project:
+the seven routable cases above, nfet and pfet mirrors of 0.42/0.15, 1/0.5
+and 2/2 units with 1, 2, 3, 5, 8 and 16 outputs and of 5/1 units with 1 to 5
+outputs, and cascoded mirrors of 2/2 with 2/1, 2/8 with 2.4/0.5, 0.42/0.15
+throughout and 1/1 with 2/0.5, with two to four outputs. KLayout's deck and
+Magic's full rules found no fault, and LVS matched all 52 cells that have a
+schematic. The first such run had found width faults (m1.1) where a wire
+left a pin across its edge, which the covering wire described above now
+prevents, and tests/test_route.py::test_wire_leaving_pin_side_covers_pin
+holds it. CI does not repeat these runs.
+
+``python3 -m kiepair.route`` times the router on the routed library cells,
+each drawn five times, and prints the least time. On one core (``taskset -c
+0``) it gave the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Cell
+     - Router (ms)
+     - Whole cell (ms)
+   * - nfet_mirror4
+     - 37.4
+     - 43.0
+   * - pfet_mirror4
+     - 37.3
+     - 43.0
+   * - nfet_cascode
+     - 4.1
+     - 9.4
+   * - 1:16 nfet mirror of 2/2 units, the largest routed cell
+     - 138.1
+     - 152.2
+
+A CI run builds the library cells seven times: ``make``, three builds in
+tests/test_build.py, one in tests/test_primitives.py and one in each of the
+two planted faults of signoff/primitives.toml. With about 79 ms of routing
+in each build, routing takes about 0.6 s of a CI run.
 
 Unit bench
 ----------

@@ -10,6 +10,7 @@ from kiepair import tech
 from kiepair.devices import nfet
 from kiepair.draw import label, layer, new_layout, write_gds
 from kiepair.route import METALS, STACK, TRACKS, VIAS, Net, Pin, RoutingError, port_pins, route
+from kiepair.route.__main__ import CELLS, main, time_cell
 
 CASES = Path(__file__).resolve().parent / "cases" / "router"
 CUTS = ("mcon", "via", "via2")
@@ -316,3 +317,31 @@ def test_bad_retries_refused(retries):
     layout, cell, nets = draw_case(case)
     with pytest.raises(ValueError, match="retries"):
         route(cell, nets, area=dbox(case["area"]), retries=retries)
+
+
+# Router time command
+
+def test_timing_prints_every_routed_cell(capsys):
+    assert main(["--repeat", "1"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    assert [line.split(":")[0] for line in lines] == list(CELLS)
+    for line in lines:
+        router, whole = _times(line)
+        assert 0 < router <= whole
+
+
+def _times(line):
+    words = line.split()
+    return float(words[2]), float(words[5])
+
+
+@pytest.mark.parametrize("repeat", ["0", "-1", "two"])
+def test_timing_refuses_bad_repeat(repeat):
+    with pytest.raises(SystemExit):
+        main(["--repeat", repeat])
+
+
+def test_timing_refuses_cell_without_router():
+    with pytest.raises(RuntimeError, match="without a call of the router"):
+        time_cell(lambda: None, 1)
