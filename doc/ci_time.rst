@@ -16,25 +16,29 @@ of any one process of the run, as GNU time reports it.
      - Peak memory
    * - ``taskset -c 0,1 bash .ci/run`` on a fresh clone, HOME an empty
        folder, the machine's Python with the packages already installed
-     - ``make``, ``make test`` (484 tests and the ring check of twelve
+     - ``make``, ``make test`` (523 tests and the ring check of twelve
        library cells), ``signoff run signoff/dac6.toml`` with drc, lvs and pex of dac6_unit
        and dac6_bias and the unit bench at tt, ss and ff, and ``signoff run
        signoff/primitives.toml`` with drc, lvs and pex of eight device cells
-       and four structure cells, the mirror, pmirror, cascode and pair
-       benches at tt, ss and ff, and two planted faults
-     - 25.3 s
-     - 408 MB
+       and four structure cells, two of them routed, the mirror, pmirror,
+       cascode and pair benches at tt, ss and ff, and two planted faults
+     - 26.8 s
+     - 412 MB
    * - the same in a new virtual environment that held only pip and
        setuptools
      - the same, after ``make`` had downloaded and installed klayout, pytest
        and pytest's own dependencies
-     - 26.0 s
+     - 29.3 s
      - 411 MB
 
 Both runs ended in ``SIGNOFF OPEN`` for both configurations, with every
-failing item on the pending list.
+failing item on the pending list. The router adds about 0.6 s of the run, as
+the kiepair user guide, section Router, works out from the time of each
+routed cell and the seven builds of the library cells.
 
-Earlier runs of the same kind give the growth. With the eight device cells
-alone and 398 tests, the two runs took 21.1 s and 19.9 s with a peak of
-412 MB. When CI signed off dac6 alone with 234 tests, they took 11.4 s and
-15.0 s with a peak of 412 MB and 410 MB.
+Earlier runs of the same kind give the growth. Before the router, with 484
+tests and the structure cells, the two runs took 25.3 s and 26.0 s with a
+peak of 408 MB and 411 MB. With the eight device cells alone and 398 tests,
+they took 21.1 s and 19.9 s with a peak of 412 MB. When CI signed off dac6
+alone with 234 tests, they took 11.4 s and 15.0 s with a peak of 412 MB and
+410 MB.

@@ -49,14 +49,14 @@ folder.
    * - Command
      - Wall time and result
    * - ``make``
-     - 2.9 s, including the download and install of klayout, pytest and
+     - 3.1 s, including the download and install of klayout, pytest and
        pytest's own dependencies
    * - ``make test``
-     - 7.3 s, 484 tests passed and every library cell ring closed
+     - 9.9 s, 523 tests passed and every library cell ring closed
    * - ``pip install -e .`` (another new environment)
      - 4.0 s, after which ``import kiepair`` works from any folder
    * - ``bash .ci/run`` (a third new environment, under ``taskset -c 0,1``)
-     - 26.0 s, ending in ``SIGNOFF OPEN`` for both configurations
+     - 29.3 s, ending in ``SIGNOFF OPEN`` for both configurations
 
 Building and sign-off
 ---------------------
