@@ -86,3 +86,15 @@ def read_layout(path):
 
 def region(cell, name):
     return db.Region(cell.begin_shapes_rec(layer(cell.layout(), name)))
+
+
+def trace_stack(cell_name, dbu, regions, stack):
+    """Extract the islands of regions, each layer of stack joined to the next."""
+    extractor = db.LayoutToNetlist(cell_name, dbu)
+    for name in stack:
+        extractor.register(regions[name], name)
+        extractor.connect(regions[name])
+    for lower, upper in zip(stack, stack[1:]):
+        extractor.connect(regions[lower], regions[upper])
+    extractor.extract_netlist()
+    return extractor

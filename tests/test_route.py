@@ -8,7 +8,7 @@ import pytest
 
 from kiepair import tech
 from kiepair.devices import nfet
-from kiepair.draw import label, layer, new_layout, write_gds
+from kiepair.draw import label, layer, new_layout, trace_stack, write_gds
 from kiepair.route import METALS, STACK, TRACKS, VIAS, Net, Pin, RoutingError, port_pins, route
 from kiepair.route.__main__ import CELLS, main, time_cell
 
@@ -59,17 +59,11 @@ def islands(cell):
     """Trace the metal stack, returning the extractor and its regions."""
     layout = cell.layout()
     regions = {}
-    extractor = db.LayoutToNetlist(cell.name, layout.dbu)
     for name in STACK:
         index = layout.find_layer(*tech.LAYERS[name])
         region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
         regions[name] = region.sized(-1) if name in CUTS else region
-        extractor.register(regions[name], name)
-        extractor.connect(regions[name])
-    for lower, upper in zip(STACK, STACK[1:]):
-        extractor.connect(regions[lower], regions[upper])
-    extractor.extract_netlist()
-    return extractor, regions
+    return trace_stack(cell.name, layout.dbu, regions, STACK), regions
 
 
 def island_of(extractor, regions, pin):

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from kiepair import tech
-from kiepair.draw import check_cell, layer
+from kiepair.draw import check_cell, layer, trace_stack
 
 METALS = ("li1", "met1", "met2", "met3")
 
@@ -307,14 +307,8 @@ class _Router:
 
         # Trace every pin through the metal stack to find the shapes of its net.
         # Cuts shrink by one database unit, so that shapes that only touch stay apart.
-        l2n = db.LayoutToNetlist(self.cell.name, self.layout.dbu)
         regions = {name: layers[name].sized(-1) if name in CUTS else layers[name] for name in STACK}
-        for name in STACK:
-            l2n.register(regions[name], name)
-            l2n.connect(regions[name])
-        for lower, upper in zip(STACK, STACK[1:]):
-            l2n.connect(regions[lower], regions[upper])
-        l2n.extract_netlist()
+        l2n = trace_stack(self.cell.name, self.layout.dbu, regions, STACK)
         owners = {}
         self.islands = {}
         for net in self.nets:

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from kiepair.draw import read_layout
+from kiepair.draw import read_layout, trace_stack
 from kiepair.tech import LAYERS
 
 STACK = ("licon1", "li1", "mcon", "met1", "via", "met2", "via2", "met3")
@@ -73,13 +73,7 @@ class SupplyCheck:
             raise SupplyCheckError(f"cell {self.cell.name} has taps but no metal")
 
         # extract metal islands
-        l2n = kdb.LayoutToNetlist(self.cell.name, self.layout.dbu)
-        for name in STACK:
-            l2n.register(regions[name], name)
-            l2n.connect(regions[name])
-        for lower, upper in zip(STACK, STACK[1:]):
-            l2n.connect(regions[lower], regions[upper])
-        l2n.extract_netlist()
+        l2n = trace_stack(self.cell.name, self.layout.dbu, regions, STACK)
         self._l2n = l2n
         self._regions = regions
 
