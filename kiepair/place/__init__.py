@@ -113,11 +113,14 @@ def _tie_gate_to_drain(cell, bar, drain):
 
 
 def _join_outputs(cell, pads, inner):
-    """Label every output drain pad OUT and join the pads with the router inside the ring."""
+    """Label every output drain pad OUT and join the pads with the router inside the ring.
+
+    Returns the OUT port as a list of (layer, DBox) pads in um.
+    """
     for pad in pads:
         label(cell, "met1", "OUT", pad)
     route(cell, [Net("OUT", port_pins(cell, "OUT"))], area=inner.to_dtype(tech.DBU))
-    return pads
+    return [("met1", pad.to_dtype(tech.DBU)) for pad in pads]
 
 
 def mirror_1_to_n(device, w, l, outputs, kit="sky130A", layout=None, name=None):
@@ -167,9 +170,8 @@ def mirror_1_to_n(device, w, l, outputs, kit="sky130A", layout=None, name=None):
             box(cell, "li1", column.left, inner.bottom - TAP_HEIGHT // 2, column.right, column.bottom + LI_OVERLAP)
 
     # Route the output drains together
-    outputs = _join_outputs(cell, output_pads, inner)
     ports = _ports(IN=input_pad, **{SUPPLIES[kind]: supply})
-    ports["OUT"] = [("met1", pad.to_dtype(tech.DBU)) for pad in outputs]
+    ports["OUT"] = _join_outputs(cell, output_pads, inner)
     return Structure(layout, cell, MODELS[device], ports)
 
 
@@ -242,9 +244,8 @@ def cascode_mirror(device, source_w, source_l, cascode_w, cascode_l, outputs=1, 
         box(cell, "li1", bar.left, floor, bar.right, bar.top)
 
     # Route the output drains together
-    outputs = _join_outputs(cell, output_pads, inner)
     ports = _ports(IN=input_pad, VCAS=bias_pad, **{SUPPLIES[kind]: supply})
-    ports["OUT"] = [("met1", pad.to_dtype(tech.DBU)) for pad in outputs]
+    ports["OUT"] = _join_outputs(cell, output_pads, inner)
     return Structure(layout, cell, MODELS[device], ports)
 
 

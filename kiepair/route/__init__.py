@@ -540,6 +540,7 @@ class _Router:
         """Pin access boxes, wires and vias of one path, in database units."""
         pieces = {(nodes[0][0], piece) for piece in tree[nodes[0]]}
         pieces |= {(nodes[-1][0], piece) for piece in ending}
+
         # Join each straight run into one wire
         start = nodes[0]
         for index, (before, after) in enumerate(zip(nodes, nodes[1:])):
