@@ -846,7 +846,10 @@ The matched pair keeps its fixed straps. At 0.42/0.15 its five drain and
 source pads are 0.37 um high and 0.52 um apart, so a single met1 track
 crosses them and no via site keeps m1.2 from the next pad. A trial that
 routed the pair's sources and A drains raised RoutingError on the sources
-at that size.
+at that size. The case tests/cases/router/dense_pads.toml holds those pads
+with their li1 columns and gate lines, and its test stays in as a listed
+miss, the row kiepair:miss:router_dense_pads of signoff/pending, until the
+router can route it.
 
 The routed cells were tried beyond signoff/primitives.toml in one
 ``signoff run --only drc,lvs`` of 59 throw-away cells outside the project:

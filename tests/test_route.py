@@ -130,7 +130,29 @@ def check_clearance(before, nets, routed):
         print(name, len(cuts), "routed cuts")
 
 
-@pytest.mark.parametrize("name", ["two_pin", "multi_pin", "blockage", "crossing", "supply_width", "near_cut", "rip_up", "joined_pins"])
+# Cases that fail today, each a kiepair:miss row of signoff/pending
+MISSES = {"dense_pads": "router_dense_pads"}
+PENDING = Path(__file__).resolve().parents[1] / "signoff" / "pending"
+
+ROUTED_CASES = ["two_pin", "multi_pin", "blockage", "crossing", "supply_width", "near_cut", "rip_up",
+                "joined_pins", "dense_pads"]
+
+
+def case_param(name):
+    if name not in MISSES:
+        return name
+    miss = pytest.mark.xfail(strict=True, raises=RoutingError, reason=f"listed miss kiepair:miss:{MISSES[name]}")
+    return pytest.param(name, marks=miss)
+
+
+def test_every_miss_is_pending():
+    rows = [line.split()[0] for line in PENDING.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    for name in MISSES.values():
+        print("listed miss", name)
+        assert f"kiepair:miss:{name}" in rows
+
+
+@pytest.mark.parametrize("name", [case_param(name) for name in ROUTED_CASES])
 def test_case_routes(name):
     case, layout, cell, nets, routed, before = route_case(name)
     assert sorted(routed) == sorted(case["expect"]["routed"])
