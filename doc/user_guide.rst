@@ -308,9 +308,10 @@ and the schematics leave them out.
      - IN, OUT, VCAS, VSS
      - 83.997
    * - nfet_pair
-     - nfet_01v8 pair of two 2/1 fingers a side, ABBA
+     - nfet_01v8 pair of two 2/1 fingers a side, ABBA, sources and A
+       drains joined by the router
      - DA, DB, GA, GB, S, VSS
-     - 54.65
+     - 54.281
 
 Each row below was measured by ``signoff run signoff/primitives.toml`` on the
 extracted netlists (parasitics rc) at the corners tt, ss and ff, and the
@@ -333,12 +334,12 @@ from ``signoff sim signoff/primitives.toml BENCH --samples 100``.
      - within 0.5 %
      - benches/primitives/mirror.sp: 2 uA into IN, OUT held at V(IN) by a
        controlled source, Iout / (4 Iin) - 1
-     - -0.0046, -0.0038, -0.0053 %
+     - -0.0044, -0.0037, -0.0051 %
      - 3.02 %
    * - pmirror_error
      - within 0.5 %
      - benches/primitives/pmirror.sp: the same with 2 uA out of IN
-     - -0.0020, -0.0017, -0.0024 %
+     - -0.0020, -0.0017, -0.0023 %
      - 2.54 %
    * - cascode_rout
      - at least 10 MOhm
@@ -357,7 +358,7 @@ from ``signoff sim signoff/primitives.toml BENCH --samples 100``.
        at a mid-supply common mode (VDD / 2), difference swept over plus and
        minus 20 mV in 10 uV steps, zero crossing of I(DA) - I(DB) by linear
        interpolation
-     - 0.20, -0.24, 0.21 uV
+     - 0.22, -0.23, 0.22 uV
      - 3.09 mV
 
 The pair's sigma agrees with the kit's matching constant. Each 2/1 finger
@@ -528,8 +529,10 @@ S, DB, S, DA, and a poly dummy sits at each end. The inner columns are
 widened to 0.37 um, so every gate sees poly at the same distance on both
 sides, dummies included. The A gates are contacted below the row and the B
 gates above it, each pair of bars joined in li1 and brought out to a met1
-pad past its dummy. The B drain rises in met1 above the row, and the sources
-and the A drains are joined by two met1 straps below it.
+pad past its dummy. The B drain rises in met1 above the row. Both source
+pads are labelled S and both A drain pads DA, and the router joins each
+pair of pads, S first, before the ring is drawn around the row and the
+routes.
 
 .. list-table::
    :header-rows: 1
@@ -538,11 +541,13 @@ and the A drains are joined by two met1 straps below it.
    * - Port
      - Shape
    * - DA, DB
-     - met1 strap below the row (DA), met1 column above it (DB)
+     - met1 pads on both A drain columns, each labelled DA and joined by
+       the router (DA), met1 column above the row (DB)
    * - GA, GB
      - met1 pads at the right (GA) and left (GB) ends of the gate lines
    * - S
-     - met1 strap below the row, joining both source columns
+     - met1 pads on both source columns, each labelled S and joined by the
+       router
    * - VSS or VDD
      - met1 of the ring's lower side, the bulk
 
@@ -794,8 +799,12 @@ pin sits between the tracks. The router then draws a stub along that track
 from the pin to the nearest via site on either side, or starts at a via site
 inside the pin. Where the wire sticks out of the pin across its track, it
 covers the pin's whole length, because a wire that ended inside the pin
-would leave a neck narrower than the width rule at the pin's edge. A pin
-that no track of its layer crosses is refused as off the grid.
+would leave a neck narrower than the width rule at the pin's edge. A pin at
+most 1 um long along its track can also grow straight across to one of the
+two tracks on either side that miss it, the grown part as long as the pin,
+which lets a drain pad between close neighbours reach a free track below or
+above the row. A pin that no track of its layer crosses is refused as off
+the grid.
 
 Every shape drawn in the cell before the call is a blockage. The router
 traces each pin through li1, mcon, met1, via, met2, via2 and met3 to find
@@ -826,8 +835,8 @@ a bad ``retries``.
 The tests in tests/test_route.py route the cases of tests/cases/router: two
 pins, four pins on four layers, a pin in a cup of another net under a met2
 plate, two crossing nets, a supply of 0.6 um beside a signal, a pin next to
-a via of its own net, three nets that only route after a rip-up, and pins
-already joined. Each must route with every net on one island, no two nets
+a via of its own net, four nets that only route after a rip-up, pins
+already joined, and the pads of the smallest pair. Each must route with every net on one island, no two nets
 joined, and every routed shape its layer's spacing from the shapes of other
 nets. A pin shut in on every layer must raise RoutingError naming its net
 and pin, and a pin off the grid or on met4 must raise ValueError.
@@ -838,26 +847,27 @@ Routed cells
 ``mirror_1_to_n`` and ``cascode_mirror`` label every output drain pad OUT
 and route the OUT net inside the ring after the ring and the source drops
 are drawn, so the ring, the gate lines and the IN pad are blockages. In
-nfet_mirror4 and pfet_mirror4 the output pads beside each other are joined
-on met1, and the route crosses over the reference on met3. The signed-off
-figures of both cells are under Library structure cells.
+nfet_mirror4 and pfet_mirror4 the output pads grow to the met1 tracks below
+and above the row, and the route passes over the reference on the upper
+one. ``matched_pair`` routes S and then DA within 1 um of the row before its
+ring is drawn. In nfet_pair both nets stay on met1 below the row, S inside
+DA, each grown from its pads. The signed-off figures of the three routed
+cells are under Library structure cells.
 
-The matched pair keeps its fixed straps. At 0.42/0.15 its five drain and
-source pads are 0.37 um high and 0.52 um apart, so a single met1 track
-crosses them and no via site keeps m1.2 from the next pad. A trial that
-routed the pair's sources and A drains raised RoutingError on the sources
-at that size. The case tests/cases/router/dense_pads.toml holds those pads
-with their li1 columns and gate lines, and its test stays in as a listed
-miss, the row kiepair:miss:router_dense_pads of signoff/pending, until the
-router can route it.
+The case tests/cases/router/dense_pads.toml holds the pads, li1 columns and
+gate lines of a 0.42/0.15 pair, whose pads are 0.37 um high and 0.52 um
+apart. A single met1 track crosses them and every via site on it comes
+within m1.2 of the next pad, so only pins that grow to a free track reach
+them.
 
 The routed cells were tried beyond signoff/primitives.toml in one
-``signoff run --only drc,lvs`` of 59 throw-away cells outside the project:
-the seven routable cases above, nfet and pfet mirrors of 0.42/0.15, 1/0.5
+``signoff run --only drc,lvs`` of 73 throw-away cells outside the project:
+the nine routable cases above, nfet and pfet mirrors of 0.42/0.15, 1/0.5
 and 2/2 units with 1, 2, 3, 5, 8 and 16 outputs and of 5/1 units with 1 to 5
-outputs, and cascoded mirrors of 2/2 with 2/1, 2/8 with 2.4/0.5, 0.42/0.15
-throughout and 1/1 with 2/0.5, with two to four outputs. KLayout's deck and
-Magic's full rules found no fault, and LVS matched all 52 cells that have a
+outputs, cascoded mirrors of 2/2 with 2/1, 2/8 with 2.4/0.5, 0.42/0.15
+throughout and 1/1 with 2/0.5, with two to four outputs, and nfet and pfet
+pairs of 0.42/0.15, 0.84/0.3, 1/0.5, 2/1, 3/2 and 5/0.5. KLayout's deck and
+Magic's full rules found no fault, and LVS matched all 64 cells that have a
 schematic. The first such run had found width faults (m1.1) where a wire
 left a pin across its edge, which the covering wire described above now
 prevents, and tests/test_route.py::test_wire_leaving_pin_side_covers_pin
@@ -875,22 +885,25 @@ each drawn five times, and prints the least time. On one core (``taskset -c
      - Router (ms)
      - Whole cell (ms)
    * - nfet_mirror4
-     - 37.4
-     - 43.0
+     - 22.0
+     - 27.6
    * - pfet_mirror4
-     - 37.3
-     - 43.0
+     - 22.4
+     - 28.0
    * - nfet_cascode
-     - 4.1
+     - 4.3
      - 9.4
+   * - nfet_pair
+     - 11.3
+     - 14.5
    * - 1:16 nfet mirror of 2/2 units, the largest routed cell
-     - 138.1
-     - 152.2
+     - 133.2
+     - 147.1
 
 A CI run builds the library cells seven times: ``make``, three builds in
 tests/test_build.py, one in tests/test_primitives.py and one in each of the
-two planted faults of signoff/primitives.toml. With about 79 ms of routing
-in each build, routing takes about 0.6 s of a CI run.
+two planted faults of signoff/primitives.toml. With about 60 ms of routing
+in each build, routing takes about 0.4 s of a CI run.
 
 Unit bench
 ----------

@@ -77,9 +77,10 @@ def test_structure_labels(built, name):
     print(name, "top cell", top.name, "labels", texts)
     assert top.name == name
 
-    # Label every routed output drain OUT, and every other port once
-    outputs = primitives.MIRROR_OUTPUTS if "mirror" in name else 1
-    assert texts == sorted(primitives.STRUCTURE_PORTS[name] + ["OUT"] * (outputs - 1))
+    # Label every routed piece of a port, the mirror output drains and the pair's A drains and sources
+    routed = {"OUT": primitives.MIRROR_OUTPUTS} if "mirror" in name else {"DA": 2, "S": 2} if "pair" in name else {}
+    expected = [port for port in primitives.STRUCTURE_PORTS[name] for _ in range(routed.get(port, 1))]
+    assert texts == sorted(expected)
 
 
 @pytest.mark.parametrize("name", sorted(primitives.STRUCTURE_PORTS))

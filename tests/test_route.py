@@ -130,29 +130,11 @@ def check_clearance(before, nets, routed):
         print(name, len(cuts), "routed cuts")
 
 
-# Cases that fail today, each a kiepair:miss row of signoff/pending
-MISSES = {"dense_pads": "router_dense_pads"}
-PENDING = Path(__file__).resolve().parents[1] / "signoff" / "pending"
-
 ROUTED_CASES = ["two_pin", "multi_pin", "blockage", "crossing", "supply_width", "near_cut", "rip_up",
                 "joined_pins", "dense_pads"]
 
 
-def case_param(name):
-    if name not in MISSES:
-        return name
-    miss = pytest.mark.xfail(strict=True, raises=RoutingError, reason=f"listed miss kiepair:miss:{MISSES[name]}")
-    return pytest.param(name, marks=miss)
-
-
-def test_every_miss_is_pending():
-    rows = [line.split()[0] for line in PENDING.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    for name in MISSES.values():
-        print("listed miss", name)
-        assert f"kiepair:miss:{name}" in rows
-
-
-@pytest.mark.parametrize("name", [case_param(name) for name in ROUTED_CASES])
+@pytest.mark.parametrize("name", ROUTED_CASES)
 def test_case_routes(name):
     case, layout, cell, nets, routed, before = route_case(name)
     assert sorted(routed) == sorted(case["expect"]["routed"])
@@ -161,14 +143,19 @@ def test_case_routes(name):
 
 
 def test_wires_lie_on_tracks():
-    _, _, _, _, routed, _ = route_case("multi_pin")
+    _, _, _, nets, routed, _ = route_case("multi_pin")
+    pins = [pin.box for pin in nets[0].pins]
+    wires = 0
     for metal, shape in routed["A"].shapes:
-        if metal not in ("met2",):
+        # Skip the pins' own landing and growth, which follow the pin
+        if metal != "met2" or any(shape.overlaps(pin) for pin in pins):
             continue
         piece = shape.to_itype(tech.DBU)
         centre = (piece.left + piece.right) // 2
         print(metal, piece, "centre", centre)
         assert centre % TRACKS["met2"].pitch == 0
+        wires += 1
+    assert wires > 0
 
 
 def test_supply_width():

@@ -24,6 +24,9 @@ METAL_SPACE = tech.rule("m1.2")
 STRAP_HEIGHT = MCON + 2 * M1_ENCLOSURE
 SUPPLIES = {"n": "VSS", "p": "VDD"}
 
+# Room for the pair's routes about its row
+PAIR_MARGIN = 1000
+
 # Overlap of li1 or met1 joints onto the shapes they join
 LI_OVERLAP = 100
 
@@ -289,17 +292,16 @@ def matched_pair(device, w, l, kit="sky130A", layout=None, name=None):
     b_drain = box(cell, "met1", pads[2].left, pads[2].bottom, pads[2].right,
                   tech.snap_up(b_line.top + METAL_SPACE + STRAP_HEIGHT))
 
-    # Strap the sources below the row and the A drains below them
-    source_top = pads[2].bottom - METAL_SPACE
-    source = box(cell, "met1", pads[1].left, source_top - STRAP_HEIGHT, pads[3].right, source_top)
-    a_top = source.bottom - METAL_SPACE
-    a_drain = box(cell, "met1", pads[0].left, a_top - STRAP_HEIGHT, pads[4].right, a_top)
-    for index, strap in ((1, source), (3, source), (0, a_drain), (4, a_drain)):
-        box(cell, "met1", pads[index].left, strap.bottom, pads[index].right, pads[index].top)
-
-    # Label the ports and ring the pair
-    for text, shape in (("DA", a_drain), ("DB", b_drain), ("GA", a_pad), ("GB", b_pad), ("S", source)):
+    # Label the ports, the A drains and the sources on both of their columns
+    for text, shape in (("DA", pads[0]), ("DA", pads[4]), ("DB", b_drain), ("GA", a_pad), ("GB", b_pad),
+                        ("S", pads[1]), ("S", pads[3])):
         label(cell, "met1", text, shape)
+
+    # Route the sources and the A drains about the row, then ring the pair
+    area = cell.bbox().enlarged(PAIR_MARGIN, PAIR_MARGIN).to_dtype(tech.DBU)
+    route(cell, [Net(name, port_pins(cell, name)) for name in ("S", "DA")], area=area)
     _, supply = _ring(cell, kind)
-    ports = _ports(DA=a_drain, DB=b_drain, GA=a_pad, GB=b_pad, S=source, **{SUPPLIES[kind]: supply})
+    ports = _ports(DB=b_drain, GA=a_pad, GB=b_pad, **{SUPPLIES[kind]: supply})
+    ports["DA"] = [("met1", pads[index].to_dtype(tech.DBU)) for index in (0, 4)]
+    ports["S"] = [("met1", pads[index].to_dtype(tech.DBU)) for index in (1, 3)]
     return Structure(layout, cell, MODELS[device], ports)

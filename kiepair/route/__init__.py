@@ -66,6 +66,10 @@ STACK = ("li1", "mcon", "met1", "via", "met2", "via2", "met3")
 # A via costs as much as this length of wire
 VIA_COST = 700
 
+# A pin at most this long along its track may grow across to this many tracks on either side
+GROWN_PIN = 1000
+GROWN_TRACKS = 2
+
 RETRIES = 3
 
 
@@ -344,7 +348,8 @@ class _Router:
 
         A wire that sticks out of the pin across its track gets a landing box
         along the whole pin, because a wire ending inside the pin would leave
-        a neck narrower than the width rule at the pin's edge.
+        a neck narrower than the width rule at the pin's edge.  A short pin
+        may also grow straight across to one of the next tracks beside it.
         """
         shape = pin.box.to_itype(tech.DBU)
         if not self.bounds.contains(shape.center()):
@@ -353,29 +358,43 @@ class _Router:
         width = max(track.width, net.width or 0)
         directions = ("x", "y") if track.direction == "both" else (track.direction,)
         entries = []
+        crossed = False
         for direction in directions:
             across = "y" if direction == "x" else "x"
             low, high = (shape.left, shape.right) if direction == "x" else (shape.bottom, shape.top)
             cross_low, cross_high = (shape.bottom, shape.top) if across == "y" else (shape.left, shape.right)
             lines = self.lines[pin.layer][across]
-            along = self.nodes[pin.layer][direction]
-            first = bisect.bisect_left(along, low)
-            last = bisect.bisect_right(along, high)
-            for line in lines[bisect.bisect_left(lines, cross_low):bisect.bisect_right(lines, cross_high)]:
+            first_line = bisect.bisect_left(lines, cross_low)
+            last_line = bisect.bisect_right(lines, cross_high)
+            crossed = crossed or last_line > first_line
+            beside = []
+            if high - low <= GROWN_PIN:
+                beside = lines[max(0, first_line - GROWN_TRACKS):first_line] + \
+                    lines[last_line:last_line + GROWN_TRACKS]
+            for line in lines[first_line:last_line] + beside:
+                bottom, top = min(line - width // 2, cross_low), max(line + width // 2, cross_high)
                 landing = ()
-                if line - width // 2 < cross_low or line + width // 2 > cross_high:
-                    landing = (_band(direction, low, high, line, width),)
-                for value in along[first:last]:
-                    entries.append(((pin.layer,) + _point(direction, value, line), landing, 0))
-                for index, edge in ((first - 1, low), (last, high)):
-                    if 0 <= index < len(along):
-                        point = _point(direction, along[index], line)
-                        stub = _segment(_point(direction, edge, line), point, width)
-                        entries.append(((pin.layer,) + point, landing + (stub,), abs(along[index] - edge)))
-        if not entries:
+                if bottom < cross_low or top > cross_high:
+                    landing = (_band(direction, low, high, bottom, top),)
+                grown = max(cross_low - line, line - cross_high, 0)
+                entries += self._along(pin.layer, direction, line, low, high, landing, grown, width)
+        if not crossed:
             raise ValueError(f"pin of net {net.name} at {_describe(pin)} is off the grid: no {pin.layer} track "
                              f"of pitch {tech.to_um(track.pitch)} um crosses it")
         return _PinAccess(pin, entries)
+
+    def _along(self, name, direction, line, low, high, landing, grown, width):
+        """Nodes of one track inside a pin's span and the nearest one on each side, with their stubs."""
+        along = self.nodes[name][direction]
+        first = bisect.bisect_left(along, low)
+        last = bisect.bisect_right(along, high)
+        entries = [((name,) + _point(direction, value, line), landing, grown) for value in along[first:last]]
+        for index, edge in ((first - 1, low), (last, high)):
+            if 0 <= index < len(along):
+                point = _point(direction, along[index], line)
+                stub = _segment(_point(direction, edge, line), point, width)
+                entries.append(((name,) + point, landing + (stub,), grown + abs(along[index] - edge)))
+        return entries
 
     # Routing
 
@@ -624,12 +643,11 @@ def _turns(start, corner, following):
     return not (start[1] == corner[1] == following[1] or start[2] == corner[2] == following[2])
 
 
-def _band(direction, low, high, line, width):
-    """A wire band from low to high along a track."""
-    half = width // 2
+def _band(direction, low, high, bottom, top):
+    """A band from bottom to top across a track, and from low to high along it."""
     if direction == "x":
-        return db.Box(low, line - half, high, line + half)
-    return db.Box(line - half, low, line + half, high)
+        return db.Box(low, bottom, high, top)
+    return db.Box(bottom, low, top, high)
 
 
 def _via_pad(name, pad, x, y, width):

@@ -15,6 +15,7 @@ CELLS = {
                                                 primitives.MIRROR_OUTPUTS, name="pfet_mirror4"),
     "nfet_cascode": lambda: place.cascode_mirror("nfet_01v8", *primitives.CASCODE_SOURCE, *primitives.CASCODE_DEVICE,
                                                  outputs=1, name="nfet_cascode"),
+    "nfet_pair": lambda: place.matched_pair("nfet_01v8", primitives.PAIR_W, primitives.PAIR_L, name="nfet_pair"),
     "nfet_mirror16": lambda: place.mirror_1_to_n("nfet_01v8", primitives.MIRROR_W, primitives.MIRROR_L,
                                                  place.MAX_OUTPUTS, name="nfet_mirror16"),
 }

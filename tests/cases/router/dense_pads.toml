@@ -2,8 +2,8 @@
 # straps, at the coordinates that matched_pair draws them: drain and source
 # pads 0.37 um high and 0.52 um apart in the order DA, S, DB, S, DA, the A gate
 # line in li1 below and the B gate line above.  Only the met1 track at 0.34 um
-# crosses the pads, so the sources must leave on it or drop to li1 between
-# the columns.
+# crosses the pads, and every via site on it comes within m1.2 of the next
+# pad, so the pads must grow down across the A gate line to a free track.
 area = [-1.7, -1.4, 4.0, 2.2]
 
 # Drain and source pads on their li1 columns, one mcon each
