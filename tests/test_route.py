@@ -192,6 +192,32 @@ def test_joined_pins_need_no_wire():
     assert any(shape.overlaps(third) for metal, shape in routed["A"].shapes)
 
 
+def routed_area(routed, name):
+    return sum((db.Region([shape.to_itype(tech.DBU) for metal, shape in routed[name].shapes if metal == layer_name])
+                .merged().area() for layer_name in METALS))
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2], [0, 2, 1], [1, 0, 2], [2, 1, 0]])
+def test_nearest_pin_first_in_any_order(order):
+    case = read_case("nearest_first")
+    layout, cell, nets = draw_case(case)
+    pins = [nets[0].pins[index] for index in order]
+    routed = route(cell, [Net("A", pins)], area=dbox(case["area"]))
+    check_joined(cell, [Net("A", pins)])
+    area = routed_area(routed, "A")
+    print("pin order", order, "metal area", area)
+
+    # Take the same metal whatever the pin order
+    assert area == reference_area()
+
+
+def reference_area():
+    case = read_case("nearest_first")
+    layout, cell, nets = draw_case(case)
+    pins = sorted(nets[0].pins, key=lambda pin: pin.box.left)
+    return routed_area(route(cell, [Net("A", pins)], area=dbox(case["area"])), "A")
+
+
 def test_blocked_pin_goes_round():
     case, _, cell, _, routed, _ = route_case("blockage")
     plate = dbox(case["shape"][-1]["box"])

@@ -1,6 +1,6 @@
 # kiepair
 
-kiepair is a Python library on klayout.db that draws matched SKY130 1.8 V structures from the kit's layer rules, and the blocks built from them. Its first block is dac6, a 6-bit binary-weighted current-steering DAC with a 1 uA LSB. Today the library draws nfet_01v8 and pfet_01v8 devices as whole cells (fingers strapped, terminals labelled), p+ tap strips, substrate rings and n-well rings, matched pairs, 1:N mirrors and cascoded mirrors, and the dac6 unit cell and bias slice, and its grid router on li1 and metal 1 to 3 joins the output drains of the mirrors. Eight library device cells and four structure cells, each in its ring, and the two dac6 cells pass DRC, LVS and extraction in sign-off, and the structure cells meet their rows of the library specification on their extracted netlists at every corner. What is not built yet stands in signoff/pending, which CI prints.
+kiepair is a Python library on klayout.db that draws matched SKY130 1.8 V structures from the kit's layer rules, and the blocks built from them. Its first block is dac6, a 6-bit binary-weighted current-steering DAC with a 1 uA LSB. Today the library draws nfet_01v8 and pfet_01v8 devices as whole cells (fingers strapped, terminals labelled), p+ tap strips, substrate rings and n-well rings, matched pairs, 1:N mirrors and cascoded mirrors, and the dac6 unit cell and bias slice, and its grid router on li1 and metal 1 to 3 joins the output drains of the mirrors and the sources and A drains of the matched pair. Eight library device cells and four structure cells, each in its ring, and the two dac6 cells pass DRC, LVS and extraction in sign-off, and the structure cells meet their rows of the library specification on their extracted netlists at every corner. What is not built yet stands in signoff/pending, which CI prints.
 
 ## Set-up
 
