@@ -777,9 +777,11 @@ much as 0.7 um of wire.
      - met3 0.33 by 0.33 (m3.4)
 
 These pads also meet every minimum area rule without a check of their own.
-The smallest pieces are a via pad alone on met1 (0.26 by 0.32 um against
-0.083 um2 of m1.6) and one met3 step between two via2 pads (0.3 by 0.79 um
-against 0.24 um2 of m3.6).
+The smallest pieces are a via pad alone on met1 (0.26 by 0.32 um, or
+0.0832 um2 against 0.083 um2 of m1.6) and one met3 step of 0.46 um between
+two via2 pads (0.257 um2 against 0.24 um2 of m3.6), and
+tests/test_route.py::test_smallest_pieces_meet_area works both out from the
+router's own shapes.
 
 ``kiepair.route.route(cell, nets, area=None, retries=3)`` routes the nets and
 draws their shapes into ``cell``. Each entry of ``nets`` is a

@@ -69,6 +69,14 @@ def test_schematic_repeats_each_finger(built, entry):
         assert "m=" not in line.lower()
 
 
+# Ports whose pieces the router joins, with the count of pieces
+ROUTED_PIECES = {
+    "nfet_mirror4": {"OUT": primitives.MIRROR_OUTPUTS},
+    "pfet_mirror4": {"OUT": primitives.MIRROR_OUTPUTS},
+    "nfet_pair": {"DA": 2, "S": 2},
+}
+
+
 @pytest.mark.parametrize("name", sorted(primitives.STRUCTURE_PORTS))
 def test_structure_labels(built, name):
     layout = read_layout(built / "gds" / f"{name}.gds")
@@ -77,9 +85,9 @@ def test_structure_labels(built, name):
     print(name, "top cell", top.name, "labels", texts)
     assert top.name == name
 
-    # Label every routed piece of a port, the mirror output drains and the pair's A drains and sources
-    routed = {"OUT": primitives.MIRROR_OUTPUTS} if "mirror" in name else {"DA": 2, "S": 2} if "pair" in name else {}
-    expected = [port for port in primitives.STRUCTURE_PORTS[name] for _ in range(routed.get(port, 1))]
+    # Label every routed piece of a port on its own
+    pieces = ROUTED_PIECES.get(name, {})
+    expected = [port for port in primitives.STRUCTURE_PORTS[name] for _ in range(pieces.get(port, 1))]
     assert texts == sorted(expected)
 
 

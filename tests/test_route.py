@@ -10,6 +10,7 @@ from kiepair import tech
 from kiepair.devices import nfet
 from kiepair.draw import label, layer, new_layout, trace_stack, write_gds
 from kiepair.route import METALS, STACK, TRACKS, VIAS, Net, Pin, RoutingError, port_pins, route
+from kiepair.route import _segment, _via_pad
 from kiepair.route.__main__ import CELLS, main, time_cell
 
 CASES = Path(__file__).resolve().parent / "cases" / "router"
@@ -216,6 +217,46 @@ def reference_area():
     layout, cell, nets = draw_case(case)
     pins = sorted(nets[0].pins, key=lambda pin: pin.box.left)
     return routed_area(route(cell, [Net("A", pins)], area=dbox(case["area"])), "A")
+
+
+AREA_RULES = {"li1": "li.6", "met1": "m1.6", "met2": "m2.6", "met3": "m3.6"}
+
+
+def smallest_area(name, lower, upper):
+    """Area in nm2 of the least metal a route leaves on a layer between two vias."""
+    pads = [VIAS[pair] for pair in (lower, upper) if pair is not None]
+    track = TRACKS[name]
+    if lower is not None and upper is not None:
+        # A stack leaves the two pads alone at one node
+        shapes = [_via_pad(name, pads[0].upper, 0, 0, track.width), _via_pad(name, pads[1].lower, 0, 0, track.width)]
+    else:
+        # One step of the layer between two vias of the same kind
+        pad = pads[0].upper if lower is not None else pads[0].lower
+        step = track.pitch if name != "met3" else TRACKS["met2"].pitch
+        shapes = [_segment((0, 0), (step, 0), track.width),
+                  _via_pad(name, pad, 0, 0, track.width), _via_pad(name, pad, step, 0, track.width)]
+    return db.Region(shapes).merged().area()
+
+
+@pytest.mark.parametrize("name, lower, upper", [
+    ("li1", None, ("li1", "met1")),
+    ("met1", ("li1", "met1"), ("met1", "met2")),
+    ("met2", ("met1", "met2"), ("met2", "met3")),
+    ("met3", ("met2", "met3"), None),
+])
+def test_smallest_pieces_meet_area(name, lower, upper):
+    area = smallest_area(name, lower, upper)
+    rule = round(tech.RULES[AREA_RULES[name]][0] / tech.DBU ** 2)
+    print(name, "smallest piece", area, "nm2 against", rule, "nm2 of", AREA_RULES[name])
+    assert area >= rule
+
+
+def test_smallest_met3_step_by_hand():
+    # Add to 0.76 by 0.3 um of wire the part of each 0.33 um square pad outside it
+    wire = 760 * 300
+    pad_beyond_wire = 330 * 330 - 315 * 300
+    print("met3 step", smallest_area("met3", ("met2", "met3"), None), "nm2 by hand", wire + 2 * pad_beyond_wire)
+    assert smallest_area("met3", ("met2", "met3"), None) == wire + 2 * pad_beyond_wire == 256800
 
 
 def test_blocked_pin_goes_round():
