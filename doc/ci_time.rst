@@ -16,20 +16,20 @@ of any one process of the run, as GNU time reports it.
      - Peak memory
    * - ``taskset -c 0,1 bash .ci/run`` on a fresh clone, HOME an empty
        folder, the machine's Python with the packages already installed
-     - ``make``, ``make test`` (528 tests and the ring check of twelve
+     - ``make``, ``make test`` (533 tests and the ring check of twelve
        library cells), ``signoff run signoff/dac6.toml`` with drc, lvs and pex of dac6_unit
        and dac6_bias and the unit bench at tt, ss and ff, and ``signoff run
        signoff/primitives.toml`` with drc, lvs and pex of eight device cells
        and four structure cells, three of them routed, the mirror, pmirror,
        cascode and pair benches at tt, ss and ff, and two planted faults
-     - 31.4 s
-     - 411 MB
+     - 28.2 s
+     - 412 MB
    * - the same in a new virtual environment that held only pip and
        setuptools
      - the same, after ``make`` had downloaded and installed klayout, pytest
        and pytest's own dependencies
-     - 32.8 s
-     - 411 MB
+     - 28.8 s
+     - 412 MB
 
 Both runs ended in ``SIGNOFF OPEN`` for both configurations, with every
 failing item on the pending list. The router adds about 0.4 s of the run, as

@@ -49,14 +49,14 @@ folder.
    * - Command
      - Wall time and result
    * - ``make``
-     - 4.1 s, including the download and install of klayout, pytest and
+     - 2.9 s, including the download and install of klayout, pytest and
        pytest's own dependencies
    * - ``make test``
-     - 11.4 s, 528 tests passed and every library cell ring closed
+     - 9.8 s, 533 tests passed and every library cell ring closed
    * - ``pip install -e .`` (another new environment)
      - 4.0 s, after which ``import kiepair`` works from any folder
    * - ``bash .ci/run`` (a third new environment, under ``taskset -c 0,1``)
-     - 32.8 s, ending in ``SIGNOFF OPEN`` for both configurations
+     - 28.8 s, ending in ``SIGNOFF OPEN`` for both configurations
 
 Building and sign-off
 ---------------------
