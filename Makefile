@@ -3,7 +3,10 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all packages cells update-cells check-rings test signoff clean
+SOURCES := $(shell find kiepair -name '*.py')
+
+.PHONY: all packages cells cells-dac6 cells-primitives update-cells check-rings check-centroid study-array test \
+	signoff clean
 
 all: cells
 
@@ -17,20 +20,32 @@ packages:
 		exit $$status; \
 	fi
 
-# Draw layouts into build/gds and write schematics into build/cells
-cells: packages
-	$(PYTHON) -m kiepair.build build/gds build/cells
+# Draw layouts into build/gds and write schematics into build/cells, one stamp a configuration
+cells: cells-dac6 cells-primitives
+
+cells-dac6: packages build/dac6.stamp
+
+cells-primitives: packages build/primitives.stamp
+
+build/%.stamp: $(SOURCES)
+	$(PYTHON) -m kiepair.build build/gds build/cells $*
+	touch $@
 
 # Copy freshly written schematics over the committed ones
 update-cells: cells
 	cp build/cells/*.spice cells/
 
 # Check the guard ring of every library cell
-check-rings: cells
+check-rings: cells-primitives
 	$(PYTHON) -m kiepair.blocks.primitives rings build/gds
 
-test: cells check-rings
-	$(PYTHON) -m pytest -q tests
+# Check that every group of the 5 x 5 array is centred on its dummy ring
+check-centroid: cells-primitives
+	$(PYTHON) -m kiepair.verify.centroid build/gds/nfet_array5.gds nfet_array5 D0 D1 D2 D3 D4
+
+# Run the tests on the cells that make drew
+test: cells check-rings check-centroid
+	KIEPAIR_BUILD=$(CURDIR)/build $(PYTHON) -m pytest -q tests
 
 signoff: cells
 	signoff run signoff/dac6.toml

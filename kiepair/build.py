@@ -4,20 +4,29 @@ import sys
 
 from kiepair.blocks import dac6, primitives
 
+BLOCKS = {
+    "dac6": ("dac6 cells", dac6.build),
+    "primitives": ("library device and structure cells", primitives.build),
+}
+
 
 def main(arguments):
     gds_folder = arguments[0] if arguments else "build/gds"
     cells_folder = arguments[1] if len(arguments) > 1 else "cells"
+    blocks = arguments[2:] or list(BLOCKS)
+    unknown = [block for block in blocks if block not in BLOCKS]
+    if unknown:
+        print(f"unknown block {', '.join(unknown)}: choose from {', '.join(BLOCKS)}")
+        return 2
 
-    # Draw dac6 cells and write schematics
-    print(f"drawing dac6 cells into {gds_folder}, schematics into {cells_folder}")
-    dac6.build(gds_folder, cells_folder)
-
-    # Draw the library's device cells
-    print(f"drawing device cells into {gds_folder}, schematics into {cells_folder}")
-    primitives.build(gds_folder, cells_folder)
+    # Draw each block's cells and write their schematics
+    for block in blocks:
+        words, build = BLOCKS[block]
+        print(f"drawing {words} into {gds_folder}, schematics into {cells_folder}")
+        build(gds_folder, cells_folder)
     print("done")
+    return 0
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    sys.exit(main(sys.argv[1:]))

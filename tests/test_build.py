@@ -1,27 +1,24 @@
 # Reproducible build
 
-import subprocess
-import sys
 import time
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+from conftest import build
+
 PAUSE_S = 1.5
+PARTS = ("gds", "cells")
 
 
-def build(folder):
-    print(f"building into {folder}")
-    subprocess.run([sys.executable, "-m", "kiepair.build", str(folder / "gds"), str(folder / "cells")],
-                   cwd=ROOT, check=True, env={"PYTHONPATH": str(ROOT), "PATH": ""})
-    return {path.relative_to(folder): path.read_bytes() for path in sorted(folder.rglob("*")) if path.is_file()}
+def files(folder):
+    return {path.relative_to(folder): path.read_bytes() for part in PARTS
+            for path in sorted((folder / part).rglob("*")) if path.is_file()}
 
 
-def test_builds_are_byte_identical(tmp_path):
-    first = build(tmp_path / "first")
+def test_builds_are_byte_identical(build_folder, tmp_path):
+    first = files(build_folder)
 
     # Wait past a whole second, so a time stamp would change
     time.sleep(PAUSE_S)
-    second = build(tmp_path / "second")
+    second = files(build(tmp_path / "second"))
 
     print("files", [str(name) for name in first])
     assert any(name.suffix == ".gds" for name in first)
@@ -31,11 +28,11 @@ def test_builds_are_byte_identical(tmp_path):
         assert first[name] == second[name], f"{name} differs between two builds"
 
 
-def test_gds_dates_are_zero(tmp_path):
-    files = build(tmp_path)
+def test_gds_dates_are_zero(build_folder):
+    found = files(build_folder)
 
     # BGNLIB follows the 6-byte HEADER and holds twelve 2-byte date fields
-    for name, data in files.items():
+    for name, data in found.items():
         if name.suffix != ".gds":
             continue
         print(f"{name}: BGNLIB {data[6:10].hex()} dates {data[10:34].hex()}")

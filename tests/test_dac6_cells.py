@@ -9,9 +9,8 @@ from kiepair.verify.supply import check_supplies
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("dac6")
-    dac6.build(str(folder / "gds"), str(folder / "cells"))
+def built(build_folder):
+    folder = build_folder
     layouts = {}
     for name in ("dac6_unit", "dac6_bias"):
         layout = db.Layout()

@@ -19,6 +19,7 @@ FIGURES = {
     "pmirror": ("error_pct",),
     "cascode": ("rout_mohm", "error_pct"),
     "pair": ("offset_uv",),
+    "array": ("worst_error_pct",),
 }
 
 
@@ -115,6 +116,43 @@ def test_pair_without_crossing_fails(tmp_path):
     # confirm that no zero was printed in place of the offset
     output = (tmp_path / "ngspice.out").read_text()
     assert "offset_uv =" not in output
+
+
+# common-centroid array
+
+ARRAY_WEIGHTS = [1, 2, 4, 8, 10]
+
+
+def array_errors(scales):
+    """Each group's current per unit against the total over 25, minus one, with group k at scales[k] a unit."""
+    total = sum(weight * scale for weight, scale in zip(ARRAY_WEIGHTS, scales))
+    return [scale * 25 / total - 1 for scale in scales]
+
+
+# stand-in, each group's current a unit against the others, and the group furthest from its share
+ARRAY_CASES = {
+    "first_group_worst.sp": ([1, 1.006, 1, 1, 0.998], 1),
+    "last_group_worst.sp": ([1, 1.001, 1, 1, 0.994], 4),
+}
+
+
+@pytest.mark.parametrize("case", sorted(ARRAY_CASES))
+def test_array_worst_group(tmp_path, case):
+    scales, worst_group = ARRAY_CASES[case]
+    errors = array_errors(scales)
+    print(f"running the array bench with group errors {[f'{100 * error:.4f}' for error in errors]} percent")
+
+    # confirm the case puts the two largest errors in the intended order
+    ranked = sorted(range(len(errors)), key=lambda group: -abs(errors[group]))
+    assert ranked[0] == worst_group and ranked[1] == 5 - worst_group
+    figures = run_case(tmp_path, "array", case)
+    check_figures(figures, {"worst_error_pct": 100 * abs(errors[worst_group])}, ERROR_PCT_TOLERANCE)
+
+
+def test_array_open_group(tmp_path):
+    print("running the array bench with group 0 open, which reads -100 percent")
+    figures = run_case(tmp_path, "array", "open_group.sp")
+    check_figures(figures, {"worst_error_pct": 100.0}, ERROR_PCT_TOLERANCE)
 
 
 # fail on broken runs

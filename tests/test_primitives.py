@@ -15,11 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("primitives")
-    print("building device cells into", folder)
-    primitives.build(str(folder / "gds"), str(folder / "cells"))
-    return folder
+def built(build_folder):
+    return build_folder
 
 
 def copy_of(built, tmp_path):
@@ -48,7 +45,8 @@ def test_cell_labels(built, entry):
     name = entry[0]
     layout = read_layout(built / "gds" / f"{name}.gds")
     top = layout.top_cell()
-    texts = sorted(shape.text.string for shape in top.shapes(layer(layout, "met1.label")).each())
+    texts = sorted(shape.text.string for metal in ("met1", "met2")
+                   for shape in top.shapes(layer(layout, f"{metal}.label")).each())
     print(name, "top cell", top.name, "labels", texts)
     assert top.name == name
     assert texts == ["B", "D", "G", "S"]
@@ -74,6 +72,7 @@ ROUTED_PIECES = {
     "nfet_mirror4": {"OUT": primitives.MIRROR_OUTPUTS},
     "pfet_mirror4": {"OUT": primitives.MIRROR_OUTPUTS},
     "nfet_pair": {"DA": 2, "S": 2},
+    "nfet_array5": dict(zip(primitives.ARRAY_NETS, primitives.ARRAY_WEIGHTS)),
 }
 
 
@@ -81,7 +80,8 @@ ROUTED_PIECES = {
 def test_structure_labels(built, name):
     layout = read_layout(built / "gds" / f"{name}.gds")
     top = layout.top_cell()
-    texts = sorted(shape.text.string for shape in top.shapes(layer(layout, "met1.label")).each())
+    texts = sorted(shape.text.string for metal in ("met1", "met2")
+                   for shape in top.shapes(layer(layout, f"{metal}.label")).each())
     print(name, "top cell", top.name, "labels", texts)
     assert top.name == name
 
@@ -152,12 +152,12 @@ def run_module(module, *arguments):
 def test_folder_command_pass_and_fail(built, tmp_path):
     result = run_module("kiepair.blocks.primitives", "rings", built / "gds")
     assert result.returncode == 0
-    assert result.stdout.splitlines()[-1] == "ring closure PASS: 0 of 12 cells open"
+    assert result.stdout.splitlines()[-1] == f"ring closure PASS: 0 of {len(primitives.ringed_cells())} cells open"
     gds = copy_of(built, tmp_path)
     cut_left_segment(gds / "pfet_ends.gds", "pfet_ends")
     result = run_module("kiepair.blocks.primitives", "rings", gds)
     assert result.returncode == 1
-    assert result.stdout.splitlines()[-1] == "ring closure FAIL: 1 of 12 cells open"
+    assert result.stdout.splitlines()[-1] == f"ring closure FAIL: 1 of {len(primitives.ringed_cells())} cells open"
 
 
 def test_cell_command(built, tmp_path):

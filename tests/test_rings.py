@@ -6,7 +6,8 @@ import pytest
 from kiepair import tech
 from kiepair.devices import Gate, draw_row, nfet, pfet
 from kiepair.draw import layer, new_layout, region, write_gds
-from kiepair.rings import nwell_ring, ring_closure, ring_closure_gds, ring_device, substrate_ring, tap_strip
+from kiepair.rings import draw_tap_strip, nwell_ring, ring_closure, ring_closure_gds, ring_device, substrate_ring, tap_strip
+from kiepair.rings.__main__ import main as ring_command
 
 INNER = db.DBox(-1.0, -1.0, 5.0, 4.0)
 RINGS = [substrate_ring, nwell_ring]
@@ -439,6 +440,214 @@ def test_unknown_cell_fails(tmp_path):
         ring_closure_gds(str(path), "absent")
 
 
+def replace_layer(cell, name, shapes):
+    target = cell.shapes(layer(cell.layout(), name))
+    target.clear()
+    target.insert(shapes)
+
+
+def two_rings():
+    """An nfet in a substrate ring beside a pfet in an n-well ring."""
+    layout = new_layout()
+    cell = layout.create_cell("two_rings")
+    draw_row(cell, 0, 0, [Gate(1.0, 0.5, "top")])
+    substrate_ring(cell, (-1.0, -1.0, 2.0, 2.5))
+    draw_row(cell, 6000, 0, [Gate(1.0, 0.5, "top")], kind="p")
+    nwell_ring(cell, (5.0, -1.0, 8.0, 2.5))
+    return layout, cell
+
+
+@pytest.mark.parametrize("generator, implant", [(nfet, "psdm"), (pfet, "nsdm")])
+def test_ringed_device_from_gds_passes(tmp_path, generator, implant):
+    device = generator(1.0, 0.5, 2, name="ringed")
+    ring_device(device)
+    path = tmp_path / "ringed.gds"
+    write_gds(device.layout, path)
+    print(f"{generator.__name__} in its own ring, read back under {implant}")
+    assert ring_closure_gds(str(path), "ringed", "tap", implant) == []
+
+
+@pytest.mark.parametrize("metal", ["li1", "met1"])
+def test_strap_cut_over_closed_tap_reported(tmp_path, metal):
+    layout, cell, _ = guarded_cell()
+    replace_layer(cell, metal, region(cell, metal) - db.Region(db.Box(-1500, 1000, -900, 1100)))
+    path = tmp_path / "guarded.gds"
+    write_gds(layout, path)
+    faults = ring_closure_gds(str(path), "guarded", "tap", "psdm")
+    print(f"{metal} strap cut 0.1 um across the left side, tap closed:", faults)
+    assert faults == [f"{metal} strap leaves the ring uncovered at (-1.41,1;-1,1.1) um"]
+
+
+@pytest.mark.parametrize("metal", ["li1", "met1"])
+@pytest.mark.parametrize("sliver, spot", [
+    (db.Box(-1500, 1000, -900, 1005), "(-1.41,1;-1,1.005)"),
+    (db.Box(-1410, 1000, -1405, 2000), "(-1.41,1;-1.405,2)"),
+    (db.Box(2000, 4000, 3000, 4005), "(2,4;3,4.005)"),
+])
+def test_strap_sliver_reported(tmp_path, metal, sliver, spot):
+    layout, cell, _ = guarded_cell()
+    replace_layer(cell, metal, region(cell, metal) - db.Region(sliver))
+    path = tmp_path / "guarded.gds"
+    write_gds(layout, path)
+    faults = ring_closure_gds(str(path), "guarded", "tap", "psdm")
+    print(f"{metal} strap short by a 5 nm sliver at {spot}:", faults)
+    assert faults == [f"{metal} strap leaves the ring uncovered at {spot} um"]
+
+
+@pytest.mark.parametrize("metal", ["li1", "met1"])
+def test_strap_past_the_ring_passes(tmp_path, metal):
+    layout, cell, _ = guarded_cell()
+    replace_layer(cell, metal, region(cell, metal).sized(tech.GRID))
+    path = tmp_path / "guarded.gds"
+    write_gds(layout, path)
+    print(f"{metal} strap 5 nm wider than the ring on every side")
+    assert ring_closure_gds(str(path), "guarded", "tap", "psdm") == []
+
+
+def test_missing_strap_reported():
+    layout, cell, guarded = guarded_cell()
+    replace_layer(cell, "li1", region(cell, "li1") - region(cell, "tap"))
+    faults = ring_closure(cell, guarded, implant="psdm")
+    print("li1 taken off the ring:", faults)
+    assert faults == ["li1 strap leaves the ring uncovered at (-1.41,-1.41;5.41,4.41) um"]
+
+
+def test_strap_spots_listed_up_to_three():
+    layout, cell, guarded = guarded_cell()
+    cuts = db.Region([db.Box(x, -1500, x + 100, -900) for x in range(-500, 4500, 1000)])
+    replace_layer(cell, "met1", region(cell, "met1") - cuts)
+    faults = ring_closure(cell, guarded, implant="psdm")
+    print("met1 cut in five places:", faults)
+    assert faults == ["met1 strap leaves the ring uncovered at (-0.5,-1.41;-0.4,-1), (0.5,-1.41;0.6,-1), "
+                      "(1.5,-1.41;1.6,-1) um and 2 more spots"]
+
+
+@pytest.mark.parametrize("implant", ["psdm", "nsdm"])
+def test_two_rings_each_pass(tmp_path, implant):
+    layout, cell = two_rings()
+    path = tmp_path / "two_rings.gds"
+    write_gds(layout, path)
+    print(f"nfet in a substrate ring and pfet in an n-well ring, checked under {implant}")
+    assert ring_closure_gds(str(path), "two_rings", "tap", implant) == []
+
+
+def test_two_rings_without_implant_fail(tmp_path):
+    layout, cell = two_rings()
+    path = tmp_path / "two_rings.gds"
+    write_gds(layout, path)
+    faults = ring_closure_gds(str(path), "two_rings")
+    print("both rings counted together:", faults)
+    assert faults == ["2 tap polygons with a hole, expected one closed ring"]
+
+
+def test_stray_nfet_reported_by_its_own_region(tmp_path):
+    layout, cell = two_rings()
+    draw_row(cell, 5500, 4000, [Gate(1.0, 0.5, "top")])
+    path = tmp_path / "two_rings.gds"
+    write_gds(layout, path)
+    print("nfet above the n-well ring, outside both rings and the n-well")
+    stray = region(cell, "diff") & db.Region(db.Box(5000, 3500, 7500, 5500))
+    assert not stray.is_empty() and (stray & region(cell, "nwell")).is_empty()
+    faults = ring_closure_gds(str(path), "two_rings", "tap", "psdm")
+    print("substrate ring:", faults)
+    assert faults == ["n+ diffusion (5.5,4;5.5,5;6.58,5;6.58,4) um lies outside the ring",
+                      "gate (5.79,4;5.79,5;6.29,5;6.29,4) um lies outside the ring"]
+    faults = ring_closure_gds(str(path), "two_rings", "tap", "nsdm")
+    print("n-well ring:", faults)
+    assert faults == []
+
+
+def test_stray_pfet_reported_by_its_own_region(tmp_path):
+    layout, cell = two_rings()
+    draw_row(cell, 5500, 4000, [Gate(1.0, 0.5, "top")], kind="p")
+    cell.shapes(layer(layout, "nwell")).insert(db.Box(5000, 3500, 7000, 5500))
+    path = tmp_path / "two_rings.gds"
+    write_gds(layout, path)
+    print("pfet in a well of its own above the n-well ring")
+    faults = ring_closure_gds(str(path), "two_rings", "tap", "nsdm")
+    print("n-well ring:", faults)
+    assert [fault.split(" (")[0] for fault in faults] == ["p+ diffusion", "gate"]
+    assert ring_closure_gds(str(path), "two_rings", "tap", "psdm") == []
+
+
+@pytest.mark.parametrize("ring, implant, words", [
+    (substrate_ring, "psdm", "holds no n\\+ diffusion outside n-well for its substrate ring"),
+    (nwell_ring, "nsdm", "holds no p\\+ diffusion inside n-well for its n-well ring"),
+    (substrate_ring, None, "holds no diffusion"),
+])
+def test_empty_region_fails(tmp_path, ring, implant, words):
+    layout = new_layout()
+    cell = layout.create_cell("empty_ring")
+    ring(cell, INNER)
+    path = tmp_path / "empty_ring.gds"
+    write_gds(layout, path)
+    print(f"{ring.__name__} around nothing, checked under {implant}")
+    with pytest.raises(ValueError, match=words):
+        ring_closure_gds(str(path), "empty_ring", "tap", implant)
+
+
+@pytest.mark.parametrize("implant, words", [
+    ("psdm", "holds no n\\+ diffusion outside n-well"),
+    ("nsdm", "holds no p\\+ diffusion inside n-well"),
+])
+def test_region_with_other_devices_only_fails(tmp_path, implant, words):
+    layout = new_layout()
+    cell = layout.create_cell("wrong_kind")
+    if implant == "psdm":
+        draw_row(cell, 0, 0, [Gate(1.0, 0.5, "top")], kind="p")
+        substrate_ring(cell, (-1.0, -1.0, 2.0, 2.5))
+    else:
+        draw_row(cell, 0, 0, [Gate(1.0, 0.5, "top")])
+        nwell_ring(cell, (-1.0, -1.0, 2.0, 2.5))
+    path = tmp_path / "wrong_kind.gds"
+    write_gds(layout, path)
+    print(f"ring under {implant} around a device of the other kind")
+    with pytest.raises(ValueError, match=words):
+        ring_closure_gds(str(path), "wrong_kind", "tap", implant)
+
+
+@pytest.mark.parametrize("implant", ["psdm", "nsdm"])
+def test_missing_gds_with_implant_fails(tmp_path, implant):
+    print(f"absent file checked under {implant}")
+    with pytest.raises(ValueError, match="no such"):
+        ring_closure_gds(str(tmp_path / "absent.gds"), "guarded", "tap", implant)
+
+
+@pytest.mark.parametrize("implant", ["psdm", "nsdm"])
+def test_garbled_gds_with_implant_fails(tmp_path, implant):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"this is not a stream file")
+    print(f"garbled file checked under {implant}")
+    with pytest.raises(ValueError, match="cannot read"):
+        ring_closure_gds(str(path), "guarded", "tap", implant)
+
+
+def test_gds_unknown_implant_fails(tmp_path):
+    layout, _, _ = guarded_cell()
+    path = tmp_path / "guarded.gds"
+    write_gds(layout, path)
+    print("implant ndiff")
+    with pytest.raises(ValueError, match="implant must be one of"):
+        ring_closure_gds(str(path), "guarded", "tap", "ndiff")
+
+
+def test_command_words(tmp_path, capsys):
+    layout, cell, _ = guarded_cell()
+    path = tmp_path / "guarded.gds"
+    write_gds(layout, path)
+    results = [ring_command([str(path), "guarded", "--implant", "psdm"])]
+    replace_layer(cell, "met1", region(cell, "met1") - db.Region(db.Box(-1500, 1000, -900, 1100)))
+    write_gds(layout, path)
+    results.append(ring_command([str(path), "guarded", "--implant", "psdm"]))
+    results.append(ring_command([str(tmp_path / "absent.gds"), "guarded"]))
+    output = capsys.readouterr().out
+    print("command exit codes for a clean ring, a cut met1 strap and an absent file:", results)
+    assert results == [0, 1, 2]
+    words = ("ring closure PASS", "ring closure FAIL", "ring closure ERROR")
+    assert [line for line in output.splitlines() if line in words] == list(words)
+    assert "fault: met1 strap leaves the ring uncovered at (-1.41,1;-1,1.1) um" in output
+
+
 def met1_enclosure_faults(cell):
     """mcons without m1.5 of met1 on two opposite sides and 791_m1.4 on the other two."""
     met1 = region(cell, "met1")
@@ -464,3 +673,26 @@ def test_ring_mcon_enclosure(ring, width):
         short += [(side, cut) for cut in met1_enclosure_faults(cell)]
     print(f"{ring.__name__} width {width}: inner sides 0.63 to 1.225 um, mcons short of met1: {short[:4]}")
     assert short == []
+
+
+@pytest.mark.parametrize("length", [1400, 2900, 10000])
+def test_abutted_strips_keep_cut_spacing(length):
+    print(f"drawing three {length} nm tap strips end to end")
+    layout = new_layout()
+    cell = layout.create_cell("strips")
+    for index in range(3):
+        draw_tap_strip(cell, index * length, (index + 1) * length, 0, abut=True)
+    for cut, rule in (("licon1", "licon.2"), ("mcon", "ct.2")):
+        cuts = region(cell, cut)
+        close = cuts.space_check(tech.rule(rule))
+        print(f"{cut}: {cuts.count()} cuts, {close.count()} closer than {rule}")
+        assert close.is_empty()
+
+
+def test_strips_without_abut_can_clash():
+    print("drawing two 1400 nm tap strips end to end without abut")
+    layout = new_layout()
+    cell = layout.create_cell("strips")
+    for index in range(2):
+        draw_tap_strip(cell, index * 1400, (index + 1) * 1400, 0)
+    assert not region(cell, "mcon").space_check(tech.rule("ct.2")).is_empty()

@@ -7,6 +7,7 @@ import klayout.db as db
 import pytest
 
 from kiepair import tech
+from kiepair.blocks import dac6
 from kiepair.devices import nfet
 from kiepair.draw import label, layer, new_layout, trace_stack, write_gds
 from kiepair.route import METALS, STACK, TRACKS, VIAS, Net, Pin, RoutingError, port_pins, route
@@ -415,3 +416,30 @@ def test_timing_refuses_bad_repeat(repeat):
 def test_timing_refuses_cell_without_router():
     with pytest.raises(RuntimeError, match="without a call of the router"):
         time_cell(lambda: None, 1)
+
+
+def test_row_of_dac6_units():
+    print("routing the drains of one row of 11 dac6 units at a 10 um pitch, odd and even columns apart")
+    layout = new_layout()
+    unit = dac6.unit_cell(layout)
+    cell = layout.create_cell("unit_row")
+    for column in range(11):
+        cell.insert(db.CellInstArray(unit.cell_index(), db.Trans(column * dac6.CELL_WIDTH, 0)))
+    pads = port_pins(cell, "D")
+
+    # Put each drain pad at another offset from the met2 tracks
+    pitch = TRACKS["met2"].pitch
+    offsets = [round(pin.box.left / tech.DBU) % pitch for pin in pads]
+    print("pad offsets from the met2 tracks", offsets, "nm")
+    assert len(pads) == 11 and len(set(offsets)) == 11
+
+    # Join the even and the odd columns as two nets, so neither can stay on met1
+    nets = [Net("EVEN", pads[0::2]), Net("ODD", pads[1::2])]
+    before = drawn_before(cell, nets)
+    routed = route(cell, nets, area=cell.dbbox())
+    check_joined(cell, nets)
+    check_clearance(before, nets, routed)
+    for net in nets:
+        vias = [shape for metal, shape in routed[net.name].shapes if metal == "via"]
+        print(net.name, len(net.pins), "pads", len(vias), "vias")
+        assert len(vias) >= len(net.pins)

@@ -6,7 +6,7 @@ import sys
 from kiepair.devices import MODELS, nfet, pfet
 from kiepair.draw import write_gds
 from kiepair.netlist import Mos, Subcircuit, write
-from kiepair.place import cascode_mirror, matched_pair, mirror_1_to_n
+from kiepair.place import cascode_mirror, matched_pair, mirror_1_to_n, mos_unit, unit_array
 from kiepair.rings import ring_closure_gds, ring_device
 
 PORTS = ["S", "D", "G", "B"]
@@ -28,6 +28,10 @@ MIRROR_W, MIRROR_L, MIRROR_OUTPUTS = 2.0, 2.0, 4
 CASCODE_SOURCE = (2.0, 2.0)
 CASCODE_DEVICE = (2.0, 1.0)
 PAIR_W, PAIR_L = 2.0, 1.0
+ARRAY_W, ARRAY_L = 2.0, 2.0
+ARRAY_SIDE = 5
+ARRAY_WEIGHTS = [1, 2, 4, 8, 10]
+ARRAY_NETS = [f"D{index}" for index in range(len(ARRAY_WEIGHTS))]
 
 # Structure cells with their ports and device kind
 STRUCTURE_PORTS = {
@@ -35,6 +39,7 @@ STRUCTURE_PORTS = {
     "pfet_mirror4": ["IN", "OUT", "VDD"],
     "nfet_cascode": ["IN", "OUT", "VCAS", "VSS"],
     "nfet_pair": ["DA", "DB", "GA", "GB", "S", "VSS"],
+    "nfet_array5": ARRAY_NETS + ["G", "VSS"],
 }
 STRUCTURE_KINDS = {name: name.split("_")[0] for name in STRUCTURE_PORTS}
 
@@ -83,12 +88,23 @@ def pair_schematic(name):
     return schematic
 
 
+def array_schematic(name):
+    """Groups of 1, 2, 4, 8 and 10 units on one gate; dummies are left out because sign-off drops shorted devices."""
+    model = MODELS["nfet_01v8"]
+    schematic = Subcircuit(name, STRUCTURE_PORTS[name])
+    for group, (net, weight) in enumerate(zip(ARRAY_NETS, ARRAY_WEIGHTS)):
+        for index in range(weight):
+            schematic.add(Mos(f"M{group}_{index}", model, net, "G", "VSS", "VSS", ARRAY_W, ARRAY_L))
+    return schematic
+
+
 def structure_schematics():
     return [
         mirror_schematic("nfet_mirror4", "nfet"),
         mirror_schematic("pfet_mirror4", "pfet"),
         cascode_schematic("nfet_cascode"),
         pair_schematic("nfet_pair"),
+        array_schematic("nfet_array5"),
     ]
 
 
@@ -99,6 +115,8 @@ def structure_layouts():
         mirror_1_to_n("pfet_01v8", MIRROR_W, MIRROR_L, MIRROR_OUTPUTS, name="pfet_mirror4"),
         cascode_mirror("nfet_01v8", *CASCODE_SOURCE, *CASCODE_DEVICE, outputs=1, name="nfet_cascode"),
         matched_pair("nfet_01v8", PAIR_W, PAIR_L, name="nfet_pair"),
+        unit_array(mos_unit("nfet_01v8", ARRAY_W, ARRAY_L), ARRAY_SIDE, ARRAY_SIDE, ARRAY_WEIGHTS, ARRAY_NETS,
+                   name="nfet_array5"),
     ]
 
 

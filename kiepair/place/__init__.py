@@ -305,3 +305,6 @@ def matched_pair(device, w, l, kit="sky130A", layout=None, name=None):
     ports["DA"] = [("met1", pads[index].to_dtype(tech.DBU)) for index in (0, 4)]
     ports["S"] = [("met1", pads[index].to_dtype(tech.DBU)) for index in (1, 3)]
     return Structure(layout, cell, MODELS[device], ports)
+
+
+from kiepair.place.array import Unit, common_centroid, mos_unit, row_order, unit_array  # noqa: E402

@@ -6,7 +6,7 @@ import klayout.db as db
 
 from kiepair import tech
 from kiepair.devices import MODELS, Device
-from kiepair.draw import box, check_cell, contact_row, label, layer, read_layout
+from kiepair.draw import box, check_cell, contact_row, label, layer, read_layout, region
 
 LICON = tech.rule("licon.3")
 MCON = tech.rule("ct.1_a")
@@ -23,6 +23,9 @@ RING_CLEARANCE = 0.3
 RING_CLEARANCE_MIN = tech.RULES["li.3"][0]
 
 IMPLANTS = (None, "psdm", "nsdm")
+
+# Uncovered strap spots named in one fault
+SPOTS_SHOWN = 3
 
 
 @dataclass
@@ -58,18 +61,25 @@ def tap_strip(cell, left, right, bottom, implant_bottom=None, implant_top=None):
     return Strap(*(shape.to_dtype(tech.DBU) for shape in (strap.tap, strap.li, strap.met1)))
 
 
-def draw_tap_strip(cell, left, right, bottom, implant_bottom=None, implant_top=None):
-    """tap_strip in database units, for the library's own cells."""
+def draw_tap_strip(cell, left, right, bottom, implant_bottom=None, implant_top=None, abut=False):
+    """tap_strip in database units, for the library's own cells.
+
+    With abut, every cut keeps half its spacing from both ends, so strips
+    drawn end to end keep licon.2 and ct.2 across the joint.
+    """
     top = bottom + TAP_HEIGHT
     tap = box(cell, "tap", left, bottom, right, top)
     box(cell, "psdm", left, bottom if implant_bottom is None else implant_bottom,
         right, top + tech.rule("psd.5a") if implant_top is None else implant_top)
     licon_bottom = bottom + tech.rule("licon.7")
     edge = tech.rule("licon.7")
+    margin = tech.rule("m1.5")
+    if abut:
+        edge = max(edge, tech.snap_up(tech.rule("licon.2") // 2))
+        margin = max(margin, tech.snap_up(tech.rule("ct.2") // 2))
     for column in contact_row(left + edge, right - edge, LICON, tech.rule("licon.2")):
         box(cell, "licon1", column, licon_bottom, column + LICON, licon_bottom + LICON)
     li = box(cell, "li1", left, licon_bottom, right, licon_bottom + LICON)
-    margin = tech.rule("m1.5")
     for column in contact_row(left + margin, right - margin, MCON, tech.rule("ct.2")):
         box(cell, "mcon", column, licon_bottom, column + MCON, licon_bottom + MCON)
     enclosure = tech.rule("791_m1.4")
@@ -217,25 +227,60 @@ def ring_device(device, clearance=RING_CLEARANCE, width=tech.to_um(TAP_HEIGHT)):
 
 
 def ring_closure_gds(path, cell_name, ring_layer="tap", implant=None):
-    """Ring closure of a cell in a GDS file, guarding every diffusion in it."""
+    """Ring closure of a cell in a GDS file, guarding the devices of the ring's region.
+
+    A substrate ring (implant psdm) guards the n+ diffusion outside any
+    n-well and an n-well ring (implant nsdm) the p+ diffusion inside n-well,
+    together with the gates over it.  Without an implant every diffusion is
+    guarded.
+    """
     if not isinstance(cell_name, str) or not cell_name:
         raise ValueError(f"cell name must be a non-empty string, not {cell_name!r}")
     layout = read_layout(path)
     if not layout.has_cell(cell_name):
         raise ValueError(f"cell {cell_name} is not in {path}")
     cell = layout.cell(cell_name)
-    diffusion = db.Region(cell.begin_shapes_rec(layer(layout, "diff")))
+    if implant not in IMPLANTS:
+        raise ValueError(f"implant must be one of {', '.join(map(str, IMPLANTS))}, not {implant!r}")
+    guarded, devices = _region_devices(cell, implant)
+    return _closure(cell, guarded, ring_layer, implant, f"cell {cell_name} holds no {devices}")
+
+
+def _region_devices(cell, implant):
+    """Diffusions and gates of the region a ring under implant guards, with a name for each."""
+    diffusion = region(cell, "diff")
+    if implant is None:
+        diffusion.merge()
+        return [("diffusion", polygon) for polygon in diffusion.each()], "diffusion"
+
+    # Pick the region's own diffusion
+    well = region(cell, "nwell")
+    if implant == "psdm":
+        diffusion = (diffusion & region(cell, "nsdm")) - well
+        kind = "n+ diffusion"
+        devices = "n+ diffusion outside n-well for its substrate ring to guard"
+    else:
+        diffusion = diffusion & region(cell, "psdm") & well
+        kind = "p+ diffusion"
+        devices = "p+ diffusion inside n-well for its n-well ring to guard"
     diffusion.merge()
-    return _closure(cell, list(diffusion.each()), ring_layer, implant)
+
+    # Add the gates over it
+    gates = region(cell, "poly") & diffusion
+    gates.merge()
+    guarded = [(kind, polygon) for polygon in diffusion.each()]
+    guarded += [("gate", polygon) for polygon in gates.each()]
+    return guarded, devices
 
 
 def ring_closure(cell, guarded, ring_layer="tap", implant=None):
-    """Report whether the merged tap shapes of a cell form one closed ring.
+    """Report whether the merged tap shapes of a cell form one closed, strapped ring.
 
     guarded holds DBox or DPolygon shapes in um, each of which must lie in the
     ring's hole.  With implant psdm or nsdm, only ring_layer under that
     implant counts, which picks the substrate or the n-well ring of a cell
-    that has both.  Returns a list of faults, empty when the ring is closed.
+    that has both.  The ring must also lie wholly under li1 and under met1.
+    Returns a list of faults, empty when the ring is closed.
     """
     if cell is None:
         raise ValueError("no cell to check")
@@ -246,11 +291,11 @@ def ring_closure(cell, guarded, ring_layer="tap", implant=None):
     for item in guarded:
         if not isinstance(item, (db.DBox, db.DPolygon, db.DSimplePolygon)):
             raise ValueError(f"guarded shapes must be DBox or DPolygon in um, not {item!r}")
-        shapes.append(item.to_itype(tech.DBU))
-    return _closure(cell, shapes, ring_layer, implant)
+        shapes.append((None, item.to_itype(tech.DBU)))
+    return _closure(cell, shapes, ring_layer, implant, "no guarded devices given")
 
 
-def _closure(cell, guarded, ring_layer, implant):
+def _closure(cell, guarded, ring_layer, implant, nothing_guarded):
     if ring_layer not in tech.LAYERS:
         raise ValueError(f"unknown ring layer {ring_layer!r}")
     if implant not in IMPLANTS:
@@ -264,7 +309,7 @@ def _closure(cell, guarded, ring_layer, implant):
     if taps.is_empty():
         raise ValueError(f"cell {cell.name} has no {name} shapes")
     if not guarded:
-        raise ValueError("no guarded devices given")
+        raise ValueError(nothing_guarded)
     rings = [polygon for polygon in taps.each() if polygon.holes() > 0]
     faults = []
     if len(rings) != 1:
@@ -273,8 +318,19 @@ def _closure(cell, guarded, ring_layer, implant):
     ring = rings[0]
     if ring.holes() != 1:
         faults.append(f"the ring has {ring.holes()} holes, expected one")
+
+    # Check the straps over the ring
+    for metal in ("li1", "met1"):
+        bare = db.Region(ring) - region(cell, metal)
+        if not bare.is_empty():
+            spots = [str(polygon.bbox().to_dtype(tech.DBU)) for polygon in bare.each()]
+            more = f" and {len(spots) - SPOTS_SHOWN} more spots" if len(spots) > SPOTS_SHOWN else ""
+            faults.append(f"{metal} strap leaves the ring uncovered at {', '.join(spots[:SPOTS_SHOWN])} um{more}")
+
+    # Check every device in the hole
     hole = db.Region(db.Polygon(list(ring.each_point_hole(0))))
-    for item in guarded:
+    for kind, item in guarded:
         if not db.Region(item).inside(hole).count() == 1:
-            faults.append(f"{item.to_dtype(tech.DBU)} um lies outside the ring")
+            shape = f"{kind} {item.to_dtype(tech.DBU)}" if kind else str(item.to_dtype(tech.DBU))
+            faults.append(f"{shape} um lies outside the ring")
     return faults

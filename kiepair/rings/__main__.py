@@ -7,12 +7,13 @@ from kiepair.rings import ring_closure_gds
 
 
 def main(arguments):
-    parser = argparse.ArgumentParser(prog="python3 -m kiepair.rings",
-                                     description="Check that a cell's guard ring is closed around every diffusion.")
+    description = "Check that a cell's guard ring is closed and strapped around the devices of its region."
+    parser = argparse.ArgumentParser(prog="python3 -m kiepair.rings", description=description)
     parser.add_argument("gds")
     parser.add_argument("cell")
     parser.add_argument("--layer", default="tap", help="ring layer, tap, li1 or met1 (default tap)")
-    parser.add_argument("--implant", choices=("psdm", "nsdm"), help="count only the ring layer under this implant")
+    parser.add_argument("--implant", choices=("psdm", "nsdm"),
+                        help="count only the ring layer under this implant and guard the devices of its region")
     options = parser.parse_args(arguments)
 
     # Check one cell
