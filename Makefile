@@ -43,6 +43,10 @@ check-rings: cells-primitives
 check-centroid: cells-primitives
 	$(PYTHON) -m kiepair.verify.centroid build/gds/nfet_array5.gds nfet_array5 D0 D1 D2 D3 D4
 
+# Compare common-centroid and row-order errors under gradients
+study-array: cells-primitives
+	$(PYTHON) -m kiepair.study.array build/gds/nfet_array5.gds doc/array_study.rst
+
 # Run the tests on the cells that make drew
 test: cells check-rings check-centroid
 	KIEPAIR_BUILD=$(CURDIR)/build $(PYTHON) -m pytest -q tests

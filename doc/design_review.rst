@@ -270,9 +270,13 @@ architecture plan, section Order of work, that will add it.
      - The centre is that of the dummy ring, found by connectivity as the
        dummies within one unit pitch of a traced bit unit, and the test
        asserts that every ring position holds one.
-     - The centroid test and its dummy-row fault. Neither is built yet. They
-       come with the unit array in step 3 and with the dac6 array in step 5
-       of the order of work.
+     - kiepair.verify.centroid finds the ring this way, and
+       tests/test_centroid.py::test_dummies_outside_ring_leave_centre adds a
+       row of dummy units two pitches below the ring of nfet_array5, which
+       must leave the check passing. The fault array_dummy_row of
+       signoff/primitives.toml drops the top dummy row, which must fail it.
+       The check and its fault on the dac6 array come in step 5 of the order
+       of work.
    * - R19
      - Sizing allowed a redraw only where a binding row's margin improved,
        while the unit cell sets the array's area and a smaller source
@@ -294,11 +298,13 @@ architecture plan, section Order of work, that will add it.
        their builds, each fault builds only its own configuration, and the
        router's time on the largest routed cell is recorded with the count
        of builds per CI run.
-     - ``python3 -m kiepair.route`` times the router on the routed library
-       cells, and the kiepair user guide, section Router, gives its figure
-       with the seven builds of the library cells in a CI run. The dac6
-       array, the largest routed cell to come, is not built yet. It comes
-       in step 5 of the order of work.
+     - ``make test`` reuses the build through build stamps and the
+       KIEPAIR_BUILD variable, tests/test_build.py builds once more, and
+       every fault builds with ``make -B cells-primitives``. The kiepair
+       user guide, section Router, gives six builds of the library cells and
+       two of the dac6 cells a CI run, and 292 ms of routing for
+       nfet_array5 on one core. The dac6 array is not built yet. Its
+       routing time comes in step 5 of the order of work.
    * - R21
      - The plan's settle bench window was 100 ns before and 400 ns after
        the step. At a 10 ps step that is 50,000 time points against 4,000
@@ -322,9 +328,11 @@ architecture plan, section Order of work, that will add it.
        the via's landing pad. A pin that no track crosses is refused.
      - The router follows this rule. tests/test_route.py routes pins at
        several offsets from the tracks and refuses the off-grid pin of
-       tests/cases/router/off_grid.toml. The test on one row of 11 dac6
-       units is not written yet. It comes with the unit array in step 3 of
-       the order of work.
+       tests/cases/router/off_grid.toml, and test_row_of_dac6_units routes
+       the even and odd drains of one row of 11 dac6 units, whose pads sit
+       at 11 different offsets from the met2 tracks, each pad through a via
+       of its own. The routed row passed drc once in a throw-away run
+       outside the project, which CI does not repeat.
    * - R23
      - R15's fix asked for a driver crossing above N_k plus the threshold
        of the switch. For the bit-5 switch that is 1.86, 1.67 and 2.05 V

@@ -4,9 +4,9 @@ kiepair user guide
 kiepair is a Python library on klayout.db that draws SKY130 nfet_01v8 and
 pfet_01v8 devices from the kit's layer rules, together with p+ tap strips,
 substrate rings and n-well rings, the matched structures made of them
-(matched pairs, 1:N mirrors and cascoded mirrors), a grid router on li1 and
-metal 1 to 3 that wires them, and the cells of dac6, a 6-bit current-steering
-DAC. A device can be drawn as a whole cell, its fingers
+(matched pairs, 1:N mirrors, cascoded mirrors and common-centroid unit arrays
+with dummy rows and columns), a grid router on li1 and metal 1 to 3 that
+wires them, and the cells of dac6, a 6-bit current-steering DAC. A device can be drawn as a whole cell, its fingers
 strapped in met1, its terminals labelled and its ring around it, ready for DRC
 and LVS on its own, and every structure is drawn in its own ring in the same
 way. Every layout is drawn in code. Every schematic is written by its own script from the
@@ -74,12 +74,22 @@ Run every step from the root of the checkout.
      - installs missing Python packages, draws every layout and writes every
        schematic
      - build/gds/CELL.gds, build/cells/CELL.spice
+   * - ``make cells-dac6``, ``make cells-primitives``
+     - the same for the cells of one configuration
+     - the same files, and build/dac6.stamp or build/primitives.stamp
    * - ``make test``
-     - runs the tests
+     - runs the ring and centroid checks and the tests on the cells that
+       ``make`` drew
      - pytest report
    * - ``make check-rings``
-     - checks that the ring of every library cell is closed
+     - checks the ring of every library cell
      - ring closure report
+   * - ``make check-centroid``
+     - checks that every group of nfet_array5 is centred on its dummy ring
+     - centroid report
+   * - ``make study-array``
+     - simulates the 5 x 5 array under threshold gradients
+     - doc/array_study.rst
    * - ``make signoff``
      - runs ``signoff run`` on signoff/dac6.toml and on
        signoff/primitives.toml
@@ -87,7 +97,11 @@ Run every step from the root of the checkout.
        build/signoff/primitives/report.json
 
 Layouts are written without GDS time stamps, so two builds of the same
-sources give byte-identical files.
+sources give byte-identical files. Each configuration's cells are drawn again
+only when a file of kiepair is newer than its stamp, so ``make test`` and the
+checks reuse what ``make`` drew. The tests read that build through the
+KIEPAIR_BUILD variable that ``make test`` sets. Without it, pytest draws one
+build of its own for the whole session.
 
 The committed schematics in cells/ must equal the ones that ``make`` writes
 into build/cells, which sign-off checks. After you change a generator, run
@@ -270,15 +284,19 @@ signoff/primitives.toml``, in which every cell passed drc, lvs and pex.
 
 ``make check-rings`` runs the ring check below on every device and structure
 cell in build/gds and ends with ``ring closure PASS`` or ``ring closure
-FAIL``. The patch tests/faults/nwell_ring_segment.patch, a planted fault of
-the configuration, leaves the left tap segment out of every n-well ring, and
+FAIL``. Each ring must be one tap polygon with one hole that holds every
+device of its region, and its li1 and met1 straps must cover the whole ring.
+The patch tests/faults/nwell_ring_segment.patch, a planted fault of the
+configuration, leaves the left tap segment out of every n-well ring, and
 ``make check-rings`` must then report the open rings of the four pfet cells
-and of pfet_mirror4 and fail.
+and of pfet_mirror4 and fail. The patch tests/faults/array_ring_segment.patch
+does the same to the substrate ring of every unit array, and the check must
+then report nfet_array5.
 
 Library structure cells
 -----------------------
 
-Four structure cells of signoff/primitives.toml carry the rows of the
+Five structure cells of signoff/primitives.toml carry the rows of the
 library specification. They are drawn by kiepair/blocks/primitives.py with
 the calls of kiepair.place described under Library calls, and their
 schematics are written from the circuit by the same script. Dummies are tied
@@ -312,6 +330,12 @@ and the schematics leave them out.
        drains joined by the router
      - DA, DB, GA, GB, S, VSS
      - 54.281
+   * - nfet_array5
+     - 5 x 5 common-centroid array of 2/2 nfet_01v8 units in groups of 1,
+       2, 4, 8 and 10 with a dummy ring of units, each group's drains
+       joined by the router
+     - D0 to D4, G, VSS
+     - 556.39
 
 Each row below was measured by ``signoff run signoff/primitives.toml`` on the
 extracted netlists (parasitics rc) at the corners tt, ss and ff, and the
@@ -360,6 +384,14 @@ from ``signoff sim signoff/primitives.toml BENCH --samples 100``.
        interpolation
      - 0.22, -0.23, 0.22 uV
      - 3.09 mV
+   * - array_error
+     - at most 0.2 %
+     - benches/primitives/array.sp: every group drain held at 1.2 V through
+       its own meter, the common gate servoed until the 25 units sink
+       25 uA, largest magnitude of a group's current over its weight
+       against the total over 25, minus one
+     - 0.0067, 0.0055, 0.0078 %
+     - 1.71 % (0.58 to 9.18 %)
 
 The pair's sigma agrees with the kit's matching constant. Each 2/1 finger
 draws a VT offset of 3.356 mV / sqrt(2) times the geometry factor of 1.18,
@@ -385,7 +417,19 @@ nfet_mirror4 carries three units of output current. spec:mirror_error must
 then fail, and it gives -25.0 % at tt in ``signoff sim
 signoff/primitives.toml mirror`` on the patched copy.
 
-The array_error row waits for the unit array and stays in signoff/pending.
+The array_error figure is the worst of five groups, so its spread under
+mismatch is that of the worst group, and it is mostly set by the single unit
+of D0. The array bench's servo is an ideal current-controlled source
+(Fsum) that draws the total drain current out of the gate node against
+25 uA, so the gate settles as it would on a diode-connected unit.
+tests/test_primitive_benches.py checks the bench's arithmetic on stand-ins
+whose group currents are known, once with D1 furthest from its share and D4
+next, and once the other way round.
+
+The configuration plants one more fault for the array. The patch
+tests/faults/array_dummy_row.patch leaves the top dummy row out of every
+unit array, and ``make check-centroid`` must then fail, because seven ring
+positions hold no dummy.
 
 Library calls
 -------------
@@ -568,6 +612,79 @@ wrong side, which ``draw_row`` no longer does, and
 tests/test_devices.py::test_stepped_row_keeps_each_width holds it in both
 orders. CI does not repeat the DRC and LVS runs.
 
+``kiepair.place.common_centroid(rows, columns, weights, pitch=(1.0, 1.0))``
+assigns groups of units to a grid and returns the table as a tuple of rows,
+row 0 at the bottom, each holding the group index of every cell. Group 0
+takes the centre cell, and every other unit comes in a pair placed
+point-symmetric about the centre, so every group's centroid is the centre
+and a linear gradient cancels in each group. The pairs are dealt out widest
+first to the group furthest below its share of the whole array's sum of
+squared distances from the centre, with ``pitch`` (x, y) in um, and pairs
+are then swapped between groups while the worst group comes closer to its
+share, which also reduces the error from a radial gradient. The same input
+always gives the same table. ``rows`` and ``columns`` must be odd whole
+numbers from 1 to 99, the weights whole numbers of at least 1 that add up
+to the number of cells, and every weight but group 0's must be even.
+
+For the 5 x 5 array of weights 1, 2, 4, 8 and 10, each group's mean squared
+distance from the centre lies within half a squared pitch of the whole's 4
+squared pitches (D0, the centre cell alone, excepted). Half is the best the
+5 x 5 grid allows, because D1 reaches 4 only with the two cells two pitches
+above and below the centre, and then no two pairs left for D2 average 4.
+``kiepair.place.row_order(rows, columns, weights)`` fills the same groups in
+row by row from the lower left, for comparison.
+
+``kiepair.place.mos_unit(device, w, l, kit="sky130A")`` describes a unit
+cell of an array, an nfet_01v8 of ``w`` by ``l`` um on its own diffusion
+with its gate contacted above it and a tap strip below it, and returns a
+``Unit``. Its frame carries two row lines of met1, VSS (the strap of the tap
+strip) and G over the gate contacts, drawn across the whole frame so that a
+row of units makes one line. The frame of a 2/2 unit is 2.9 um wide and
+3.3 um high. An active unit has its source on the strip, its gate contacted
+to the G line and a met1 pad on its drain. A dummy has its gate, source and
+drain on the strip. The tap strips are drawn with ``abut=True``, which keeps
+every cut half its spacing from the strip's ends, so strips of neighbouring
+frames keep licon.2 and ct.2 across the joint.
+
+``kiepair.place.unit_array(unit, rows, columns, weights, nets=None, kit="sky130A", layout=None, name=None)``
+draws a ``Unit`` at every position of a grid of ``rows`` + 2 by ``columns``
++ 2 frames, active units in the assignment of ``common_centroid`` and
+dummies on the outer ring of positions, so one dummy row and column stand on
+every side. Each row line but the supply is joined to a met2 spine of its
+own right of the array and labelled there. The array is ringed, the supply
+line of every row and its tap strip's implant run out to the ring, and the
+router then joins each group's drain pads inside the ring. Group k's pads
+are labelled ``nets[k]``, D0, D1 and so on by default. It returns an
+``Array``, a ``Structure`` that also holds ``table`` and the frame origin of
+every position in ``origins``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Shape
+   * - D0 to Dn, or ``nets``
+     - met1 pad on every drain of the group, each labelled, joined by the
+       router
+   * - G
+     - met2 spine joining the G lines of every row
+   * - VSS
+     - met1 of the ring's lower side, joining every row's tap strip
+
+``unit_array`` raises ValueError for anything ``common_centroid`` refuses,
+a ``unit`` that is not a ``Unit``, a unit without a VSS line, and ``nets``
+that are not one distinct name a group or that reuse a row line's name.
+``mos_unit`` refuses a pfet, for which no n-well frame is drawn yet, and any
+size that ``nfet`` refuses. Unit arrays were tried beyond nfet_array5 in one
+``signoff run --only drc,lvs`` of 25 throw-away arrays outside the project,
+of 3 x 3, 7 x 7, 7 x 9, 1 x 5 and 5 x 3 grids with 2/2, 0.42/0.15, 1/0.5,
+5/1 and 2/8 units, in which KLayout's deck and Magic's full rules found no
+fault and LVS matched every array. The first such run had found ct.2 faults
+between the tap strip cuts of neighbouring 1/0.5 frames, which ``abut`` now
+prevents, and tests/test_rings.py::test_abutted_strips_keep_cut_spacing
+holds it. CI does not repeat these runs.
+
 ``kiepair.rings.tap_strip(cell, left, right, bottom, implant_bottom=None, implant_top=None)``
 draws a horizontal p+ tap strip into ``cell`` with licon1, li1, mcon and a
 met1 strap over it. The strip runs from ``left`` to ``right`` and is 0.41 um
@@ -631,14 +748,18 @@ bottom gate contact in a ring 0.23 um wide, and an nfet of 2/8 in a ring
 ``kiepair.rings.ring_closure(cell, guarded, ring_layer="tap", implant=None)``
 returns the faults of a ring as a list of strings, empty when the merged
 shapes of ``ring_layer`` (tap, li1 or met1) form exactly one polygon with one
-hole and every shape of ``guarded`` lies in that hole. ``guarded`` holds DBox
-or DPolygon shapes in um. With ``implant`` set to ``psdm`` or ``nsdm``, only
+hole, every shape of ``guarded`` lies in that hole, and li1 and met1 each
+cover the whole ring, so its straps are unbroken. ``guarded`` holds DBox or
+DPolygon shapes in um. With ``implant`` set to ``psdm`` or ``nsdm``, only
 the ring layer under that implant counts, which picks the substrate ring or
-the n-well ring of a cell that has both. ``kiepair.rings.ring_closure_gds(path,
-cell_name, ring_layer="tap", implant=None)`` does the same for a cell read
-from a GDS file and guards every diffusion in it. Both raise ValueError for a
-missing cell, file or layer, an unknown implant, an unreadable file and an
-empty ``guarded`` list.
+the n-well ring of a cell that has both.
+``kiepair.rings.ring_closure_gds(path, cell_name, ring_layer="tap", implant=None)``
+does the same for a cell read from a GDS file and guards the devices of the
+ring's region, the n+ diffusion outside any n-well and its gates for a
+substrate ring (psdm), the p+ diffusion inside the n-well and its gates for
+an n-well ring (nsdm), and every diffusion without an implant. Both raise
+ValueError for a missing cell, file or layer, an unknown implant, an
+unreadable file, an empty ``guarded`` list and a region with no device.
 
 The same check runs from the shell::
 
@@ -706,6 +827,36 @@ It prints each finding and ends with ``supply check PASS`` (exit 0),
 ``supply check FAIL`` (exit 1) or ``supply check ERROR`` (exit 2). The
 n-taps are held against VDD unless you name another supply, and
 ``--no-supply`` states that the cell has no supply net at all.
+
+Centroid check
+~~~~~~~~~~~~~~
+
+The centroid check reads a built array from its GDS file and traces every
+diffusion island through licon1, li1, mcon, met1, via, met2, via2 and met3
+to the labelled nets, never by cell or instance names. An island whose
+source or drain reaches a group's net belongs to that group, and an island
+whose every terminal reaches the supply is a dummy. The unit pitch is the
+most common step between the group units' centres. The dummy ring is every
+position within one pitch of a group unit, side or diagonal, that holds no
+group unit, and each must hold a dummy. The centre is the mean of those
+dummies, so dummies further out, such as the dummies of the dac6 bias slice,
+don't move it. Each group's centroid must lie within 5 nm of the centre::
+
+   python3 -m kiepair.verify.centroid FILE.gds CELL D0 D1 D2 ... [--supply VSS] [--tolerance 5]
+
+It prints the centre, the pitch and each group's count and centroid offset,
+then each fault, and ends with ``centroid PASS`` (exit 0), ``centroid FAIL``
+(exit 1) or ``centroid ERROR`` (exit 2) for a missing or unreadable file, a
+missing cell or label, a group with no unit and a unit that joins two
+groups. ``kiepair.verify.centroid.check_centroids(path, cell_name, groups,
+supply="VSS", tolerance=5.0)`` returns the same as a ``CentroidReport``, and
+``trace_units`` returns the traced islands.
+
+On nfet_array5 every group's offset is 0.00 nm. tests/test_centroid.py moves
+one of the eight D3 units by 45 nm, which moves D3's centroid by 5.6 nm and
+must fail, and by 35 nm (4.4 nm), which must pass, and it checks the sign of
+the offset. A row of extra dummy cells two pitches below the ring must leave
+the check passing, and an array without its top dummy row must fail.
 
 Router
 ------
@@ -853,8 +1004,21 @@ nfet_mirror4 and pfet_mirror4 the output pads grow to the met1 tracks below
 and above the row, and the route passes over the reference on the upper
 one. ``matched_pair`` routes S and then DA within 1 um of the row before its
 ring is drawn. In nfet_pair both nets stay on met1 below the row, S inside
-DA, each grown from its pads. The signed-off figures of the three routed
-cells are under Library structure cells.
+DA, each grown from its pads. ``unit_array`` routes each group's drains
+inside the ring after everything else is drawn. In nfet_array5 the pads of
+a group in one row often join on met1 between the VSS and G lines, and
+groups spread over several rows climb to met2 and met3. The signed-off
+figures of the four routed cells are under Library structure cells.
+
+The unit pitch puts a drain pad at another offset from the tracks in every
+column. At the 10 um pitch of the dac6 unit, which is 21.74 met2 pitches,
+the drain pads of one row of 11 units sit 5 to 445 nm past the nearest met2
+track, all at different offsets. tests/test_route.py::test_row_of_dac6_units
+joins the even and the odd columns of such a row as two nets, so neither can
+stay on met1, and every pad must then reach its net through a via of its
+own, with every net on one island and every shape its spacing from the
+other net. The same routed row passed drc in the throw-away run of unit
+arrays described under Library calls.
 
 The case tests/cases/router/dense_pads.toml holds the pads, li1 columns and
 gate lines of a 0.42/0.15 pair, whose pads are 0.37 um high and 0.52 um
@@ -898,14 +1062,21 @@ each drawn five times, and prints the least time. On one core (``taskset -c
    * - nfet_pair
      - 11.3
      - 14.5
-   * - 1:16 nfet mirror of 2/2 units, the largest routed cell
-     - 133.2
-     - 147.1
+   * - 1:16 nfet mirror of 2/2 units
+     - 143.2
+     - 158.3
+   * - nfet_array5, the largest routed cell
+     - 292.0
+     - 335.9
 
-A CI run builds the library cells seven times: ``make``, three builds in
-tests/test_build.py, one in tests/test_primitives.py and one in each of the
-two planted faults of signoff/primitives.toml. With about 60 ms of routing
-in each build, routing takes about 0.4 s of a CI run.
+A CI run builds the library cells six times: once in ``make``, once in
+tests/test_build.py, which compares a fresh build with that of ``make``, and
+once in each of the four planted faults of signoff/primitives.toml, whose
+build step remakes only that configuration (``make -B cells-primitives``).
+``make test`` and the faults' own check commands reuse the build. The dac6
+cells are built twice, in ``make`` and in tests/test_build.py. With about
+360 ms of routing in each build of the library cells, routing takes about
+2.2 s of a CI run.
 
 Unit bench
 ----------

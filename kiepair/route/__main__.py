@@ -5,7 +5,11 @@ import sys
 import time
 
 import kiepair.place as place
+import kiepair.place.array as array
 from kiepair.blocks import primitives
+
+# Modules whose calls of the router are timed
+CALLERS = (place, array)
 
 # Cells whose drawing calls the router, as drawn for sign-off, and the largest mirror the call takes
 CELLS = {
@@ -18,6 +22,9 @@ CELLS = {
     "nfet_pair": lambda: place.matched_pair("nfet_01v8", primitives.PAIR_W, primitives.PAIR_L, name="nfet_pair"),
     "nfet_mirror16": lambda: place.mirror_1_to_n("nfet_01v8", primitives.MIRROR_W, primitives.MIRROR_L,
                                                  place.MAX_OUTPUTS, name="nfet_mirror16"),
+    "nfet_array5": lambda: place.unit_array(place.mos_unit("nfet_01v8", primitives.ARRAY_W, primitives.ARRAY_L),
+                                            primitives.ARRAY_SIDE, primitives.ARRAY_SIDE, primitives.ARRAY_WEIGHTS,
+                                            primitives.ARRAY_NETS, name="nfet_array5"),
 }
 
 
@@ -25,6 +32,9 @@ def time_cell(draw, repeat):
     """Least time of the router and of the whole drawing over repeat runs, in seconds."""
     routed = place.route
     spent = []
+    for caller in CALLERS:
+        if caller.route is not routed:
+            raise RuntimeError(f"{caller.__name__} calls another router than kiepair.route.route")
 
     # Wrap the router where the structures call it, so it is timed alone
     def timed(*arguments, **options):
@@ -33,7 +43,8 @@ def time_cell(draw, repeat):
         spent.append(time.perf_counter() - start)
         return result
 
-    place.route = timed
+    for caller in CALLERS:
+        caller.route = timed
     try:
         best_route = best_whole = None
         for _ in range(repeat):
@@ -46,7 +57,8 @@ def time_cell(draw, repeat):
             best_route = sum(spent) if best_route is None else min(best_route, sum(spent))
             best_whole = whole if best_whole is None else min(best_whole, whole)
     finally:
-        place.route = routed
+        for caller in CALLERS:
+            caller.route = routed
     return best_route, best_whole
 
 
