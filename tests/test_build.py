@@ -1,8 +1,10 @@
 # Reproducible build
 
+import subprocess
+import sys
 import time
 
-from conftest import build
+from conftest import ROOT, build
 
 PAUSE_S = 1.5
 PARTS = ("gds", "cells")
@@ -38,3 +40,23 @@ def test_gds_dates_are_zero(build_folder):
         print(f"{name}: BGNLIB {data[6:10].hex()} dates {data[10:34].hex()}")
         assert data[8:10] == bytes.fromhex("0102")
         assert data[10:34] == bytes(24)
+
+
+def test_unknown_block_refused(tmp_path):
+    print("asking the build for a block that does not exist")
+    result = subprocess.run([sys.executable, "-m", "kiepair.build", str(tmp_path / "gds"), str(tmp_path / "cells"),
+                             "primitives", "adc"], cwd=ROOT, capture_output=True, text=True,
+                            env={"PYTHONPATH": str(ROOT), "PATH": ""})
+    print(result.stdout)
+    assert result.returncode == 2
+    assert "unknown block adc" in result.stdout
+    assert not (tmp_path / "gds").exists()
+
+
+def test_one_block_built(tmp_path):
+    print("building the dac6 cells alone")
+    subprocess.run([sys.executable, "-m", "kiepair.build", str(tmp_path / "gds"), str(tmp_path / "cells"), "dac6"],
+                   cwd=ROOT, check=True, env={"PYTHONPATH": str(ROOT), "PATH": ""})
+    names = sorted(path.name for path in (tmp_path / "gds").iterdir())
+    print(names)
+    assert names == ["dac6_bias.gds", "dac6_unit.gds"]
