@@ -184,3 +184,23 @@ def test_taken_cell_name_refused():
     layout.create_cell("array")
     with pytest.raises(ValueError, match="already holds"):
         unit_array(mos_unit("nfet_01v8", 2.0, 2.0), 5, 5, TEST_WEIGHTS, layout=layout, name="array")
+
+
+def test_oversize_unit_refused():
+    print("asking for a unit just past the coordinate range, 2147465 um long")
+    with pytest.raises(ValueError, match="length 2147465 um makes the structure"):
+        mos_unit("nfet_01v8", 2.0, 2147465.0)
+
+
+@pytest.mark.parametrize("width, height, words", [
+    (310_000_000, 3300, "columns of 310000 um units"),
+    (2900, 310_000_000, "rows of 310000 um units"),
+])
+def test_oversize_array_refused(width, height, words):
+    print(f"asking for 7 x 7 frames of {width} by {height} nm")
+    unit = mos_unit("nfet_01v8", 2.0, 2.0)
+    large = Unit(width, height, unit.draw, unit.lines, unit.strip_implant, unit.kind, unit.model)
+    layout = new_layout()
+    with pytest.raises(ValueError, match=words):
+        unit_array(large, 5, 5, TEST_WEIGHTS, layout=layout)
+    assert layout.cells() == 0

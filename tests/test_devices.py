@@ -322,3 +322,57 @@ def test_joined_bars_stop_at_a_gate_contacted_elsewhere():
     poly.merge()
     print("poly pieces", poly.count())
     assert poly.count() == 3
+
+
+# Coordinate range
+
+def test_extent_check_at_the_limit():
+    from kiepair.devices import check_extent
+    limit = tech.COORDINATE_LIMIT
+    print("coordinate limit", limit, "nm")
+
+    # Accept an extent one nm short of the limit either way
+    check_extent(limit - 1, limit - 1, "length 1 um", "width 1 um")
+
+    # Refuse one that reaches or passes it, naming the size behind that side
+    for width, height, words in ((limit, 1000, "length 2 um makes the structure 2147483.647 um wide"),
+                                 (1000, limit + 1, "width 3 um makes the structure 2147483.648 um high")):
+        with pytest.raises(ValueError, match=words) as refusal:
+            check_extent(width, height, "length 2 um", "width 3 um")
+        print("refused:", refusal.value)
+        assert "beyond the layout's coordinate range of 2147483 um" in str(refusal.value)
+
+
+# Each call failed in klayout when drawn without the check
+@pytest.mark.parametrize("arguments, words", [
+    (dict(w=0.42, l=1e6, fingers=2, dummies=True),
+     "length 1000000 um of 2 fingers and 2 dummies makes the structure .* wide"),
+    (dict(w=0.42, l=2147483.6), "length 2147483.6 um of 1 finger makes the structure .* wide"),
+    (dict(w=0.42, l=1000, fingers=2147), "length 1000 um of 2147 fingers"),
+    (dict(w=2147483.6, l=0.15), "width 2147483.6 um makes the structure .* high"),
+])
+@pytest.mark.parametrize("generator", GENERATORS)
+def test_oversize_refused_before_drawing(generator, arguments, words):
+    layout = new_layout()
+    with pytest.raises(ValueError, match=words) as refusal:
+        generator(layout=layout, **arguments)
+    print(generator.__name__, arguments, "refused:", refusal.value)
+    assert "beyond the layout's coordinate range" in str(refusal.value)
+    assert layout.cells() == 0
+
+
+@pytest.mark.parametrize("generator", GENERATORS)
+@pytest.mark.parametrize("arguments", [dict(w=0.42, l=0.15), dict(w=0.42, l=0.15, fingers=6, dummies=True),
+                                       dict(w=5.0, l=20.0, fingers=2, gate="both", dummies=True)])
+def test_extent_estimate_covers_device(generator, arguments, monkeypatch):
+    import kiepair.devices
+    estimates = []
+    monkeypatch.setattr(kiepair.devices, "check_extent",
+                        lambda width, height, *causes: estimates.append((width, height)))
+    device = generator(**arguments)
+    drawn = device.cell.bbox()
+    reach = max(abs(drawn.left), abs(drawn.right)), max(abs(drawn.bottom), abs(drawn.top))
+    print(generator.__name__, arguments, "estimate", estimates, "drawn", drawn)
+    assert len(estimates) == 1
+    width, height = estimates[0]
+    assert reach[0] <= width and reach[1] <= height

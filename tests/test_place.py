@@ -222,3 +222,72 @@ def test_bad_input_refused(case):
     print(case, "must name", repr(words))
     with pytest.raises(ValueError, match=words):
         call()
+
+
+# Coordinate range
+
+# Each size is past the range once drawn.  Drawn without the check, the
+# widths failed in klayout at the top of the gate poly, the just-past mirror
+# and cascode lengths at the right end of the row, and the just-past pair
+# length in the router, whose area grown about the pair no longer fits.
+OVERSIZE = {
+    "mirror length": (lambda **options: mirror_1_to_n("nfet_01v8", 2.0, 1e6, 2, **options),
+                      "length 1000000 um of 5 units makes the structure .* um wide"),
+    "mirror length just past": (lambda **options: mirror_1_to_n("nfet_01v8", 0.42, 536870, 1, **options),
+                                "length 536870 um of 4 units"),
+    "mirror width": (lambda **options: mirror_1_to_n("pfet_01v8", 2147483.6, 2.0, 2, **options),
+                     "width 2147483.6 um makes the structure .* um high"),
+    "cascode length": (lambda **options: cascode_mirror("nfet_01v8", 2, 2, 2, 1e6, **options),
+                       "cascode length 1000000 um of 4 units makes the structure .* um wide"),
+    "cascode length just past": (lambda **options: cascode_mirror("nfet_01v8", 0.42, 0.15, 0.42, 536869.5,
+                                                                  **options),
+                                 "cascode length 536869.5 um of 4 units"),
+    "cascode source length": (lambda **options: cascode_mirror("pfet_01v8", 2, 1e6, 2, 2, **options),
+                              "source length 1000000 um"),
+    "cascode source width": (lambda **options: cascode_mirror("nfet_01v8", 2147483.6, 2, 2, 2, **options),
+                             "source width 2147483.6 um makes the structure .* um high"),
+    "cascode width": (lambda **options: cascode_mirror("pfet_01v8", 2, 2, 2147483.6, 2, **options),
+                      "cascode width 2147483.6 um"),
+    "pair length": (lambda **options: matched_pair("pfet_01v8", 2.0, 1e6, **options),
+                    "length 1000000 um of 4 fingers and 2 dummies makes the structure .* um wide"),
+    "pair length just past": (lambda **options: matched_pair("nfet_01v8", 0.42, 429496.11, **options),
+                              "length 429496.11 um"),
+    "pair width": (lambda **options: matched_pair("nfet_01v8", 2147483.6, 2.0, **options),
+                   "width 2147483.6 um makes the structure .* um high"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(OVERSIZE))
+def test_oversize_refused_before_drawing(case):
+    call, words = OVERSIZE[case]
+    layout = new_layout()
+    with pytest.raises(ValueError, match=words) as refusal:
+        call(layout=layout)
+    print(case, "refused:", refusal.value)
+    assert "beyond the layout's coordinate range of 2147483 um" in str(refusal.value)
+    assert layout.cells() == 0
+
+
+ESTIMATED = dict(STRUCTURES, **{
+    "smallest mirror of 16": lambda: mirror_1_to_n("pfet_01v8", 0.42, 0.15, MAX_OUTPUTS),
+    "smallest cascode": lambda: cascode_mirror("pfet_01v8", 0.42, 0.15, 0.42, 0.15),
+    "smallest pair": lambda: matched_pair("pfet_01v8", 0.42, 0.15),
+    "long pair": lambda: matched_pair("nfet_01v8", 0.42, 20.0),
+})
+
+
+@pytest.mark.parametrize("kind", sorted(ESTIMATED))
+def test_extent_estimate_covers_drawing(kind, monkeypatch):
+    import kiepair.place
+    estimates = []
+    monkeypatch.setattr(kiepair.place, "check_extent", lambda width, height, *causes: estimates.append((width, height)))
+    structure = ESTIMATED[kind]()
+    drawn = structure.cell.bbox()
+    reach = max(abs(drawn.left), abs(drawn.right)), max(abs(drawn.bottom), abs(drawn.top))
+    print(kind, "estimate", estimates, "drawn", drawn)
+
+    # Keep the estimate above the drawn size and every coordinate
+    assert len(estimates) == 1
+    width, height = estimates[0]
+    assert drawn.width() <= width and drawn.height() <= height
+    assert reach[0] <= width and reach[1] <= height

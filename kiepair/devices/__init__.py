@@ -34,6 +34,13 @@ STEP_NARROW = tech.rule("poly.4") + MARGIN
 SD_END = tech.rule("licon.11") + LICON + tech.rule("licon.5c") + MARGIN
 SD_INNER = max(2 * tech.rule("licon.11") + LICON, SD_END)
 
+# Extent allowances in nm.  A gate with its sources, drains and the space to
+# the next unit takes at most its length and 900 nm, and bars, pads, routes
+# and rings reach less than 3 um past the row, so the sum of the gates'
+# lengths and allowances and EXTENT_MARGIN on each side bound a structure.
+GATE_ALLOWANCE = 1000
+EXTENT_MARGIN = 10000
+
 
 @dataclass
 class Gate:
@@ -83,6 +90,20 @@ def check_size(model, w, l, fingers=1, kit="sky130A"):
         raise ValueError(f"length {l} um is below the {model} minimum of {limits['l_min']} um (poly.1a)")
     tech.grid_units("width", w)
     tech.grid_units("length", l)
+
+
+def check_extent(width, height, across, up):
+    """Refuse a structure whose estimated width or height in nm reaches the coordinate limit.
+
+    across and up name the sizes that set the width and the height.  Every
+    structure is drawn from the origin and its estimate covers both sides of
+    it, so no drawn coordinate lies farther from the origin than the estimate.
+    """
+    limit = int(tech.to_um(tech.COORDINATE_LIMIT))
+    for extent, cause, side in ((width, across, "wide"), (height, up, "high")):
+        if extent >= tech.COORDINATE_LIMIT:
+            raise ValueError(f"{cause} makes the structure {tech.to_um(extent):.10g} um {side}, "
+                             f"beyond the layout's coordinate range of {limit} um")
 
 
 def _sd_lengths(gates, inner=0):
@@ -250,6 +271,13 @@ def _device_cell(model, w, l, fingers, gate, dummies, kit, layout, name):
         raise ValueError(f"gate contact must be {', '.join(DEVICE_GATES)}, not {gate!r}")
     if not isinstance(dummies, bool):
         raise ValueError(f"dummies must be True or False, not {dummies!r}")
+
+    # Check the extent before the cell is made
+    poly_lines = fingers + 2 * dummies
+    check_extent(poly_lines * (tech.um(l) + GATE_ALLOWANCE) + 2 * EXTENT_MARGIN, tech.um(w) + 2 * EXTENT_MARGIN,
+                 f"length {float(l):.10g} um of {fingers} finger{'s' * (fingers > 1)}{' and 2 dummies' * dummies}",
+                 f"width {float(w):.10g} um")
+
     if layout is None:
         layout = new_layout()
     check_layout(layout)

@@ -5,7 +5,8 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from kiepair import tech
-from kiepair.devices import KINDS, MODELS, SD_END, Gate, check_size, draw_row
+from kiepair.devices import (EXTENT_MARGIN, GATE_ALLOWANCE, KINDS, MODELS, SD_END, Gate, check_extent, check_size,
+                             draw_row)
 from kiepair.draw import box, check_layout, label, new_layout
 from kiepair.route import Net, port_pins, route
 from kiepair.rings import RING_CLEARANCE, TAP_HEIGHT, draw_nwell_ring, draw_substrate_ring
@@ -58,6 +59,20 @@ def _start(device, sizes, kit, layout, name, default):
     if layout.has_cell(name):
         raise ValueError(f"layout already holds a cell {name}")
     return layout, layout.create_cell(name)
+
+
+def _check_fits(device, sizes, kit, extent):
+    """Refuse a structure beyond the coordinate range before _start opens its cell.
+
+    extent gives the arguments of check_extent.  The sizes are checked first,
+    so a bad size keeps its own message, and an unknown device is left for
+    _start to name.
+    """
+    if device not in MODELS:
+        return
+    for w, l in sizes:
+        check_size(device, w, l, 1, kit)
+    check_extent(*extent())
 
 
 def _count(name, value, low, high):
@@ -135,6 +150,12 @@ def mirror_1_to_n(device, w, l, outputs, kit="sky130A", layout=None, name=None):
     """
     outputs = _count("outputs", outputs, 1, MAX_OUTPUTS)
     default = lambda: f"{device}_mirror{outputs}_w{round(w * 1000)}_l{round(l * 1000)}"
+
+    # Check the extent before the cell is made
+    extent = lambda: ((outputs + 3) * (tech.um(l) + GATE_ALLOWANCE) + 2 * EXTENT_MARGIN,
+                      tech.um(w) + 2 * EXTENT_MARGIN,
+                      f"length {float(l):.10g} um of {outputs + 3} units", f"width {float(w):.10g} um")
+    _check_fits(device, [(w, l)], kit, extent)
     layout, cell = _start(device, [(w, l)], kit, layout, name, default)
     kind = KINDS[device]
 
@@ -190,6 +211,18 @@ def cascode_mirror(device, source_w, source_l, cascode_w, cascode_l, outputs=1, 
     outputs = _count("outputs", outputs, 1, MAX_OUTPUTS)
     default = lambda: (f"{device}_cascode{outputs}_w{round(source_w * 1000)}_l{round(source_l * 1000)}"
                        f"_w{round(cascode_w * 1000)}_l{round(cascode_l * 1000)}")
+
+    # Name the longer and the wider of the two gates for a structure too large
+    def extent():
+        units = outputs + 3
+        longer = ("cascode", cascode_l) if cascode_l >= source_l else ("source", source_l)
+        wider = ("cascode", cascode_w) if cascode_w >= source_w else ("source", source_w)
+        return (units * (tech.um(source_l) + tech.um(cascode_l) + 2 * GATE_ALLOWANCE) + 2 * EXTENT_MARGIN,
+                tech.um(wider[1]) + 2 * EXTENT_MARGIN,
+                f"{longer[0]} length {float(longer[1]):.10g} um of {units} units",
+                f"{wider[0]} width {float(wider[1]):.10g} um")
+
+    _check_fits(device, [(source_w, source_l), (cascode_w, cascode_l)], kit, extent)
     layout, cell = _start(device, [(source_w, source_l), (cascode_w, cascode_l)], kit, layout, name, default)
     kind = KINDS[device]
 
@@ -261,6 +294,11 @@ def matched_pair(device, w, l, kit="sky130A", layout=None, name=None):
     for a pfet, which is the ring and the bulk.
     """
     default = lambda: f"{device}_pair_w{round(w * 1000)}_l{round(l * 1000)}"
+
+    # Check the extent before the cell is made
+    extent = lambda: (6 * (tech.um(l) + GATE_ALLOWANCE) + 2 * EXTENT_MARGIN, tech.um(w) + 2 * EXTENT_MARGIN,
+                      f"length {float(l):.10g} um of 4 fingers and 2 dummies", f"width {float(w):.10g} um")
+    _check_fits(device, [(w, l)], kit, extent)
     layout, cell = _start(device, [(w, l)], kit, layout, name, default)
     kind = KINDS[device]
 

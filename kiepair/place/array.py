@@ -6,7 +6,7 @@ from fractions import Fraction
 import klayout.db as db
 
 from kiepair import tech
-from kiepair.devices import KINDS, MODELS, Gate, check_size, draw_row
+from kiepair.devices import EXTENT_MARGIN, GATE_ALLOWANCE, KINDS, MODELS, Gate, check_extent, check_size, draw_row
 from kiepair.draw import box, label, new_layout
 from kiepair.place import LI_OVERLAP, SUPPLIES, UNIT_SPACE, Structure, _ring, _start, _tie_gate_to_drain
 from kiepair.rings import TAP_HEIGHT, draw_tap_strip
@@ -178,6 +178,8 @@ def mos_unit(device, w, l, kit="sky130A"):
     if device != "nfet_01v8":
         raise ValueError(f"unit arrays draw nfet_01v8 units with a substrate tap strip, not {device!r}")
     check_size(device, w, l, 1, kit)
+    check_extent(tech.um(l) + GATE_ALLOWANCE + 2 * EXTENT_MARGIN, tech.um(w) + 2 * EXTENT_MARGIN,
+                 f"length {float(l):.10g} um", f"width {float(w):.10g} um")
     row_x = UNIT_SPACE // 2
     diff_y = TAP_HEIGHT + 290
     probe = _unit_rows(w, l, row_x, diff_y)
@@ -247,6 +249,11 @@ def unit_array(unit, rows, columns, weights, nets=None, kit="sky130A", layout=No
     if supply not in unit.lines:
         raise ValueError(f"the unit draws no {supply} line")
     device = {"n": "nfet_01v8", "p": "pfet_01v8"}[unit.kind]
+    spines = len(unit.lines) * (SPINE_WIDTH + SPINE_GAP)
+    check_extent((columns + 2) * unit.width + spines + 2 * EXTENT_MARGIN,
+                 (rows + 2) * unit.height + 2 * EXTENT_MARGIN,
+                 f"{columns} columns of {tech.to_um(unit.width):.10g} um units",
+                 f"{rows} rows of {tech.to_um(unit.height):.10g} um units")
     default = lambda: f"{device}_array{rows}x{columns}"
     layout, cell = _start(device, [], kit, layout, name, default)
 
