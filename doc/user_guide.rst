@@ -1051,23 +1051,23 @@ each drawn five times, and prints the least time. On one core (``taskset -c
      - Router (ms)
      - Whole cell (ms)
    * - nfet_mirror4
-     - 22.0
-     - 27.6
+     - 23.4
+     - 29.4
    * - pfet_mirror4
-     - 22.4
-     - 28.0
+     - 23.5
+     - 29.6
    * - nfet_cascode
-     - 4.3
-     - 9.4
+     - 4.6
+     - 10.3
    * - nfet_pair
-     - 11.3
-     - 14.5
+     - 11.8
+     - 15.3
    * - 1:16 nfet mirror of 2/2 units
-     - 143.2
-     - 158.3
+     - 131.1
+     - 145.3
    * - nfet_array5, the largest routed cell
-     - 292.0
-     - 335.9
+     - 267.2
+     - 306.4
 
 A CI run builds the library cells six times: once in ``make``, once in
 tests/test_build.py, which compares a fresh build with that of ``make``, and
@@ -1075,8 +1075,8 @@ once in each of the four planted faults of signoff/primitives.toml, whose
 build step remakes only that configuration (``make -B cells-primitives``).
 ``make test`` and the faults' own check commands reuse the build. The dac6
 cells are built twice, in ``make`` and in tests/test_build.py. With about
-360 ms of routing in each build of the library cells, routing takes about
-2.2 s of a CI run.
+330 ms of routing in each build of the library cells, routing takes about
+2 s of a CI run.
 
 Unit bench
 ----------
