@@ -16,27 +16,38 @@ of any one process of the run, as GNU time reports it.
      - Peak memory
    * - ``taskset -c 0,1 bash .ci/run`` on a fresh clone, HOME an empty
        folder, the machine's Python with the packages already installed
-     - ``make``, ``make test`` (533 tests and the ring check of twelve
-       library cells), ``signoff run signoff/dac6.toml`` with drc, lvs and pex of dac6_unit
-       and dac6_bias and the unit bench at tt, ss and ff, and ``signoff run
-       signoff/primitives.toml`` with drc, lvs and pex of eight device cells
-       and four structure cells, three of them routed, the mirror, pmirror,
-       cascode and pair benches at tt, ss and ff, and two planted faults
-     - 28.2 s
-     - 412 MB
+     - ``make``, ``make test`` (the ring check of thirteen library cells,
+       the centroid check of nfet_array5 and 700 tests), ``signoff run
+       signoff/dac6.toml`` with drc, lvs and pex of dac6_unit and dac6_bias
+       and the unit bench at tt, ss and ff, and ``signoff run
+       signoff/primitives.toml`` with drc, lvs and pex of eight device
+       cells and five structure cells, four of them routed, the mirror,
+       pmirror, cascode, pair and array benches at tt, ss and ff, and four
+       planted faults
+     - 44.5 s
+     - 411 MB
    * - the same in a new virtual environment that held only pip and
        setuptools
      - the same, after ``make`` had downloaded and installed klayout, pytest
        and pytest's own dependencies
-     - 28.8 s
+     - 44.9 s
      - 412 MB
 
-Both runs ended in ``SIGNOFF OPEN`` for both configurations, with every
-failing item on the pending list. The router adds about 0.4 s of the run, as
-the kiepair user guide, section Router, works out from the time of each
-routed cell and the seven builds of the library cells.
+Both runs ended in ``SIGNOFF OPEN`` for dac6, with every failing item on the
+pending list, and in ``SIGNOFF PASS`` for signoff/primitives.toml. A run
+draws the library cells six times and the dac6 cells three times. ``make``
+draws both, tests/test_build.py draws both once more to compare the bytes and
+the dac6 cells alone to check a build of one configuration, and each of the
+four faults draws the library cells of its copy with ``make -B
+cells-primitives``. ``make test`` and the faults' check commands reuse those
+builds. Routing takes about 330 ms of each build of the library cells on one
+core, 267 ms of it for nfet_array5, or about 2 s of a run, as the kiepair
+user guide, section Router, gives. The gradient study (``make study-array``)
+is not part of CI. It took 15.8 s under ``taskset -c 0,1`` at commit 32284ab.
 
-Earlier runs of the same kind give the growth. Before the router, with 484
+Earlier runs of the same kind give the growth. With the router and 533
+tests, before the unit array, the two runs took 28.2 s and 28.8 s with a
+peak of 412 MB. Before the router, with 484
 tests and the structure cells, the two runs took 25.3 s and 26.0 s with a
 peak of 408 MB and 411 MB. With the eight device cells alone and 398 tests,
 they took 21.1 s and 19.9 s with a peak of 412 MB. When CI signed off dac6

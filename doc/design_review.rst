@@ -302,7 +302,7 @@ architecture plan, section Order of work, that will add it.
        KIEPAIR_BUILD variable, tests/test_build.py builds once more, and
        every fault builds with ``make -B cells-primitives``. The kiepair
        user guide, section Router, gives six builds of the library cells and
-       two of the dac6 cells a CI run, and 267 ms of routing for
+       three of the dac6 cells a CI run, and 267 ms of routing for
        nfet_array5 on one core. The dac6 array is not built yet. Its
        routing time comes in step 5 of the order of work.
    * - R21

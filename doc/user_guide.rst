@@ -49,14 +49,16 @@ folder.
    * - Command
      - Wall time and result
    * - ``make``
-     - 2.9 s, including the download and install of klayout, pytest and
+     - 4.2 s, including the download and install of klayout, pytest and
        pytest's own dependencies
    * - ``make test``
-     - 9.8 s, 533 tests passed and every library cell ring closed
+     - 15.2 s, every library cell ring closed, nfet_array5 centred and 700
+       tests passed
    * - ``pip install -e .`` (another new environment)
-     - 4.0 s, after which ``import kiepair`` works from any folder
+     - 3.6 s, after which ``import kiepair`` works from any folder
    * - ``bash .ci/run`` (a third new environment, under ``taskset -c 0,1``)
-     - 28.8 s, ending in ``SIGNOFF OPEN`` for both configurations
+     - 44.9 s, ending in ``SIGNOFF OPEN`` for dac6 and ``SIGNOFF PASS`` for
+       the library cells
 
 Building and sign-off
 ---------------------
@@ -1074,7 +1076,7 @@ tests/test_build.py, which compares a fresh build with that of ``make``, and
 once in each of the four planted faults of signoff/primitives.toml, whose
 build step remakes only that configuration (``make -B cells-primitives``).
 ``make test`` and the faults' own check commands reuse the build. The dac6
-cells are built twice, in ``make`` and in tests/test_build.py. With about
+cells are built three times, in ``make`` and twice in tests/test_build.py. With about
 330 ms of routing in each build of the library cells, routing takes about
 2 s of a CI run.
 
