@@ -6,7 +6,7 @@ import pytest
 
 from kiepair.draw import layer, new_layout
 from kiepair.place import common_centroid, mos_unit, row_order, unit_array
-from kiepair.place.array import DUMMY, Unit
+from kiepair.place.array import Unit
 
 TEST_WEIGHTS = [1, 2, 4, 8, 10]
 DAC_WEIGHTS = [1, 2, 4, 8, 16, 32]
@@ -131,7 +131,7 @@ def test_array_draws_every_position():
     assert sorted(array.ports) == ["D0", "D1", "D2", "D3", "D4", "G", "VSS"]
     assert [len(array.ports[f"D{group}"]) for group in range(5)] == TEST_WEIGHTS
     assert array.table == common_centroid(5, 5, TEST_WEIGHTS, (unit.width / 1000, unit.height / 1000))
-    assert DUMMY not in [group for row in array.table for group in row]
+    assert sorted({group for row in array.table for group in row}) == list(range(5))
 
 
 def test_array_in_given_layout():

@@ -11,17 +11,15 @@ from kiepair.draw import box, label, new_layout
 from kiepair.place import LI_OVERLAP, SUPPLIES, UNIT_SPACE, Structure, _ring, _start, _tie_gate_to_drain
 from kiepair.rings import TAP_HEIGHT, draw_tap_strip
 from kiepair.route import Net, port_pins, route
-from kiepair.wire import M1_ENCLOSURE, mcon_column, mcon_row
+from kiepair.wire import mcon_column, mcon_row
 
-DUMMY = -1
 MAX_SIDE = 99
 
-# Swaps of the second-moment search, counted so that every build stops at the same table
-MAX_SWAPS = 10000
+# Sweeps of the second-moment search, counted so that every build stops at the same table
+MAX_SWEEPS = 10000
 
 METAL_SPACE = tech.rule("m1.2")
 VIA = tech.rule("via.1a_a")
-VIA_PAD = VIA + 2 * tech.rule("via.5a")
 SPINE_WIDTH = VIA + 2 * tech.rule("m2.5")
 SPINE_GAP = 300
 
@@ -131,7 +129,7 @@ def common_centroid(rows, columns, weights, pitch=(1.0, 1.0)):
         return max(offsets), sum(offset * offset * weights[k] for k, offset in enumerate(offsets))
 
     best = score(sums)
-    for _ in range(MAX_SWAPS):
+    for _ in range(MAX_SWEEPS):
         improved = False
         for first in range(len(pairs)):
             for second in range(first + 1, len(pairs)):
