@@ -628,11 +628,15 @@ always gives the same table. ``rows`` and ``columns`` must be odd whole
 numbers from 1 to 99, the weights whole numbers of at least 1 that add up
 to the number of cells, and every weight but group 0's must be even.
 
-For the 5 x 5 array of weights 1, 2, 4, 8 and 10, each group's mean squared
-distance from the centre lies within half a squared pitch of the whole's 4
-squared pitches (D0, the centre cell alone, excepted). Half is the best the
-5 x 5 grid allows, because D1 reaches 4 only with the two cells two pitches
-above and below the centre, and then no two pairs left for D2 average 4.
+For the 5 x 5 array of weights 1, 2, 4, 8 and 10 at a square pitch, each
+group's mean squared distance from the centre lies within half a squared
+pitch of the whole's 4 squared pitches (D0, the centre cell alone,
+excepted). Half is the best the 5 x 5 grid allows, because D1 reaches 4 only
+with the two cells two pitches above and below the centre, and then no two
+pairs left for D2 average 4. nfet_array5 is assigned at its pitch of 2.9 by
+3.3 um, where the whole averages 38.6 um2. D1 lies 4.96 um2 above it, and
+no single pair comes closer, while D2, D3 and D4 lie 4.2, 1.2 and 0.2 um2
+above it.
 ``kiepair.place.row_order(rows, columns, weights)`` fills the same groups in
 row by row from the lower left, for comparison.
 
