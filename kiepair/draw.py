@@ -84,6 +84,37 @@ def read_layout(path):
     return layout
 
 
+def read_cell(path, cell_name):
+    """Read a GDS file and return its layout and the named cell, failing on a missing one."""
+    if not isinstance(cell_name, str) or not cell_name:
+        raise ValueError(f"cell name must be a non-empty string, not {cell_name!r}")
+    layout = read_layout(path)
+    if not layout.has_cell(cell_name):
+        raise ValueError(f"cell {cell_name} is not in {path}")
+    return layout, layout.cell(cell_name)
+
+
+def labels(cell, name):
+    """Every text of a label layer in cell and its instances, as (string, Point) in database units."""
+    layout = cell.layout()
+    index = layout.find_layer(*tech.LAYERS[name])
+    if index is None:
+        return
+    texts = db.RecursiveShapeIterator(layout, cell, index)
+    texts.shape_flags = db.Shapes.STexts
+    while not texts.at_end():
+        text = texts.shape().text.transformed(texts.trans())
+        yield text.string, db.Point(text.x, text.y)
+        texts.next()
+
+
+def inside_point(polygon):
+    """A point inside a polygon, the mean of the corners of its first trapezoid, which is convex."""
+    piece = polygon.decompose_trapezoids()[0]
+    points = list(piece.each_point())
+    return db.Point(sum(point.x for point in points) // len(points), sum(point.y for point in points) // len(points))
+
+
 def region(cell, name):
     return db.Region(cell.begin_shapes_rec(layer(cell.layout(), name)))
 

@@ -1,14 +1,13 @@
 # ngspice bench runner
 
-import math
 import os
-import re
 import shutil
 import subprocess
 
 import pytest
 
-ERROR_MARKERS = ("error", "warning", "singular", "aborted", "not available", "too small")
+from kiepair import spice
+
 TIMEOUT_S = 60
 RELATIVE_TOLERANCE = 1e-4
 
@@ -21,40 +20,10 @@ class BenchError(Exception):
 
 
 def parse_figures(text, names):
-    # Refuse any ngspice complaint. Figure lines are left out of the search,
-    # because a figure such as error_pct holds a marker in its name.
-    figure_line = re.compile(rf"\s*({'|'.join(map(re.escape, names))})\s*=")
-    for line in text.splitlines():
-        if figure_line.match(line):
-            continue
-        if any(marker in line.lower() for marker in ERROR_MARKERS):
-            raise BenchError(f"ngspice reported a problem: {line.strip()!r}")
-
-    # read each wanted figure once
-    figures = {}
-    for line in text.splitlines():
-        head = re.match(r"\s*(\w+)\s*=", line)
-        if not head or head.group(1) not in names:
-            continue
-
-        name = head.group(1)
-        match = re.fullmatch(rf"{name} = (\S+)", line)
-        if not match:
-            raise BenchError(f"figure line is not 'name = number': {line!r}")
-        try:
-            value = float(match.group(1))
-        except ValueError:
-            raise BenchError(f"figure {name} is not a number: {line!r}") from None
-        if not math.isfinite(value):
-            raise BenchError(f"figure {name} is not finite: {line!r}")
-        if name in figures:
-            raise BenchError(f"figure {name} is printed twice")
-        figures[name] = value
-
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise BenchError(f"figures missing from the output: {', '.join(missing)}")
-    return figures
+    try:
+        return spice.parse_figures(text, names)
+    except spice.FigureError as error:
+        raise BenchError(str(error)) from None
 
 
 def wrap_bench(bench_text, stand_ins, vdd=1.8):

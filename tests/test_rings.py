@@ -468,29 +468,19 @@ def test_ringed_device_from_gds_passes(tmp_path, generator, implant):
 
 
 @pytest.mark.parametrize("metal", ["li1", "met1"])
-def test_strap_cut_over_closed_tap_reported(tmp_path, metal):
-    layout, cell, _ = guarded_cell()
-    replace_layer(cell, metal, region(cell, metal) - db.Region(db.Box(-1500, 1000, -900, 1100)))
-    path = tmp_path / "guarded.gds"
-    write_gds(layout, path)
-    faults = ring_closure_gds(str(path), "guarded", "tap", "psdm")
-    print(f"{metal} strap cut 0.1 um across the left side, tap closed:", faults)
-    assert faults == [f"{metal} strap leaves the ring uncovered at (-1.41,1;-1,1.1) um"]
-
-
-@pytest.mark.parametrize("metal", ["li1", "met1"])
 @pytest.mark.parametrize("sliver, spot", [
+    (db.Box(-1500, 1000, -900, 1100), "(-1.41,1;-1,1.1)"),
     (db.Box(-1500, 1000, -900, 1005), "(-1.41,1;-1,1.005)"),
     (db.Box(-1410, 1000, -1405, 2000), "(-1.41,1;-1.405,2)"),
     (db.Box(2000, 4000, 3000, 4005), "(2,4;3,4.005)"),
 ])
-def test_strap_sliver_reported(tmp_path, metal, sliver, spot):
+def test_strap_gap_reported(tmp_path, metal, sliver, spot):
     layout, cell, _ = guarded_cell()
     replace_layer(cell, metal, region(cell, metal) - db.Region(sliver))
     path = tmp_path / "guarded.gds"
     write_gds(layout, path)
     faults = ring_closure_gds(str(path), "guarded", "tap", "psdm")
-    print(f"{metal} strap short by a 5 nm sliver at {spot}:", faults)
+    print(f"{metal} strap cut at {spot}, tap closed:", faults)
     assert faults == [f"{metal} strap leaves the ring uncovered at {spot} um"]
 
 
@@ -675,24 +665,15 @@ def test_ring_mcon_enclosure(ring, width):
     assert short == []
 
 
-@pytest.mark.parametrize("length", [1400, 2900, 10000])
-def test_abutted_strips_keep_cut_spacing(length):
-    print(f"drawing three {length} nm tap strips end to end")
+@pytest.mark.parametrize("length, abut, clean", [(1400, True, True), (2900, True, True), (10000, True, True),
+                                                 (1400, False, False)])
+def test_abutted_strips_keep_cut_spacing(length, abut, clean):
+    print(f"drawing three {length} nm tap strips end to end, abut {abut}")
     layout = new_layout()
     cell = layout.create_cell("strips")
     for index in range(3):
-        draw_tap_strip(cell, index * length, (index + 1) * length, 0, abut=True)
-    for cut, rule in (("licon1", "licon.2"), ("mcon", "ct.2")):
-        cuts = region(cell, cut)
-        close = cuts.space_check(tech.rule(rule))
-        print(f"{cut}: {cuts.count()} cuts, {close.count()} closer than {rule}")
-        assert close.is_empty()
-
-
-def test_strips_without_abut_can_clash():
-    print("drawing two 1400 nm tap strips end to end without abut")
-    layout = new_layout()
-    cell = layout.create_cell("strips")
-    for index in range(2):
-        draw_tap_strip(cell, index * 1400, (index + 1) * 1400, 0)
-    assert not region(cell, "mcon").space_check(tech.rule("ct.2")).is_empty()
+        draw_tap_strip(cell, index * length, (index + 1) * length, 0, abut=abut)
+    close = {cut: region(cell, cut).space_check(tech.rule(rule)).count()
+             for cut, rule in (("licon1", "licon.2"), ("mcon", "ct.2"))}
+    print("cut pairs under their spacing", close)
+    assert (sum(close.values()) == 0) == clean

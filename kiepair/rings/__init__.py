@@ -6,7 +6,7 @@ import klayout.db as db
 
 from kiepair import tech
 from kiepair.devices import MODELS, Device
-from kiepair.draw import box, check_cell, contact_row, label, layer, read_layout, region
+from kiepair.draw import box, check_cell, contact_row, label, layer, read_cell, region
 
 LICON = tech.rule("licon.3")
 MCON = tech.rule("ct.1_a")
@@ -234,12 +234,7 @@ def ring_closure_gds(path, cell_name, ring_layer="tap", implant=None):
     together with the gates over it.  Without an implant every diffusion is
     guarded.
     """
-    if not isinstance(cell_name, str) or not cell_name:
-        raise ValueError(f"cell name must be a non-empty string, not {cell_name!r}")
-    layout = read_layout(path)
-    if not layout.has_cell(cell_name):
-        raise ValueError(f"cell {cell_name} is not in {path}")
-    cell = layout.cell(cell_name)
+    _, cell = read_cell(path, cell_name)
     if implant not in IMPLANTS:
         raise ValueError(f"implant must be one of {', '.join(map(str, IMPLANTS))}, not {implant!r}")
     guarded, devices = _region_devices(cell, implant)

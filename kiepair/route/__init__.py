@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from kiepair import tech
-from kiepair.draw import check_cell, layer, trace_stack
+from kiepair.draw import check_cell, labels, layer, trace_stack
 
 METALS = ("li1", "met1", "met2", "met3")
 
@@ -117,19 +117,9 @@ def port_pins(cell, name):
     layout = cell.layout()
     pins = []
     for metal in METALS:
-        labels = layout.find_layer(*tech.LAYERS[metal + ".label"])
         shapes = layout.find_layer(*tech.LAYERS[metal + ".pin"])
-        if labels is None or shapes is None:
-            continue
-        texts = db.RecursiveShapeIterator(layout, cell, labels)
-        texts.shape_flags = db.Shapes.STexts
-        points = []
-        while not texts.at_end():
-            text = texts.shape().text.transformed(texts.trans())
-            if text.string == name:
-                points.append(db.Point(text.x, text.y))
-            texts.next()
-        if not points:
+        points = [point for text, point in labels(cell, metal + ".label") if text == name]
+        if shapes is None or not points:
             continue
         region = db.Region(db.RecursiveShapeIterator(layout, cell, shapes))
         for point in points:

@@ -13,7 +13,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from kiepair import tech
+from kiepair import spice, tech
+from kiepair.blocks import primitives
 from kiepair.place import row_order
 from kiepair.verify.centroid import TracedUnit, trace_units
 
@@ -21,7 +22,7 @@ ROOT = Path(__file__).resolve().parents[2]
 RUNS = ROOT / "build" / "study" / "array"
 
 CELL = "nfet_array5"
-GROUPS = ("D0", "D1", "D2", "D3", "D4")
+GROUPS = tuple(primitives.ARRAY_NETS)
 DEVICE = "sky130_fd_pr__nfet_01v8"
 CORNER = "tt"
 TEMPERATURE = 27
@@ -44,7 +45,6 @@ TOTAL_TOLERANCE = 1e-6
 ITERATIONS = ".options itl1=100 gminsteps=10 srcsteps=10"
 
 SPICE_INIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
-ERROR_MARKERS = ("error", "warning", "singular", "aborted", "not available", "too small", "failed")
 FIGURES = tuple(f"i_{name.lower()}" for name in GROUPS) + ("gm_sum", "id_sum")
 
 PLACEMENTS = (("centroid", "common centroid"), ("rows", "row order"))
@@ -241,7 +241,8 @@ def deck(case, library):
         lines.append(f"* {name} at ({tech.to_um(unit.x):.3f}, {tech.to_um(unit.y):.3f}) um in {unit.group}, "
                      f"threshold shift {shift * 1e3:+.6f} mV")
         lines.append(f"Vg{name} g{name} g {gate_offset(shift):.12e}")
-        lines.append(f"X{name} {unit.group.lower()} g{name} 0 0 {DEVICE} L=2 W=2 nf=1")
+        lines.append(f"X{name} {unit.group.lower()} g{name} 0 0 {DEVICE} "
+                     f"L={primitives.ARRAY_L:g} W={primitives.ARRAY_W:g} nf=1")
 
     # Operating point and figures
     lines += ["", ".control", "set num_threads=1", "op"]
@@ -263,36 +264,10 @@ def find_ngspice():
 
 
 def parse_figures(text, names=FIGURES):
-    # Refuse any complaint. Figure lines are skipped in the search, so that a figure name can hold a marker.
-    figure_line = re.compile(rf"\s*({'|'.join(map(re.escape, names))})\s*=")
-    for line in text.splitlines():
-        if not figure_line.match(line) and any(marker in line.lower() for marker in ERROR_MARKERS):
-            raise StudyError(f"ngspice reported a problem: {line.strip()!r}")
-
-    # Read each figure once
-    figures = {}
-    for line in text.splitlines():
-        head = re.match(r"\s*(\w+)\s*=", line)
-        if not head or head[1] not in names:
-            continue
-        name = head[1]
-        match = re.fullmatch(rf"\s*{name} = (\S+)\s*", line)
-        if not match:
-            raise StudyError(f"figure line is not 'name = number': {line!r}")
-        try:
-            value = float(match[1])
-        except ValueError:
-            raise StudyError(f"figure {name} is not a number: {line!r}") from None
-        if not math.isfinite(value):
-            raise StudyError(f"figure {name} is not finite: {line!r}")
-        if name in figures:
-            raise StudyError(f"figure {name} is printed twice")
-        figures[name] = value
-
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise StudyError(f"figures missing from the ngspice output: {', '.join(missing)}")
-    return figures
+    try:
+        return spice.parse_figures(text, names)
+    except spice.FigureError as error:
+        raise StudyError(str(error)) from None
 
 
 def run_deck(folder, text, ngspice):
@@ -393,7 +368,8 @@ def document(cases, point, runs, commit):
         "Gradient study of the 5 x 5 array",
         "=================================",
         "",
-        "The nfet_array5 cell places 25 nfet_01v8 units (W 2 um, L 2 um) in groups of "
+        f"The nfet_array5 cell places 25 nfet_01v8 units (W {primitives.ARRAY_W:g} um, "
+        f"L {primitives.ARRAY_L:g} um) in groups of "
         f"{', '.join(str(counts[name]) for name in GROUPS[:-1])} and {counts[GROUPS[-1]]} units, "
         "in a common-centroid pattern inside a ring of dummy units. "
         "This study shows you how well that pattern rejects a threshold gradient across the array. "

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from kiepair import tech
-from kiepair.draw import read_layout
+from kiepair.draw import inside_point, labels, read_cell
 
 METALS = ("li1", "met1", "met2", "met3")
 CUTS = ("licon1", "mcon", "via", "via2")
@@ -41,21 +41,6 @@ class CentroidReport:
     faults: list = field(default_factory=list)
 
 
-def _inside(polygon):
-    piece = polygon.decompose_trapezoids()[0]
-    points = list(piece.each_point())
-    return db.Point(sum(point.x for point in points) // len(points), sum(point.y for point in points) // len(points))
-
-
-def _cell(path, cell_name):
-    if not isinstance(cell_name, str) or not cell_name:
-        raise ValueError(f"cell name must be a non-empty string, not {cell_name!r}")
-    layout = read_layout(path)
-    if not layout.has_cell(cell_name):
-        raise ValueError(f"cell {cell_name} is not in {path}")
-    return layout, layout.cell(cell_name)
-
-
 def _regions(layout, cell):
     regions = {}
     for name in LAYERS:
@@ -69,18 +54,6 @@ def _regions(layout, cell):
     return regions
 
 
-def _labels(layout, cell, metal):
-    index = layout.find_layer(*tech.LAYERS[metal + ".label"])
-    if index is None:
-        return
-    texts = db.RecursiveShapeIterator(layout, cell, index)
-    texts.shape_flags = db.Shapes.STexts
-    while not texts.at_end():
-        text = texts.shape().text.transformed(texts.trans())
-        yield text.string, db.Point(text.x, text.y)
-        texts.next()
-
-
 def trace_units(path, cell_name, groups, supply="VSS"):
     """Every diffusion island of a cell in a GDS file, traced to its nets by connectivity.
 
@@ -92,7 +65,7 @@ def trace_units(path, cell_name, groups, supply="VSS"):
         raise ValueError(f"groups must be a list of net names, not {groups!r}")
     if len(set(groups)) != len(groups) or supply in groups:
         raise ValueError(f"group nets must differ from each other and from {supply}, not {groups!r}")
-    layout, cell = _cell(path, cell_name)
+    layout, cell = read_cell(path, cell_name)
     regions = _regions(layout, cell)
     if regions["diff"].is_empty():
         raise ValueError(f"cell {cell_name} has no diffusion")
@@ -109,7 +82,7 @@ def trace_units(path, cell_name, groups, supply="VSS"):
     # Name each island by the labels on it
     names = {}
     for metal in METALS:
-        for text, point in _labels(layout, cell, metal):
+        for text, point in labels(cell, metal + ".label"):
             net = extractor.probe_net(regions[metal], point)
             if net is None:
                 raise ValueError(f"label {text} at ({tech.to_um(point.x):.3f}, {tech.to_um(point.y):.3f}) um "
@@ -123,7 +96,7 @@ def trace_units(path, cell_name, groups, supply="VSS"):
     def nets_of(region, layer_name):
         found = set()
         for polygon in region.each():
-            net = extractor.probe_net(regions[layer_name], _inside(polygon))
+            net = extractor.probe_net(regions[layer_name], inside_point(polygon))
             found.add(frozenset(names.get(net.cluster_id, ())) if net is not None else frozenset())
         return found
 

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from kiepair.draw import read_layout, trace_stack
+from kiepair.draw import inside_point, labels, read_layout, trace_stack
 from kiepair.tech import LAYERS
 
 STACK = ("licon1", "li1", "mcon", "met1", "via", "met2", "via2", "met3")
@@ -82,7 +82,7 @@ class SupplyCheck:
         islands = {}
         found_ground = False
         for metal in METALS:
-            for text, point in self._labels(metal + ".label"):
+            for text, point in labels(self.cell, metal + ".label"):
                 if text != self.ground and text not in self.supplies:
                     continue
                 found_ground = found_ground or text == self.ground
@@ -104,7 +104,7 @@ class SupplyCheck:
             contacts[kind] = {}
             for polygon in regions["licon1"].interacting(region).each():
                 self.contacts += 1
-                net = l2n.probe_net(regions["licon1"], _inside(polygon))
+                net = l2n.probe_net(regions["licon1"], inside_point(polygon))
                 if net is None:
                     raise SupplyCheckError(f"no island found for licon1 at {polygon.bbox()}")
                 contacts[kind][net.cluster_id] = net
@@ -156,17 +156,6 @@ class SupplyCheck:
             return kdb.Region()
         return kdb.Region(kdb.RecursiveShapeIterator(self.layout, self.cell, index))
 
-    def _labels(self, name):
-        index = self._layer(name)
-        if index is None:
-            return
-        shapes = kdb.RecursiveShapeIterator(self.layout, self.cell, index)
-        shapes.shape_flags = kdb.Shapes.STexts
-        while not shapes.at_end():
-            text = shapes.shape().text.transformed(shapes.trans())
-            yield text.string, kdb.Point(text.x, text.y)
-            shapes.next()
-
     def _box(self, net):
         box = kdb.Box()
         for name in STACK:
@@ -176,15 +165,6 @@ class SupplyCheck:
             box += part
         box = box.to_dtype(self.layout.dbu)
         return tuple(round(value, 3) for value in (box.left, box.bottom, box.right, box.top))
-
-
-def _inside(polygon):
-    # average the corners of one trapezoid, which is convex
-    piece = polygon.decompose_trapezoids()[0]
-    points = list(piece.each_point())
-    x = sum(point.x for point in points) // len(points)
-    y = sum(point.y for point in points) // len(points)
-    return kdb.Point(x, y)
 
 
 def check_supplies(layout, cell_name, ground="VSS", supplies=("VDD",)):
