@@ -5,7 +5,7 @@ export PYTHONPATH := $(CURDIR)
 
 SOURCES := $(shell find kiepair -name '*.py')
 
-.PHONY: all packages cells cells-dac6 cells-primitives update-cells check-rings check-centroid study-array test \
+.PHONY: all packages cells cells-dac6 cells-primitives update-cells check-rings check-centroid check-acm study-array study test \
 	signoff clean
 
 all: cells
@@ -47,8 +47,16 @@ check-centroid: cells-primitives
 study-array: cells-primitives
 	$(PYTHON) -m kiepair.study.array build/gds/nfet_array5.gds doc/array_study.rst
 
+# Fit the ACM model to ngspice and compare it with the mirror runs
+study: packages
+	$(PYTHON) -m kiepair.study.acm
+
+# Run the short ACM study: the dac6 unit source at tt and five inversion levels
+check-acm: packages
+	$(PYTHON) -m kiepair.study.acm --short
+
 # Run the tests on the cells that make drew
-test: cells check-rings check-centroid
+test: cells check-rings check-centroid check-acm
 	KIEPAIR_BUILD=$(CURDIR)/build $(PYTHON) -m pytest -q tests
 
 signoff: cells

@@ -150,10 +150,11 @@ architecture plan, section Order of work, that will add it.
      - medium (stretch row)
      - The budget is corrected, and a 9 pF VBN capacitor (about 1,100 um2,
        about 53 nV/rtHz) is weighed against area.
-     - The noise stretch row and the eq. 19 comparison in the ACM study.
-       Neither is built yet. The eq. 19 comparison comes in step 4 (ACM
-       equations, fits and sizing code) and the noise row in step 7
-       (Monte Carlo, corners and the stretch rows) of the order of work.
+     - The eq. 19 comparison in the ACM study (``make study``, section
+       Noise) sets eq. 19 beside .noise of the A_I = 1 mirror. The corrected
+       budget and the noise stretch row are not built yet. The budget comes
+       with the sizing code and the noise row in step 7 (Monte Carlo,
+       corners and the stretch rows) of the order of work.
    * - R10
      - The unit sigma left out the kit's geometry factor on the VT offset,
        (0.008 x 8/L + 0.992)(0.035 x 7/W + 0.965)(0.001 x 56/(W L) + 0.999).
@@ -204,8 +205,11 @@ architecture plan, section Order of work, that will add it.
        read from the gm/ID maximum of a sweep down to about i_f = 1e-4, and
        both values are reported. The short form in ``make test`` is checked
        on the kit's own devices against a stated range.
-     - The fit tests and the ACM study. Neither is built yet. They come in
-       step 4 of the order of work (ACM equations, fits and sizing code).
+     - tests/test_acm_fit.py recovers n, Is, VT0, L V_A and alpha of
+       synthetic sweeps with leakage within 1 percent. ``make check-acm``
+       (run by ``make test``) fits the kit's nfet_01v8 2/8 at tt and fails
+       when either reading of n lies outside 1.3 to 1.8. The ACM study
+       reports both readings for every fitted device and corner.
    * - R14
      - KLayout accepts ``SaveLayoutOptions().write_timestamp = False``
        without complaint and still writes the BGNLIB and BGNSTR dates, so a

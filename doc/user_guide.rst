@@ -92,6 +92,13 @@ Run every step from the root of the checkout.
    * - ``make study-array``
      - simulates the 5 x 5 array under threshold gradients
      - doc/array_study.rst
+   * - ``make study``
+     - fits the ACM model to nfet_01v8 and pfet_01v8 and compares it with
+       ngspice runs of the mirror
+     - doc/acm_study.rst, doc/figures/acm_*.png
+   * - ``make check-acm``
+     - runs the short form of the ACM study (``make test`` runs it)
+     - pass or fail, with every figure printed
    * - ``make signoff``
      - runs ``signoff run`` on signoff/dac6.toml and on
        signoff/primitives.toml
@@ -1118,3 +1125,79 @@ extracted netlists at the corners tt, ss and ff.
 The length of M_B was chosen from ``signoff sim signoff/dac6.toml unit
 --schematic`` runs at L = 1.5, 1.75, 1.8, 2.0, 2.5 and 3.0 um. A length of
 1.75 um puts MID at 0.279 V at tt, against a target of about 0.28 V.
+
+
+ACM model
+---------
+
+kiepair.acm holds the all-region (ACM) model of the simple current mirror of
+the reference paper as numpy functions of the inversion level i_f. Every
+function takes arrays or numbers and raises ValueError, naming the parameter,
+for a value that is not finite, an i_f at or below 0, an n below 1 or a fit
+value that is None.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 15 40
+
+   * - Call
+     - Equation
+     - Returns
+   * - ``pinch_off(i_f, phi_t)``, ``inversion_level(v, phi_t)``
+     - 5
+     - VP - VS in V, and its inverse
+   * - ``gm_over_id(i_f, n, phi_t)``
+     -
+     - gm/ID in 1/V
+   * - ``output_resistance(i_f, i_s, early, alpha, gain)``
+     - 6
+     - Rout in Ohm, with early = L V_A in V
+   * - ``input_resistance(i_f, i_s, n, phi_t)``
+     - 7
+     - Rin in Ohm
+   * - ``gain_error_vt0(i_f, delta_vt0, n, phi_t)``
+     - 8
+     - gain error of a VT0 step VT2 - VT1
+   * - ``gain_error_beta(i_f, delta_beta)``
+     - 9
+     - gain error of a relative beta step
+   * - ``gain_error_rout(i_f, n, phi_t, early, alpha)``
+     - 11
+     - gain error into a second identical mirror
+   * - ``noise_current(i_f, i_s, gain)``
+     - 19
+     - input-referred thermal noise in A2/Hz
+   * - ``bandwidth(i_f, mu, n, phi_t, length, gain)``
+     - 21
+     - -3 dB bandwidth in Hz, length in m
+   * - ``input_voltage(i_f, vt0, n, phi_t)``
+     - 22
+     - V_GS of the input in V
+   * - ``second_harmonic(...)``, ``third_harmonic(...)``
+     - 25, 26
+     - HD2 and HD3 against the input amplitude
+
+The fits come from ``kiepair.acm.fit.fit_device(sweep)``, which takes a
+``Sweep`` of the magnitudes of VGS and ID, gm and gds from a .dc run in saturation and returns
+n and Is fitted together over i_f from 0.01 to 100, n read from the gm/ID
+maximum, VT0 at i_f = 3, L V_A and alpha. kiepair.acm.runs writes and runs the
+ngspice decks of the fits and of the mirror benches on the kit's combined
+model library. For example, the unit source of dac6 at tt::
+
+    from kiepair import acm
+    from kiepair.acm import fit, runs
+
+    corner = runs.corners()["tt"]
+    device = runs.Device("nfet", 2, 8)
+    swept = runs.run_sweep(device, corner, "build/fit_unit")
+    unit = fit.fit_device(swept.sweep)
+    print(unit.n, unit.n_peak, unit.i_s, unit.vt0)
+    print(acm.gain_error_vt0(1.0, 0.001, unit.n, unit.phi_t))
+
+``make study`` writes doc/acm_study.rst with the fitted values of nfet_01v8
+and pfet_01v8 at 120/1.2, 2/8, 2.4/0.5 and 0.42/1.75 at tt, ss and ff, and
+each comparison of the model with ngspice beside the paper's own figures. It
+runs about 40 decks and took 32 s on 8 cores. ``make check-acm`` runs the
+dac6 unit source at tt and five inversion levels, checks both readings of n
+against 1.3 to 1.8 and every second reading of the study, and fails on a
+figure that is not finite.

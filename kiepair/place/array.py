@@ -273,7 +273,6 @@ def unit_array(unit, rows, columns, weights, nets=None, kit="sky130A", layout=No
 
     # Run a spine up the right side for each row line but the supply
     right = (columns + 2) * unit.width
-    top = (rows + 2) * unit.height
     spines = {}
     x = right + SPINE_GAP
     for line in sorted(unit.lines):

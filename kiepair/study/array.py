@@ -3,9 +3,7 @@
 import argparse
 import math
 import os
-import re
 import shutil
-import subprocess
 import sys
 import textwrap
 import time
@@ -16,6 +14,7 @@ from pathlib import Path
 from kiepair import spice, tech
 from kiepair.blocks import primitives
 from kiepair.place import row_order
+from kiepair.study import RevisionError, revision
 from kiepair.verify.centroid import TracedUnit, trace_units
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -44,7 +43,6 @@ TOTAL_TOLERANCE = 1e-6
 # so that a run which can't converge ends the same way on every machine.
 ITERATIONS = ".options itl1=100 gminsteps=10 srcsteps=10"
 
-SPICE_INIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
 FIGURES = tuple(f"i_{name.lower()}" for name in GROUPS) + ("gm_sum", "id_sum")
 
 PLACEMENTS = (("centroid", "common centroid"), ("rows", "row order"))
@@ -214,13 +212,18 @@ def hand_point(case, group=HAND_GROUP):
 
 # Decks and runs
 
+def study_revision():
+    try:
+        return revision()
+    except RevisionError as error:
+        raise StudyError(str(error)) from None
+
+
 def model_library():
-    path = Path(tech.pdk_root()) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise StudyError(f"no model library at {path}")
-    if not re.search(rf"^\.lib\s+{CORNER}\s*$", path.read_text(errors="replace"), re.M | re.I):
-        raise StudyError(f"{path} has no .lib {CORNER} section")
-    return path
+    try:
+        return spice.model_library(CORNER)
+    except spice.RunError as error:
+        raise StudyError(str(error)) from None
 
 
 def deck(case, library):
@@ -270,33 +273,16 @@ def parse_figures(text, names=FIGURES):
         raise StudyError(str(error)) from None
 
 
-def run_deck(folder, text, ngspice):
+def run_deck(folder, text):
     """Run one deck in batch mode in its own folder and return its figures."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICE_INIT)
-    (folder / "deck.sp").write_text(text)
-    log = folder / "ngspice.out"
-    log.unlink(missing_ok=True)
-
-    # Run with one thread
     try:
-        result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except OSError as error:
-        raise StudyError(f"can't start ngspice in {folder}: {error}") from None
-    output = result.stdout + result.stderr
-    log.write_text(output)
-    if result.returncode != 0:
-        raise StudyError(f"ngspice exited with {result.returncode} in {folder}, see {log}")
-
-    # Confirm the title and read the figures. ngspice may print the title in lower case.
-    title = text.partition("\n")[0]
-    if f"circuit: {title}".lower() not in output.lower():
-        raise StudyError(f"ngspice did not take {title!r} as the title in {folder}")
+        output = spice.run_batch(folder, text)
+    except spice.RunError as error:
+        raise StudyError(str(error)) from None
     try:
         return parse_figures(output)
     except StudyError as error:
-        raise StudyError(f"{error} (in {log})") from None
+        raise StudyError(f"{error} (in {Path(folder) / 'ngspice.out'})") from None
 
 
 def cases_of(units):
@@ -305,10 +291,10 @@ def cases_of(units):
             for key, _, function in GRADIENTS for placement, _ in PLACEMENTS]
 
 
-def run_cases(cases, runs, ngspice, library, workers):
+def run_cases(cases, runs, library, workers):
     """Run every case, workers at a time, and form its group errors."""
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = [pool.submit(run_deck, Path(runs) / case.name, deck(case, library), ngspice) for case in cases]
+        jobs = [pool.submit(run_deck, Path(runs) / case.name, deck(case, library)) for case in cases]
         for case, job in zip(cases, jobs):
             case.figures = job.result()
 
@@ -324,17 +310,6 @@ def run_cases(cases, runs, ngspice, library, workers):
 
 
 # Document
-
-def revision():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True,
-                                check=True).stdout
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise StudyError(f"can't read the commit of {ROOT}: {error}") from None
-    return head + (" plus uncommitted changes" if status.strip() else "")
-
 
 def _percent(value):
     text = f"{value:+.4f}"
@@ -461,7 +436,7 @@ def main(arguments):
 
     # Find the tools and kit, then trace the array
     try:
-        ngspice = find_ngspice()
+        find_ngspice()
         library = model_library()
         print(f"tracing {CELL} in {options.gds}")
         units = active_units(options.gds)
@@ -470,8 +445,8 @@ def main(arguments):
         cases = cases_of(units)
         workers = len(os.sched_getaffinity(0))
         print(f"running {len(cases)} decks in {options.runs}, {workers} at a time")
-        run_cases(cases, options.runs, ngspice, library, workers)
-        commit = revision()
+        run_cases(cases, options.runs, library, workers)
+        commit = study_revision()
     except StudyError as error:
         print(f"error: {error}")
         print("array study ERROR")

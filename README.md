@@ -17,7 +17,7 @@ make test
 
 There are two sign-off configurations: signoff/dac6.toml for the dac6 cells and benches, and signoff/primitives.toml for the library's own device and structure cells and their benches. `make signoff` runs `signoff run` on both. Read `signoff help` for what it checks. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, and nothing is signed off yet.
 
-CI runs `bash .ci/run`, which runs `make` (installing the Python packages), `make test` (the ring check of every library cell, the centroid check of the 5 x 5 array and the tests, on the cells that `make` drew) and `signoff run` on both configurations, prints signoff/pending and fails when any step fails.
+CI runs `bash .ci/run`, which runs `make` (installing the Python packages), `make test` (the ring check of every library cell, the centroid check of the 5 x 5 array, the short ACM study and the tests, on the cells that `make` drew) and `signoff run` on both configurations, prints signoff/pending and fails when any step fails.
 
 ## Documents
 
@@ -29,3 +29,4 @@ The documents are in doc/.
 | Design review | findings of the design review and what covers each |
 | CI run time | CI run time on two cores |
 | Array gradient study | group errors of the 5 x 5 array under threshold gradients, common centroid against row order |
+| ACM study of the current mirror | the all-region model's fits to nfet_01v8 and pfet_01v8 and its comparisons with ngspice |
