@@ -619,6 +619,7 @@ def document(study, found, rows, checks, commit, command):
         "mirror's gain falls, and the flicker corner is the frequency below it where the power density is "
         f"twice the white level. The paper gives {PAPER_FIGURES['noise']}.", ""]
     noise_rows = []
+    spans = []
     for (device, name), run in study.mirrors.items():
         if run.noise is None:
             continue
@@ -627,11 +628,17 @@ def document(study, found, rows, checks, commit, command):
         value, level = comparison.worst
         corners_found = [plateau.corner for plateau in plateaus]
         white = [plateau.frequency for plateau in plateaus]
+        spans += [plateau.frequency / plateau.corner for plateau in plateaus]
         noise_rows.append([device.label, name, _share(value), _level(level),
                            f"{min(corners_found):.3g} to {max(corners_found):.3g}",
                            f"{min(white):.3g} to {max(white):.3g}"])
     lines += _table(["mirror", "corner", "noise, eq. 19", "at i_f", "flicker corner (Hz)", "white level at (Hz)"],
                     noise_rows, made)
+    lines += [
+        "The white level lies at least "
+        f"{min(spans):.1f} times above the flicker corner in every spectrum. Where the two are closest, the "
+        "flicker noise still adds about 1/{0:.1f} of the power density at the white "
+        "level, so the white level reads that much high there.".format(min(spans)), ""]
     lines += _figure("acm_noise", f"Input-referred noise density against eq. 19 at tt (the paper's Fig. 5). {made}")
 
     # Bandwidth
@@ -643,8 +650,9 @@ def document(study, found, rows, checks, commit, command):
         "of both devices and takes their sum as Cox W L (1 + A_I)/2 at every i_f. It leaves out the overlap "
         "capacitances, M2's gate-drain capacitance, which the short at the output puts across the input, and "
         "the drain junction of M1. Those add to the input node, so eq. 21 reads high, most of all in strong "
-        "inversion, where the gate capacitance also rises from about Cgb to about 2/3 Cox W L. Note that eq. 20 "
-        "with Cox W L (1 + A_I)/2 and the ACM gm gives mu phi_t rather than the printed mu n phi_t.", ""]
+        "inversion, where the gate capacitance also rises from about Cgb to about 2/3 Cox W L. There the kit's "
+        "gm also falls below the ACM value, as the Rin table shows, which adds to the deviation. Note that "
+        "eq. 20 with Cox W L (1 + A_I)/2 and the ACM gm gives mu phi_t rather than the printed mu n phi_t.", ""]
     cap_rows = []
     for (device, name), run in study.mirrors.items():
         if name != NOISE_CORNER:
