@@ -1,4 +1,4 @@
-# ngspice figure lines
+# ngspice runs and figure lines
 
 import math
 import os

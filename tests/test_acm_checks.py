@@ -5,6 +5,7 @@ import math
 import numpy as np
 import pytest
 
+from kiepair import spice
 from kiepair.acm import fit, runs
 from kiepair.study import acm as study
 
@@ -81,3 +82,36 @@ def test_failed_fit_fails_the_command(monkeypatch, capsys, tmp_path):
     monkeypatch.setattr(runs, "run_sweep", flat)
     assert study.main(["--short", "--runs", str(tmp_path)]) == 1
     assert "ACM study FAIL: fit of nfet 2/8 at tt" in capsys.readouterr().out
+
+
+def test_run_folder_with_other_files_is_not_cleared(tmp_path):
+    print("asking for a run in a folder that holds a file of its own")
+    keep = tmp_path / "notes.txt"
+    keep.write_text("kept")
+    with pytest.raises(spice.RunError, match="not a run folder"):
+        spice.run_batch(tmp_path, "title\n.end\n")
+    assert keep.read_text() == "kept"
+
+
+def test_run_without_ngspice_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", "")
+    with pytest.raises(spice.RunError, match="ngspice is not on PATH"):
+        spice.run_batch(tmp_path / "run", "title\n.end\n")
+
+
+def test_noise_plateau_takes_the_deeper_dip_in_either_order():
+    frequency = np.logspace(0, 6, 7)
+    for density, where in (([9.0, 5.0, 3.0, 4.0, 2.0, 6.0, 8.0], 4), ([9.0, 5.0, 2.0, 4.0, 3.0, 6.0, 8.0], 2)):
+        plateau = study.noise_plateau(frequency, np.array(density) * 1e-13)
+        print(f"least density {plateau.density:.1e} at {plateau.frequency:g} Hz")
+        assert plateau.density == pytest.approx(2e-13)
+        assert plateau.frequency == pytest.approx(frequency[where])
+
+
+def test_zero_gain_takes_the_larger_magnitude_in_either_order():
+    first = made_up_study(4e-7)
+    second = made_up_study(4e-7)
+    key = next(iter(second.mirrors))
+    second.mirrors[key].gain_zero = second.mirrors[key].gain_zero[::-1] * -1
+    assert study.zero_gain(first) == pytest.approx(4e-7)
+    assert study.zero_gain(second) == pytest.approx(4e-7)
