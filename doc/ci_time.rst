@@ -17,21 +17,25 @@ of any one process of the run, as GNU time reports it.
    * - ``taskset -c 0,1 bash .ci/run`` on a fresh clone, HOME an empty
        folder, the machine's Python with the packages already installed
      - ``make``, ``make test`` (the ring check of thirteen library cells,
-       the centroid check of nfet_array5 and 700 tests), ``signoff run
-       signoff/dac6.toml`` with drc, lvs and pex of dac6_unit and dac6_bias
-       and the unit bench at tt, ss and ff, and ``signoff run
-       signoff/primitives.toml`` with drc, lvs and pex of eight device
-       cells and five structure cells, four of them routed, the mirror,
-       pmirror, cascode, pair and array benches at tt, ss and ff, and four
-       planted faults
-     - 44.5 s
-     - 411 MB
+       the centroid check of nfet_array5, the short ACM study and 841
+       tests), ``signoff run signoff/dac6.toml`` with drc, lvs and pex of
+       dac6_unit and dac6_bias and the unit bench at tt, ss and ff, and
+       ``signoff run signoff/primitives.toml`` with drc, lvs and pex of
+       eight device cells and five structure cells, four of them routed,
+       the mirror, pmirror, cascode, pair and array benches at tt, ss and
+       ff, and four planted faults
+     - 55.8 s
+     - 408 MB
    * - the same in a new virtual environment that held only pip and
-       setuptools
-     - the same, after ``make`` had downloaded and installed klayout, pytest
-       and pytest's own dependencies
-     - 44.9 s
+       setuptools, under ``taskset -c 2,3``
+     - the same, after ``make`` had downloaded and installed klayout,
+       matplotlib, numpy, pytest and their own dependencies
+     - 65.4 s
      - 412 MB
+
+Both runs were made at commit 1d3de4e at the same time, each on its own pair
+of cores of an 8-core machine, beside a third clone that timed the set-up
+commands of the kiepair user guide on a third pair.
 
 Both runs ended in ``SIGNOFF OPEN`` for dac6, with every failing item on the
 pending list, and in ``SIGNOFF PASS`` for signoff/primitives.toml. A run
@@ -42,10 +46,16 @@ four faults draws the library cells of its copy with ``make -B
 cells-primitives``. ``make test`` and the faults' check commands reuse those
 builds. Routing takes about 330 ms of each build of the library cells on one
 core, 267 ms of it for nfet_array5, or about 2 s of a run, as the kiepair
-user guide, section Router, gives. The gradient study (``make study-array``)
-is not part of CI. It took 15.8 s under ``taskset -c 0,1`` at commit 32284ab.
+user guide, section Router, gives. The short ACM study (``make check-acm``)
+runs one fit sweep, one mirror deck and one distortion deck, and took 8.3 s of
+the first run. The gradient study (``make study-array``) and the full ACM study
+(``make study``) are not part of CI. The gradient study took 15.8 s under
+``taskset -c 0,1`` at commit 32284ab, and the ACM study 29.7 s on 8 cores at
+commit bcf217e.
 
-Earlier runs of the same kind give the growth. With the router and 533
+Earlier runs of the same kind give the growth. With the unit array and 700
+tests, before the ACM study, the two runs took 44.5 s and 44.9 s with a peak
+of 411 MB and 412 MB. With the router and 533
 tests, before the unit array, the two runs took 28.2 s and 28.8 s with a
 peak of 412 MB. Before the router, with 484
 tests and the structure cells, the two runs took 25.3 s and 26.0 s with a

@@ -38,9 +38,10 @@ mode. It then follows your edits without a new install::
 The Makefile always points PYTHONPATH at the checkout, so ``make`` builds from
 your sources even where another copy of kiepair is installed.
 
-The commands above were run once on a fresh clone, in a new virtual
-environment that held only pip and setuptools, with HOME set to an empty
-folder.
+The commands above were run once on a fresh clone at commit 1d3de4e, in a new
+virtual environment that held only pip and setuptools, with HOME set to an
+empty folder. ``make`` and ``make test`` ran under ``taskset -c 4,5`` while
+the CI runs of the CI run time page took two other pairs of cores.
 
 .. list-table::
    :header-rows: 1
@@ -49,15 +50,15 @@ folder.
    * - Command
      - Wall time and result
    * - ``make``
-     - 4.2 s, including the download and install of klayout, pytest and
-       pytest's own dependencies
+     - 12.5 s, including the download and install of klayout, matplotlib,
+       numpy, pytest and their own dependencies
    * - ``make test``
-     - 15.2 s, every library cell ring closed, nfet_array5 centred and 700
-       tests passed
+     - 27.5 s, every library cell ring closed, nfet_array5 centred, the
+       short ACM study passed and 841 tests passed
    * - ``pip install -e .`` (another new environment)
-     - 3.6 s, after which ``import kiepair`` works from any folder
-   * - ``bash .ci/run`` (a third new environment, under ``taskset -c 0,1``)
-     - 44.9 s, ending in ``SIGNOFF OPEN`` for dac6 and ``SIGNOFF PASS`` for
+     - 14.8 s, after which ``import kiepair`` works from any folder
+   * - ``bash .ci/run`` (a third new environment, under ``taskset -c 2,3``)
+     - 65.4 s, ending in ``SIGNOFF OPEN`` for dac6 and ``SIGNOFF PASS`` for
        the library cells
 
 Building and sign-off

@@ -87,24 +87,23 @@ def deviation(simulated, model):
     return (model - simulated) / np.abs(simulated)
 
 
-def largest(levels, values):
-    """The value of largest magnitude and the level where it lies."""
+def _pick(levels, values, choose, what):
     levels = np.asarray(levels, dtype=float)
     values = np.asarray(values, dtype=float)
     if levels.shape != values.shape or values.size == 0 or not np.all(np.isfinite(values)):
-        raise StudyError("largest deviation needs one finite value a level")
-    index = int(np.argmax(np.abs(values)))
+        raise StudyError(f"{what} needs one finite value a level")
+    index = int(choose(np.abs(values)))
     return float(values[index]), float(levels[index])
+
+
+def largest(levels, values):
+    """The value of largest magnitude and the level where it lies."""
+    return _pick(levels, values, np.argmax, "largest deviation")
 
 
 def smallest(levels, values):
     """The value of smallest magnitude and the level where it lies."""
-    levels = np.asarray(levels, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if levels.shape != values.shape or values.size == 0 or not np.all(np.isfinite(values)):
-        raise StudyError("smallest value needs one finite value a level")
-    index = int(np.argmin(np.abs(values)))
-    return float(values[index]), float(levels[index])
+    return _pick(levels, values, np.argmin, "smallest value")
 
 
 def corner_frequency(frequency, response):
