@@ -164,3 +164,19 @@ def test_refuses_bad_bounds(low, high):
     with pytest.raises(ValueError) as error:
         fit_device(sweep, low, high)
     assert not isinstance(error.value, FitError)
+
+
+@pytest.mark.parametrize("n, refused", [(0.99, True), (1.01, False)])
+def test_refuses_slope_factor_below_one(n, refused):
+    # Build gm by hand, because the model itself refuses n below 1
+    gate = np.linspace(0.0, 1.8, 1801)
+    level = inversion_level((gate - 0.45) / n, PHI_T)
+    current = 1.2e-7 * (level + LEAKAGE)
+    gm = 1.2e-7 * level * 2 / (n * PHI_T * (1 + np.sqrt(1 + level)))
+    sweep = Sweep(gate, current, gm, current / 12, PHI_T)
+    print(f"fitting a sweep made with n = {n}")
+    if refused:
+        with pytest.raises(FitError, match="below 1"):
+            fit_device(sweep)
+    else:
+        assert fit_device(sweep).n == pytest.approx(n, rel=0.01)

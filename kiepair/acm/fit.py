@@ -182,6 +182,8 @@ def fit_slope(sweep, low=0.01, high=100):
     if highest - log_i_s <= TOLERANCE:
         raise FitError(f"sweep does not reach i_f {high:g}: the fit runs into its highest current")
     residual, n = solve(log_i_s)
+    if n < 1:
+        raise FitError(f"the fitted n is {n:.4f}, below 1, which no MOS device has")
     return float(n), math.exp(log_i_s), float(residual)
 
 

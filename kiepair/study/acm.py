@@ -586,7 +586,7 @@ def document(study, found, rows, checks, commit, command):
     lines += ["Current gain error into a second mirror", "---------------------------------------", ""]
     lines += [
         "M2 drives the input of a second mirror, a diode-connected device of M2's size at M2's inversion "
-        "level, with its bulk on its source and its supply set so that M2's drain sits at VDD/2. The error is "
+        "level, with its bulk on its source and its supply set so that M2's drain sits near VDD/2. The error is "
         "the small-signal output current at 1 Hz over that of the same mirror into a short held at the same "
         f"voltage, minus one. The paper gives {PAPER_FIGURES['gain_rout']}.", ""]
     minimum_rows = []
