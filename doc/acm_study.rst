@@ -3,7 +3,7 @@ ACM study of the current mirror
 
 The all-region (ACM) model of the simple current mirror in Design Tradeoffs of CMOS Current Mirrors Using One-Equation for All-Region Model (sections 1 and 2) is implemented in kiepair.acm and fitted to the kit's nfet_01v8 and pfet_01v8. Each figure of the model is set beside an ngspice run of the same mirror on the kit's combined model library, which signoff loads. The model guides sizing and never gates a release.
 
-Every run is one ngspice process with one thread in a run folder of its own under build/study/acm. The corners are those of the dac6 specification: tt at 1.8 V and 27 C, ss at 1.62 V and 125 C, and ff at 1.98 V and -40 C. A deviation is the model's value minus the simulated one, as a share of the simulated one, and each table gives the largest magnitude over i_f from 0.01 to 100. Made by ``make study`` at commit bcf217e plus uncommitted changes.
+Every run is one ngspice process with one thread in a run folder of its own under build/study/acm. The corners are those of the dac6 specification: tt at 1.8 V and 27 C, ss at 1.62 V and 125 C, and ff at 1.98 V and -40 C. A deviation is the model's value minus the simulated one, as a share of the simulated one, and each table gives the largest magnitude over i_f from 0.01 to 100. Made by ``make study`` at commit 7de34fe.
 
 Fitted parameters
 -----------------
@@ -264,11 +264,11 @@ Each device is swept in saturation, its drain held at VDD/2 and its gate swept i
      - 0.880
      - 7.0 %
 
-Made by ``make study`` at commit bcf217e plus uncommitted changes.
+Made by ``make study`` at commit 7de34fe.
 
 .. figure:: figures/acm_fit.png
 
-   gm/ID of nfet 120/1.2 at tt against the fitted form. Made by ``make study`` at commit bcf217e plus uncommitted changes.
+   gm/ID of nfet 120/1.2 at tt against the fitted form. Made by ``make study`` at commit 7de34fe.
 
 Output and input resistance
 ---------------------------
@@ -321,7 +321,7 @@ The output resistance is 1/gds of M2 from the operating point with the output he
      - +104.4 %
      - 0.01
 
-Made by ``make study`` at commit bcf217e plus uncommitted changes.
+Made by ``make study`` at commit 7de34fe.
 
 .. list-table::
    :header-rows: 1
@@ -355,15 +355,15 @@ Made by ``make study`` at commit bcf217e plus uncommitted changes.
      - -8.0 %
      - 100
 
-Made by ``make study`` at commit bcf217e plus uncommitted changes.
+Made by ``make study`` at commit 7de34fe.
 
 .. figure:: figures/acm_rout.png
 
-   Output resistance against eq. 6 (the paper's Fig. 2). Made by ``make study`` at commit bcf217e plus uncommitted changes.
+   Output resistance against eq. 6 (the paper's Fig. 2). Made by ``make study`` at commit 7de34fe.
 
 .. figure:: figures/acm_rin.png
 
-   Input resistance against eq. 7. Made by ``make study`` at commit bcf217e plus uncommitted changes.
+   Input resistance against eq. 7. Made by ``make study`` at commit 7de34fe.
 
 Current gain error from VT0 mismatch
 -------------------------------------
@@ -416,11 +416,11 @@ M2's gate sits 10 mV above M1's, which is a VT0 step of -10 mV, and M2's drain f
      - +15.2 %
      - 100
 
-Made by ``make study`` at commit bcf217e plus uncommitted changes.
+Made by ``make study`` at commit 7de34fe.
 
 .. figure:: figures/acm_gain_vt0.png
 
-   Gain error of the 10 mV gate offset against eq. 8 (the paper's Fig. 3). Made by ``make study`` at commit bcf217e plus uncommitted changes.
+   Gain error of the 10 mV gate offset against eq. 8 (the paper's Fig. 3). Made by ``make study`` at commit 7de34fe.
 
 Current gain error from beta mismatch
 --------------------------------------
@@ -443,16 +443,16 @@ The kit gives nfet_01v8 no beta mismatch, so M2 is drawn 1 % wider than M1 and e
      - -13.9 %
      - 1.78
 
-Made by ``make study`` at commit bcf217e plus uncommitted changes.
+Made by ``make study`` at commit 7de34fe.
 
 .. figure:: figures/acm_gain_beta.png
 
-   Gain error of a 1 % wider M2 against eq. 9 at tt. Made by ``make study`` at commit bcf217e plus uncommitted changes.
+   Gain error of a 1 % wider M2 against eq. 9 at tt. Made by ``make study`` at commit 7de34fe.
 
 Current gain error into a second mirror
 ---------------------------------------
 
-M2 drives the input of a second mirror, a diode-connected device of M2's size at M2's inversion level, with its bulk on its source and its supply set so that M2's drain sits at VDD/2. The error is the small-signal output current at 1 Hz over that of the same mirror into a short held at the same voltage, minus one. The paper gives minimum 2.5 % at i_f = 0.072 (eq. 11), 2.44 % at i_f = 0.05 (measured).
+M2 drives the input of a second mirror, a diode-connected device of M2's size at M2's inversion level, with its bulk on its source and its supply set so that M2's drain sits near VDD/2. The error is the small-signal output current at 1 Hz over that of the same mirror into a short held at the same voltage, minus one. The paper gives minimum 2.5 % at i_f = 0.072 (eq. 11), 2.44 % at i_f = 0.05 (measured).
 
 .. list-table::
    :header-rows: 1
@@ -500,11 +500,11 @@ M2 drives the input of a second mirror, a diode-connected device of M2's size at
      - -0.236 % at 13.3
      - -0.225 % at 2.37
 
-Made by ``make study`` at commit bcf217e plus uncommitted changes.
+Made by ``make study`` at commit 7de34fe.
 
 .. figure:: figures/acm_gain_rout.png
 
-   Gain error into a second mirror against eq. 11 (the paper's Fig. 4). Made by ``make study`` at commit bcf217e plus uncommitted changes.
+   Gain error into a second mirror against eq. 11 (the paper's Fig. 4). Made by ``make study`` at commit 7de34fe.
 
 Input voltage
 -------------
@@ -543,11 +543,11 @@ The input voltage is V_GS of the diode-connected M1. Eq. 22 uses the fitted VT0 
      - +6.1 mV
      - 31.6
 
-Made by ``make study`` at commit bcf217e plus uncommitted changes.
+Made by ``make study`` at commit 7de34fe.
 
 .. figure:: figures/acm_vin.png
 
-   Input voltage against eq. 22. Made by ``make study`` at commit bcf217e plus uncommitted changes.
+   Input voltage against eq. 22. Made by ``make study`` at commit 7de34fe.
 
 Noise
 -----
@@ -576,13 +576,13 @@ The input-referred noise comes from .noise at tt, with the output current sensed
      - 25.6 to 1.48e+05
      - 3.16e+03 to 5.01e+06
 
-Made by ``make study`` at commit bcf217e plus uncommitted changes.
+Made by ``make study`` at commit 7de34fe.
 
 The white level lies at least 29.8 times above the flicker corner in every spectrum. Where the two are closest, the flicker noise still adds about 1/29.8 of the power density at the white level, so the white level reads that much high there.
 
 .. figure:: figures/acm_noise.png
 
-   Input-referred noise density against eq. 19 at tt (the paper's Fig. 5). Made by ``make study`` at commit bcf217e plus uncommitted changes.
+   Input-referred noise density against eq. 19 at tt (the paper's Fig. 5). Made by ``make study`` at commit 7de34fe.
 
 Bandwidth
 ---------
@@ -602,7 +602,7 @@ The bandwidth is the -3 dB frequency of the current gain from .ac at tt, with th
      - +93.2 %
      - 100
 
-Made by ``make study`` at commit bcf217e plus uncommitted changes.
+Made by ``make study`` at commit 7de34fe.
 
 The table below gives, over the same range of i_f, the gate capacitance of both devices from the operating point (cgg) and the whole input capacitance read from .ac at 1 Hz, each over the Cox W L (1 + A_I)/2 = Cox W L that eq. 21 assumes.
 
@@ -619,11 +619,11 @@ The table below gives, over the same range of i_f, the gate capacitance of both 
      - 0.77 to 1.40
      - 0.69 to 1.17
 
-Made by ``make study`` at commit bcf217e plus uncommitted changes.
+Made by ``make study`` at commit 7de34fe.
 
 .. figure:: figures/acm_bandwidth.png
 
-   Bandwidth against eq. 21 at tt. Made by ``make study`` at commit bcf217e plus uncommitted changes.
+   Bandwidth against eq. 21 at tt. Made by ``make study`` at commit 7de34fe.
 
 Harmonic distortion
 -------------------
@@ -713,11 +713,11 @@ The input is a sine of 0.25 times the bias at one part in 100000 of the eq. 21 b
      - -29.3 %
      - 1.3e-06, 1.5e-07
 
-Made by ``make study`` at commit bcf217e plus uncommitted changes.
+Made by ``make study`` at commit 7de34fe.
 
 .. figure:: figures/acm_distortion.png
 
-   HD2 and HD3 of the 10 mV offset mirror against eq. 25 and 26 at tt. Made by ``make study`` at commit bcf217e plus uncommitted changes.
+   HD2 and HD3 of the 10 mV offset mirror against eq. 25 and 26 at tt. Made by ``make study`` at commit 7de34fe.
 
 Second readings
 ---------------
@@ -818,7 +818,7 @@ Each kind of simulated figure is read a second way at one point. A pair that dis
      - -0.0 %
      - 1 %
 
-Made by ``make study`` at commit bcf217e plus uncommitted changes.
+Made by ``make study`` at commit 7de34fe.
 
 The readings are: Rout from the operating point's gds and from the slope of a 20 mV drain sweep; Rin from .ac and from 1/(gm + gds) of M1; the offset gain error from the mirror and by hand from the fit sweep, as the current 10 mV further up the gate; the loaded gain error from .ac and from -Rin3/(Rout2 + Rin3) of the operating point; the input voltage from the mirror and from the fit sweep at the same current; the bandwidth from .ac and from the input pole, the input conductance over the input capacitance at 1 Hz; and the noise from .noise and as the output noise over the .ac gain at the same frequency.
 
