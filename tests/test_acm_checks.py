@@ -1,5 +1,6 @@
 # Checks of the ACM study's short form
 
+import dataclasses
 import math
 
 import numpy as np
@@ -112,6 +113,6 @@ def test_zero_gain_takes_the_larger_magnitude_in_either_order():
     first = made_up_study(4e-7)
     second = made_up_study(4e-7)
     key = next(iter(second.mirrors))
-    second.mirrors[key].gain_zero = second.mirrors[key].gain_zero[::-1] * -1
+    second.mirrors[key] = dataclasses.replace(second.mirrors[key], gain_zero=second.mirrors[key].gain_zero[::-1] * -1)
     assert study.zero_gain(first) == pytest.approx(4e-7)
     assert study.zero_gain(second) == pytest.approx(4e-7)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from kiepair import spice
-from kiepair.acm import gm_over_id, inversion_level, output_resistance, runs, thermal_voltage
+from kiepair.acm import fit, gm_over_id, inversion_level, output_resistance, runs, thermal_voltage
 from kiepair.acm.fit import DeviceFit, Sweep
 from kiepair.study import acm as study
 from kiepair.study.acm import StudyError
@@ -241,8 +241,9 @@ def test_check_slope_refuses_peak_below_range():
 
 def test_early_alpha1_of_synthetic_sweep():
     sweep, _ = ramp(early=7.5, i_s=3e-9, n=1.45, vt0=0.62)
-    early = study.early_alpha1(sweep, 3e-9)
+    early, alpha = fit.fit_early(sweep, 3e-9, alpha=1.0)
     print(f"early {early:.6g} V against 7.5 V")
+    assert alpha == 1.0
     assert early == pytest.approx(7.5, rel=0.005)
 
 
@@ -250,8 +251,14 @@ def test_early_alpha1_refuses_short_sweep():
     sweep, level = ramp(early=7.5, i_s=3e-9, n=1.45, vt0=0.62)
     keep = level <= 50
     short = Sweep(sweep.gate[keep], sweep.current[keep], sweep.gm[keep], sweep.gds[keep], PHI_T)
-    with pytest.raises(StudyError, match="does not span"):
-        study.early_alpha1(short, 3e-9)
+    with pytest.raises(fit.FitError, match="does not reach i_f 100"):
+        fit.fit_early(short, 3e-9, alpha=1.0)
+
+
+def test_early_refuses_an_alpha_of_zero():
+    sweep, _ = ramp(early=7.5, i_s=3e-9, n=1.45, vt0=0.62)
+    with pytest.raises(ValueError, match="alpha"):
+        fit.fit_early(sweep, 3e-9, alpha=0.0)
 
 
 # Current floor

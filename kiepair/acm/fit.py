@@ -216,9 +216,11 @@ def threshold(sweep, i_s, level=3.0):
     return float(np.interp(target, log_current, sweep.gate))
 
 
-def fit_early(sweep, i_s, low=0.01, high=100):
-    """(early, alpha) of Rout = early / (i_s i_f^alpha), fitted over i_f in [low, high]."""
+def fit_early(sweep, i_s, low=0.01, high=100, alpha=None):
+    """(early, alpha) of Rout = early / (i_s i_f^alpha), fitted over i_f in [low, high], alpha held if given."""
     low, high = _bounds(low, high)
+    if alpha is not None:
+        alpha = _number("alpha", alpha)
     sweep = clean(sweep)
     i_s = _number("i_s", i_s)
     levels = _levels(low, high)
@@ -228,6 +230,8 @@ def fit_early(sweep, i_s, low=0.01, high=100):
 
     # Fit a line to log Rout against log i_f
     log_rout = np.interp(log_i_s + levels, log_current, -np.log(sweep.gds))
+    if alpha is not None:
+        return float(i_s * math.exp(np.mean(log_rout + alpha * levels))), alpha
     slope, intercept = np.polyfit(levels, log_rout, 1)
     return float(i_s * math.exp(intercept)), float(-slope)
 

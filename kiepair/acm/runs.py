@@ -10,6 +10,7 @@ import numpy as np
 
 from kiepair import acm, spice
 from kiepair.acm import fit
+from kiepair.spice import RunError
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "dac6.limits.toml"
@@ -33,10 +34,6 @@ CROSS_SPAN = 0.010
 
 # Hold the run to a fixed count of iterations rather than a time limit
 ITERATIONS = ".options itl1=200 itl2=200 gminsteps=20 srcsteps=20"
-
-
-class RunError(RuntimeError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -104,25 +101,8 @@ def corners(path=LIMITS):
 
 
 def _header(title, corner):
-    try:
-        library = spice.model_library(corner.process)
-    except spice.RunError as error:
-        raise RunError(str(error)) from None
+    library = spice.model_library(corner.process)
     return [title, f'.lib "{library}" {corner.process}', f".temp {corner.temp:g}", ITERATIONS, ""]
-
-
-def _run(folder, text):
-    try:
-        return spice.run_batch(folder, text)
-    except spice.RunError as error:
-        raise RunError(str(error)) from None
-
-
-def _tables(path):
-    try:
-        return spice.read_tables(path)
-    except spice.RunError as error:
-        raise RunError(str(error)) from None
 
 
 def _columns(block, wanted):
@@ -175,13 +155,13 @@ def sweep_deck(device, corner):
 
 def run_sweep(device, corner, folder):
     """Run the fit sweep of one finger and scale it to the whole device."""
-    output = _run(folder, sweep_deck(device, corner))
+    output = spice.run_batch(folder, sweep_deck(device, corner))
     match = re.search(r"^\s*toxe\s+(\S+)\s*$", output, re.M)
     try:
         tox = float(match[1])
     except (TypeError, ValueError):
         raise RunError(f"no toxe in the ngspice output of {folder}") from None
-    tables = _tables(Path(folder) / "sweep.txt")
+    tables = spice.read_tables(Path(folder) / "sweep.txt")
     if len(tables) != 1:
         raise RunError(f"{folder}/sweep.txt holds {len(tables)} tables, not 1")
     names, _ = tables[0]
@@ -215,7 +195,7 @@ AC_SPAN = (1.0, 1e11)
 POINTS_A_DECADE = 20
 
 
-@dataclass
+@dataclass(frozen=True)
 class MirrorRun:
     """Figures of the A_I = 1 mirror at each input current, as numpy arrays."""
     device: Device
@@ -324,48 +304,50 @@ def mirror_deck(device, corner, currents, cross_current, noise=False):
 
 def _blocks(folder, name, count, columns):
     """count blocks of one wrdata file, each read as the named columns."""
-    tables = _tables(Path(folder) / name)
+    tables = spice.read_tables(Path(folder) / name)
     if len(tables) != count:
         raise RunError(f"{folder}/{name} holds {len(tables)} tables, not {count}")
     return [_columns(table, columns) for table in tables]
 
 
+def _points(folder, name, count, names):
+    """One value of each named vector a current, from a file of one-row blocks."""
+    blocks = _blocks(folder, name, count, names)
+    if any(len(column) != 1 for block in blocks for column in block):
+        raise RunError(f"{folder}/{name} holds more than one row a current")
+    return {vector: np.array([block[index][0] for block in blocks]) for index, vector in enumerate(names)}
+
+
+def _spectra(folder, name, count, names):
+    """The frequencies shared by every block of a file, and each named vector as one row a current."""
+    blocks = _blocks(folder, name, count, ("frequency",) + names)
+    frequency = blocks[0][0]
+    if any(len(block[0]) != len(frequency) or np.any(block[0] != frequency) for block in blocks):
+        raise RunError(f"{folder}/{name} has sweeps of unequal frequencies")
+    return frequency, [np.array([block[index] for block in blocks]) for index in range(1, len(names) + 1)]
+
+
 def run_mirror(device, corner, currents, cross_current, folder, noise=False):
     """Run the mirror copies at each input current and read back every figure."""
-    output = _run(folder, mirror_deck(device, corner, currents, cross_current, noise))
+    output = spice.run_batch(folder, mirror_deck(device, corner, currents, cross_current, noise))
     try:
         figures = spice.parse_figures(output, ("cross_rout_sweep", "cross_rout_op"))
     except spice.FigureError as error:
         raise RunError(f"{error} (in {folder})") from None
     count = len(currents)
-    names = ("vin", "rout", "rin_op", "gm_in", "gate_capacitance", "gain_offset", "gain_beta", "gain_zero",
-             "gain_loaded_op")
-    rows = [block for block in _blocks(folder, "op.txt", count, names)]
-    if any(len(column) != 1 for row in rows for column in row):
-        raise RunError(f"{folder}/op.txt holds more than one row a current")
-    operating = {name: np.array([row[index][0] for row in rows]) for index, name in enumerate(names)}
-    small = _blocks(folder, "small.txt", count, ("rin", "gain_loaded", "input_capacitance", "input_conductance"))
-    responses = _blocks(folder, "response.txt", count, ("frequency", "response"))
-    frequency = responses[0][0]
-    if any(len(block[0]) != len(frequency) or np.any(block[0] != frequency) for block in responses):
-        raise RunError(f"{folder}/response.txt has sweeps of unequal frequencies")
-    run = MirrorRun(device=device, corner=corner, current=np.array(currents, dtype=float),
-                    rin=np.array([block[0][0] for block in small]),
-                    gain_loaded=np.array([block[1][0] for block in small]),
-                    input_capacitance=np.array([block[2][0] for block in small]),
-                    input_conductance=np.array([block[3][0] for block in small]),
-                    frequency=frequency, response=np.array([block[1] for block in responses]), **operating)
+    operating = _points(folder, "op.txt", count, (
+        "vin", "rout", "rin_op", "gm_in", "gate_capacitance", "gain_offset", "gain_beta", "gain_zero",
+        "gain_loaded_op"))
+    operating.update(_points(folder, "small.txt", count,
+                             ("rin", "gain_loaded", "input_capacitance", "input_conductance")))
+    frequency, (response,) = _spectra(folder, "response.txt", count, ("response",))
     if noise:
-        spectra = _blocks(folder, "noise.txt", count, ("frequency", "inoise_spectrum", "onoise_spectrum"))
-        run.noise_frequency = spectra[0][0]
-        if any(len(block[0]) != len(run.noise_frequency) or np.any(block[0] != run.noise_frequency)
-               for block in spectra):
-            raise RunError(f"{folder}/noise.txt has spectra of unequal frequencies")
-        run.noise = np.array([block[1] for block in spectra])
-        run.output_noise = np.array([block[2] for block in spectra])
-    run.cross_rout_sweep = figures["cross_rout_sweep"]
-    run.cross_rout_op = figures["cross_rout_op"]
-    return run
+        noise_frequency, (input_noise, output_noise) = _spectra(folder, "noise.txt", count,
+                                                                 ("inoise_spectrum", "onoise_spectrum"))
+        operating.update(noise_frequency=noise_frequency, noise=input_noise, output_noise=output_noise)
+    return MirrorRun(device=device, corner=corner, current=np.array(currents, dtype=float), frequency=frequency,
+                     response=response, cross_rout_op=figures["cross_rout_op"],
+                     cross_rout_sweep=figures["cross_rout_sweep"], **operating)
 
 
 # Distortion runs
@@ -411,12 +393,12 @@ def distortion_deck(device, corner, current, depth, frequency, points):
 
 def run_distortion(device, corner, level, i_s, depth, frequency, folder, points=512):
     """Output current of the offset mirror and its copy over one period of the input sine."""
-    output = _run(folder, distortion_deck(device, corner, level * i_s, depth, frequency, points))
+    output = spice.run_batch(folder, distortion_deck(device, corner, level * i_s, depth, frequency, points))
     try:
         spice.parse_figures(output, ())
     except spice.FigureError as error:
         raise RunError(f"{error} (in {folder})") from None
-    tables = _tables(Path(folder) / "wave.txt")
+    tables = spice.read_tables(Path(folder) / "wave.txt")
     if len(tables) != 1:
         raise RunError(f"{folder}/wave.txt holds {len(tables)} tables, not 1")
     time, offset, zero = _columns(tables[0], [tables[0][0][0], "offset", "zero"])

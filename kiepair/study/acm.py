@@ -6,7 +6,7 @@ import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -194,6 +194,8 @@ class Study:
     distortion: dict
     corners: dict
     short: bool
+    bandwidths: dict = field(default_factory=dict)
+    plateaus: dict = field(default_factory=dict)
 
 
 def _pool_run(jobs, workers):
@@ -260,7 +262,13 @@ def run_study(folder=RUNS, short=False, workers=None):
     results = _pool_run(jobs, workers)
     mirrors = {(key[1], key[2]): value for key, value in results.items() if key[0] == "mirror"}
     distortion = {(key[1], key[2]): value for key, value in results.items() if key[0] == "distortion"}
-    return Study(tuple(levels), fits, sweeps, mirrors, distortion, corners, short)
+    # Read the bandwidth and the noise floor of each level once
+    bandwidths, plateaus = {}, {}
+    for key, run in mirrors.items():
+        if run.noise is not None:
+            bandwidths[key] = [corner_frequency(run.frequency, response) for response in run.response]
+            plateaus[key] = [noise_plateau(run.noise_frequency, density) for density in run.noise]
+    return Study(tuple(levels), fits, sweeps, mirrors, distortion, corners, short, bandwidths, plateaus)
 
 
 # Comparisons
@@ -301,9 +309,9 @@ def comparisons(study):
         n, phi_t, i_s = device_fit.n, device_fit.phi_t, device_fit.i_s
         found.append(_compare("rout", device, name, levels, run.rout,
                               acm.output_resistance(levels, i_s, device_fit.early, device_fit.alpha)))
+        early, _ = fit.fit_early(study.sweeps[(device, name)].sweep, i_s, alpha=1.0)
         found.append(_compare("rout_alpha1", device, name, levels, run.rout,
-                              acm.output_resistance(levels, i_s, early_alpha1(study.sweeps[(device, name)].sweep, i_s),
-                                                    1.0)))
+                              acm.output_resistance(levels, i_s, early, 1.0)))
         found.append(_compare("rin", device, name, levels, run.rin, acm.input_resistance(levels, i_s, n, phi_t)))
         found.append(_compare("gain_vt0", device, name, levels, run.gain_offset,
                               acm.gain_error_vt0(levels, -runs.GATE_OFFSET, n, phi_t)))
@@ -317,24 +325,12 @@ def comparisons(study):
             continue
         found.append(_compare("gain_beta", device, name, levels, run.gain_beta,
                               acm.gain_error_beta(levels, runs.BETA_STEP)))
-        bandwidths = [corner_frequency(run.frequency, response) for response in run.response]
-        found.append(_compare("bandwidth", device, name, levels, bandwidths,
+        found.append(_compare("bandwidth", device, name, levels, study.bandwidths[(device, name)],
                               eq21_bandwidth(study.sweeps[(device, name)], device_fit, levels)))
-        plateaus = [noise_plateau(run.noise_frequency, density) for density in run.noise]
-        found.append(_compare("noise", device, name, levels, [plateau.density for plateau in plateaus],
+        found.append(_compare("noise", device, name, levels,
+                              [plateau.density for plateau in study.plateaus[(device, name)]],
                               np.sqrt(acm.noise_current(levels, i_s))))
     return found
-
-
-def early_alpha1(sweep, i_s, low=0.01, high=100):
-    """L V_A of eq. 6 with alpha held at 1, the mean of log(Rout Is i_f) over the fit range, 20 points a decade."""
-    sweep = fit.clean(sweep)
-    levels = np.logspace(math.log10(low), math.log10(high), int(round(20 * math.log10(high / low))) + 1)
-    log_current = np.log(sweep.current)
-    if not (log_current[0] <= math.log(low * i_s) and math.log(high * i_s) <= log_current[-1]):
-        raise StudyError(f"the sweep does not span i_f {low:g} to {high:g}")
-    log_rout = -np.interp(np.log(levels * i_s), log_current, np.log(sweep.gds))
-    return float(np.exp(np.mean(log_rout + np.log(levels * i_s))))
 
 
 def distortion_rows(study):
@@ -376,9 +372,8 @@ def crosses(study):
 
         # Offset gain error by hand from the fit sweep: the current 10 mV further up the gate
         sweep = fit.clean(study.sweeps[(device, name)].sweep)
-        log_current = np.log(sweep.current)
-        gate = np.interp(math.log(run.current[index]), log_current, sweep.gate)
-        hand = math.exp(np.interp(gate + runs.GATE_OFFSET, sweep.gate, log_current)) / run.current[index] - 1
+        gate = fit.threshold(sweep, run.current[index], level=1.0)
+        hand = math.exp(np.interp(gate + runs.GATE_OFFSET, sweep.gate, np.log(sweep.current))) / run.current[index] - 1
         found.append(("gain_vt0", f"{where}, i_f {level:.3g}", hand, run.gain_offset[index],
                       check_cross("gain_vt0", hand, run.gain_offset[index])))
 
@@ -387,25 +382,24 @@ def crosses(study):
                       check_cross("gain_rout", run.gain_loaded_op[index], run.gain_loaded[index])))
 
         # Input voltage from the fit sweep at the same current
-        gate_at = float(np.interp(math.log(run.current[index]), log_current, sweep.gate))
-        found.append(("vin", f"{where}, i_f {level:.3g}", gate_at, run.vin[index],
-                      check_cross("vin", gate_at, run.vin[index])))
+        found.append(("vin", f"{where}, i_f {level:.3g}", gate, run.vin[index],
+                      check_cross("vin", gate, run.vin[index])))
 
         # Bandwidth from the input pole, the input conductance over the input capacitance at 1 Hz
         pole = run.input_conductance[index] / (2 * math.pi * run.input_capacitance[index])
-        measured = corner_frequency(run.frequency, run.response[index])
+        measured = study.bandwidths[(device, name)][index]
         found.append(("bandwidth", f"{where}, i_f {level:.3g}", pole, measured,
                       check_cross("bandwidth", pole, measured)))
 
         # Input-referred noise as output noise over the gain at the same frequency
-        plateau = noise_plateau(run.noise_frequency, run.noise[index])
+        plateau = study.plateaus[(device, name)][index]
         at = int(np.argmin(np.abs(np.log(run.frequency / plateau.frequency))))
         if not math.isclose(run.frequency[at], plateau.frequency, rel_tol=1e-6):
             raise StudyError(f"no gain point at {plateau.frequency:.6g} Hz for the noise cross-check")
-        spot = int(np.argmin(run.noise[index]))
+        spot = int(np.argmin(np.abs(np.log(run.noise_frequency / plateau.frequency))))
         referred = run.output_noise[index][spot] / run.response[index][at]
-        found.append(("noise", f"{where}, i_f {level:.3g}, {plateau.frequency:.3g} Hz", run.noise[index][spot],
-                      referred, check_cross("noise", run.noise[index][spot], referred)))
+        found.append(("noise", f"{where}, i_f {level:.3g}, {plateau.frequency:.3g} Hz", plateau.density,
+                      referred, check_cross("noise", plateau.density, referred)))
     return found
 
 
@@ -499,6 +493,10 @@ def _worst_rows(found, kind):
     return rows
 
 
+def _heading(title):
+    return [title, "-" * len(title), ""]
+
+
 def _figure(name, caption):
     return [f".. figure:: figures/{name}.png", "", f"   {caption}", ""]
 
@@ -520,7 +518,7 @@ def document(study, found, rows, checks, commit, command):
     # Fits
     levels_at_peak = [device_fit.peak_level for device_fit in study.fits.values()]
     peaks = (min(levels_at_peak), max(levels_at_peak))
-    lines += ["Fitted parameters", "-----------------", ""]
+    lines += _heading("Fitted parameters")
     lines += [
         "Each device is swept in saturation, its drain held at VDD/2 and its gate swept in 1 mV steps from 0 V "
         "to VDD, one finger at a time and scaled to the whole device. n and Is are fitted together by least "
@@ -545,7 +543,7 @@ def document(study, found, rows, checks, commit, command):
     lines += _figure("acm_fit", f"gm/ID of nfet 120/1.2 at tt against the fitted form. {made}")
 
     # Resistances
-    lines += ["Output and input resistance", "---------------------------", ""]
+    lines += _heading("Output and input resistance")
     lines += [
         "The output resistance is 1/gds of M2 from the operating point with the output held at VDD/2. The "
         "input resistance is the magnitude of the input impedance at 1 Hz from .ac. Eq. 6 is drawn with the "
@@ -560,7 +558,7 @@ def document(study, found, rows, checks, commit, command):
     lines += _figure("acm_rin", f"Input resistance against eq. 7. {made}")
 
     # Offset sweep
-    lines += ["Current gain error from VT0 mismatch", "-------------------------------------", ""]
+    lines += _heading("Current gain error from VT0 mismatch")
     lines += [
         "M2's gate sits 10 mV above M1's, which is a VT0 step of -10 mV, and M2's drain follows M1's gate, so "
         "that both devices see one VDS and the gain error is that of the offset alone. A copy without the "
@@ -574,7 +572,7 @@ def document(study, found, rows, checks, commit, command):
     lines += _figure("acm_gain_vt0", f"Gain error of the 10 mV gate offset against eq. 8 (the paper's Fig. 3). {made}")
 
     # Beta
-    lines += ["Current gain error from beta mismatch", "--------------------------------------", ""]
+    lines += _heading("Current gain error from beta mismatch")
     lines += [
         "The kit gives nfet_01v8 no beta mismatch, so M2 is drawn 1 % wider than M1 and eq. 9 predicts a "
         "gain error of +1 % at every i_f. The simulated error exceeds 1 % most in weak inversion, which "
@@ -583,7 +581,7 @@ def document(study, found, rows, checks, commit, command):
     lines += _figure("acm_gain_beta", f"Gain error of a 1 % wider M2 against eq. 9 at tt. {made}")
 
     # Loaded mirror
-    lines += ["Current gain error into a second mirror", "---------------------------------------", ""]
+    lines += _heading("Current gain error into a second mirror")
     lines += [
         "M2 drives the input of a second mirror, a diode-connected device of M2's size at M2's inversion "
         "level, with its bulk on its source and its supply set so that M2's drain sits near VDD/2. The error is "
@@ -604,14 +602,14 @@ def document(study, found, rows, checks, commit, command):
     lines += _figure("acm_gain_rout", f"Gain error into a second mirror against eq. 11 (the paper's Fig. 4). {made}")
 
     # Input voltage
-    lines += ["Input voltage", "-------------", ""]
+    lines += _heading("Input voltage")
     lines += ["The input voltage is V_GS of the diode-connected M1. Eq. 22 uses the fitted VT0 and n, and its "
               "deviation is given in mV.", ""]
     lines += _table(["mirror", "corner", "V_in, eq. 22", "at i_f"], _worst_rows(found, "vin"), made)
     lines += _figure("acm_vin", f"Input voltage against eq. 22. {made}")
 
     # Noise
-    lines += ["Noise", "-----", ""]
+    lines += _heading("Noise")
     lines += [
         "The input-referred noise comes from .noise at tt, with the output current sensed into a short. The "
         "white level is the least density of each spectrum, between the flicker noise and the rise where the "
@@ -619,10 +617,7 @@ def document(study, found, rows, checks, commit, command):
         f"twice the white level. The paper gives {PAPER_FIGURES['noise']}.", ""]
     noise_rows = []
     spans = []
-    for (device, name), run in study.mirrors.items():
-        if run.noise is None:
-            continue
-        plateaus = [noise_plateau(run.noise_frequency, density) for density in run.noise]
+    for (device, name), plateaus in study.plateaus.items():
         comparison = next(item for item in found if item.kind == "noise" and item.device == device)
         value, level = comparison.worst
         corners_found = [plateau.corner for plateau in plateaus]
@@ -641,7 +636,7 @@ def document(study, found, rows, checks, commit, command):
     lines += _figure("acm_noise", f"Input-referred noise density against eq. 19 at tt (the paper's Fig. 5). {made}")
 
     # Bandwidth
-    lines += ["Bandwidth", "---------", ""]
+    lines += _heading("Bandwidth")
     lines += [
         "The bandwidth is the -3 dB frequency of the current gain from .ac at tt, with the output into a short "
         "and no capacitance beyond the mirror's own. Eq. 21 as printed is used, with the mobility taken from "
@@ -674,7 +669,7 @@ def document(study, found, rows, checks, commit, command):
     lines += distortion_section(rows, made)
 
     # Cross-checks
-    lines += ["Second readings", "---------------", ""]
+    lines += _heading("Second readings")
     lines += [
         "Each kind of simulated figure is read a second way at one point. A pair that disagrees by more than "
         "its tolerance stops the study.", ""]
@@ -692,7 +687,7 @@ def document(study, found, rows, checks, commit, command):
         "same frequency.", ""]
 
     # Rerun
-    lines += ["Running the study", "-----------------", ""]
+    lines += _heading("Running the study")
     lines += [
         "Run ``make study`` to repeat every run and write this page and its figures in doc/figures. The short "
         "form, ``python3 -m kiepair.study.acm --short``, runs the dac6 unit source at tt and five inversion "
@@ -705,7 +700,7 @@ def document(study, found, rows, checks, commit, command):
 def distortion_section(rows, made):
     gains = [row["fundamental"] - 1 for row in rows]
     gains = (min(gains), max(gains))
-    lines = ["Harmonic distortion", "-------------------", ""]
+    lines = _heading("Harmonic distortion")
     lines += [
         "Eq. 24 gives the output inversion level for a VT step Delta V_T as "
         "``i_f2 = i_f1 - k g(i_f1)`` with ``k = 2 Delta V_T/(n phi_t)`` and ``g(i) = sqrt(1 + i) - 1``. With "
