@@ -3,7 +3,7 @@ ACM study of the current mirror
 
 The all-region (ACM) model of the simple current mirror in Design Tradeoffs of CMOS Current Mirrors Using One-Equation for All-Region Model (sections 1 and 2) is implemented in kiepair.acm and fitted to the kit's nfet_01v8 and pfet_01v8. Each figure of the model is set beside an ngspice run of the same mirror on the kit's combined model library, which signoff loads. The model guides sizing and never gates a release.
 
-Every run is one ngspice process with one thread in a run folder of its own under build/study/acm. The corners are those of the dac6 specification: tt at 1.8 V and 27 C, ss at 1.62 V and 125 C, and ff at 1.98 V and -40 C. A deviation is the model's value minus the simulated one, as a share of the simulated one, and each table gives the largest magnitude over i_f from 0.01 to 100. Made by ``make study`` at commit 7de34fe.
+Every run is one ngspice process with one thread in a run folder of its own under build/study/acm. The corners are those of the dac6 specification: tt at 1.8 V and 27 C, ss at 1.62 V and 125 C, and ff at 1.98 V and -40 C. A deviation is the model's value minus the simulated one, as a share of the simulated one, and each table gives the largest magnitude over i_f from 0.01 to 100. Made by ``make study`` at commit 91ecb87.
 
 Fitted parameters
 -----------------
@@ -264,11 +264,11 @@ Each device is swept in saturation, its drain held at VDD/2 and its gate swept i
      - 0.880
      - 7.0 %
 
-Made by ``make study`` at commit 7de34fe.
+Made by ``make study`` at commit 91ecb87.
 
 .. figure:: figures/acm_fit.png
 
-   gm/ID of nfet 120/1.2 at tt against the fitted form. Made by ``make study`` at commit 7de34fe.
+   gm/ID of nfet 120/1.2 at tt against the fitted form. Made by ``make study`` at commit 91ecb87.
 
 Output and input resistance
 ---------------------------
@@ -321,7 +321,7 @@ The output resistance is 1/gds of M2 from the operating point with the output he
      - +104.4 %
      - 0.01
 
-Made by ``make study`` at commit 7de34fe.
+Made by ``make study`` at commit 91ecb87.
 
 .. list-table::
    :header-rows: 1
@@ -355,18 +355,18 @@ Made by ``make study`` at commit 7de34fe.
      - -8.0 %
      - 100
 
-Made by ``make study`` at commit 7de34fe.
+Made by ``make study`` at commit 91ecb87.
 
 .. figure:: figures/acm_rout.png
 
-   Output resistance against eq. 6 (the paper's Fig. 2). Made by ``make study`` at commit 7de34fe.
+   Output resistance against eq. 6 (the paper's Fig. 2). Made by ``make study`` at commit 91ecb87.
 
 .. figure:: figures/acm_rin.png
 
-   Input resistance against eq. 7. Made by ``make study`` at commit 7de34fe.
+   Input resistance against eq. 7. Made by ``make study`` at commit 91ecb87.
 
 Current gain error from VT0 mismatch
--------------------------------------
+------------------------------------
 
 M2's gate sits 10 mV above M1's, which is a VT0 step of -10 mV, and M2's drain follows M1's gate, so that both devices see one VDS and the gain error is that of the offset alone. A copy without the offset stays within 4.3e-09 of unity gain. Eq. 8 is given with either reading of n. The least-squares n is the larger, so with it eq. 8 reads low in weak inversion. The paper gives 40 % at i_f = 1 (BSIM 3.1 simulation), 10 % (measured).
 
@@ -416,14 +416,14 @@ M2's gate sits 10 mV above M1's, which is a VT0 step of -10 mV, and M2's drain f
      - +15.2 %
      - 100
 
-Made by ``make study`` at commit 7de34fe.
+Made by ``make study`` at commit 91ecb87.
 
 .. figure:: figures/acm_gain_vt0.png
 
-   Gain error of the 10 mV gate offset against eq. 8 (the paper's Fig. 3). Made by ``make study`` at commit 7de34fe.
+   Gain error of the 10 mV gate offset against eq. 8 (the paper's Fig. 3). Made by ``make study`` at commit 91ecb87.
 
 Current gain error from beta mismatch
---------------------------------------
+-------------------------------------
 
 The kit gives nfet_01v8 no beta mismatch, so M2 is drawn 1 % wider than M1 and eq. 9 predicts a gain error of +1 % at every i_f. The simulated error exceeds 1 % most in weak inversion, which points at a threshold that moves with the width, since a threshold step weighs most there (eq. 8).
 
@@ -443,11 +443,11 @@ The kit gives nfet_01v8 no beta mismatch, so M2 is drawn 1 % wider than M1 and e
      - -13.9 %
      - 1.78
 
-Made by ``make study`` at commit 7de34fe.
+Made by ``make study`` at commit 91ecb87.
 
 .. figure:: figures/acm_gain_beta.png
 
-   Gain error of a 1 % wider M2 against eq. 9 at tt. Made by ``make study`` at commit 7de34fe.
+   Gain error of a 1 % wider M2 against eq. 9 at tt. Made by ``make study`` at commit 91ecb87.
 
 Current gain error into a second mirror
 ---------------------------------------
@@ -500,11 +500,11 @@ M2 drives the input of a second mirror, a diode-connected device of M2's size at
      - -0.236 % at 13.3
      - -0.225 % at 2.37
 
-Made by ``make study`` at commit 7de34fe.
+Made by ``make study`` at commit 91ecb87.
 
 .. figure:: figures/acm_gain_rout.png
 
-   Gain error into a second mirror against eq. 11 (the paper's Fig. 4). Made by ``make study`` at commit 7de34fe.
+   Gain error into a second mirror against eq. 11 (the paper's Fig. 4). Made by ``make study`` at commit 91ecb87.
 
 Input voltage
 -------------
@@ -543,11 +543,11 @@ The input voltage is V_GS of the diode-connected M1. Eq. 22 uses the fitted VT0 
      - +6.1 mV
      - 31.6
 
-Made by ``make study`` at commit 7de34fe.
+Made by ``make study`` at commit 91ecb87.
 
 .. figure:: figures/acm_vin.png
 
-   Input voltage against eq. 22. Made by ``make study`` at commit 7de34fe.
+   Input voltage against eq. 22. Made by ``make study`` at commit 91ecb87.
 
 Noise
 -----
@@ -576,13 +576,13 @@ The input-referred noise comes from .noise at tt, with the output current sensed
      - 25.6 to 1.48e+05
      - 3.16e+03 to 5.01e+06
 
-Made by ``make study`` at commit 7de34fe.
+Made by ``make study`` at commit 91ecb87.
 
 The white level lies at least 29.8 times above the flicker corner in every spectrum. Where the two are closest, the flicker noise still adds about 1/29.8 of the power density at the white level, so the white level reads that much high there.
 
 .. figure:: figures/acm_noise.png
 
-   Input-referred noise density against eq. 19 at tt (the paper's Fig. 5). Made by ``make study`` at commit 7de34fe.
+   Input-referred noise density against eq. 19 at tt (the paper's Fig. 5). Made by ``make study`` at commit 91ecb87.
 
 Bandwidth
 ---------
@@ -602,7 +602,7 @@ The bandwidth is the -3 dB frequency of the current gain from .ac at tt, with th
      - +93.2 %
      - 100
 
-Made by ``make study`` at commit 7de34fe.
+Made by ``make study`` at commit 91ecb87.
 
 The table below gives, over the same range of i_f, the gate capacitance of both devices from the operating point (cgg) and the whole input capacitance read from .ac at 1 Hz, each over the Cox W L (1 + A_I)/2 = Cox W L that eq. 21 assumes.
 
@@ -619,11 +619,11 @@ The table below gives, over the same range of i_f, the gate capacitance of both 
      - 0.77 to 1.40
      - 0.69 to 1.17
 
-Made by ``make study`` at commit 7de34fe.
+Made by ``make study`` at commit 91ecb87.
 
 .. figure:: figures/acm_bandwidth.png
 
-   Bandwidth against eq. 21 at tt. Made by ``make study`` at commit 7de34fe.
+   Bandwidth against eq. 21 at tt. Made by ``make study`` at commit 91ecb87.
 
 Harmonic distortion
 -------------------
@@ -713,11 +713,11 @@ The input is a sine of 0.25 times the bias at one part in 100000 of the eq. 21 b
      - -29.3 %
      - 1.3e-06, 1.5e-07
 
-Made by ``make study`` at commit 7de34fe.
+Made by ``make study`` at commit 91ecb87.
 
 .. figure:: figures/acm_distortion.png
 
-   HD2 and HD3 of the 10 mV offset mirror against eq. 25 and 26 at tt. Made by ``make study`` at commit 7de34fe.
+   HD2 and HD3 of the 10 mV offset mirror against eq. 25 and 26 at tt. Made by ``make study`` at commit 91ecb87.
 
 Second readings
 ---------------
@@ -818,7 +818,7 @@ Each kind of simulated figure is read a second way at one point. A pair that dis
      - -0.0 %
      - 1 %
 
-Made by ``make study`` at commit 7de34fe.
+Made by ``make study`` at commit 91ecb87.
 
 The readings are: Rout from the operating point's gds and from the slope of a 20 mV drain sweep; Rin from .ac and from 1/(gm + gds) of M1; the offset gain error from the mirror and by hand from the fit sweep, as the current 10 mV further up the gate; the loaded gain error from .ac and from -Rin3/(Rout2 + Rin3) of the operating point; the input voltage from the mirror and from the fit sweep at the same current; the bandwidth from .ac and from the input pole, the input conductance over the input capacitance at 1 Hz; and the noise from .noise and as the output noise over the .ac gain at the same frequency.
 

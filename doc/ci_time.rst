@@ -50,8 +50,8 @@ user guide, section Router, gives. The short ACM study (``make check-acm``)
 runs one fit sweep, one mirror deck and one distortion deck, and took 8.3 s of
 the first run. The gradient study (``make study-array``) and the full ACM study
 (``make study``) are not part of CI. The gradient study took 15.8 s under
-``taskset -c 0,1`` at commit 32284ab, and the ACM study 37.6 s on six cores
-(``taskset -c 2-7``) at commit 7de34fe.
+``taskset -c 0,1`` at commit 32284ab, and the ACM study 27.8 s on 8 cores at
+commit 91ecb87.
 
 Earlier runs of the same kind give the growth. With the unit array and 700
 tests, before the ACM study, the two runs took 44.5 s and 44.9 s with a peak

@@ -1198,7 +1198,7 @@ model library. For example, the unit source of dac6 at tt::
 ``make study`` writes doc/acm_study.rst with the fitted values of nfet_01v8
 and pfet_01v8 at 120/1.2, 2/8, 2.4/0.5 and 0.42/1.75 at tt, ss and ff, and
 each comparison of the model with ngspice beside the paper's own figures. It
-runs 36 decks, which took 37.6 s on six cores (``taskset -c 2-7``) in the run
-at commit 7de34fe that wrote the page. ``make check-acm`` runs the dac6 unit source at tt and five
+runs 36 decks, which took 27.8 s on 8 cores in the run at commit 91ecb87 that
+wrote the page. ``make check-acm`` runs the dac6 unit source at tt and five
 inversion levels, checks both readings of n against 1.3 to 1.8 and every
 second reading of the study, and fails on a figure that is not finite.
