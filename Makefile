@@ -5,8 +5,8 @@ export PYTHONPATH := $(CURDIR)
 
 SOURCES := $(shell find kiepair -name '*.py')
 
-.PHONY: all packages cells cells-dac6 cells-primitives update-cells check-rings check-centroid check-acm study-array study test \
-	signoff clean
+.PHONY: all packages cells cells-dac6 cells-primitives update-cells check-rings check-rings-dac6 check-centroid \
+	check-centroid-dac6 check-acm study-array study test signoff clean
 
 all: cells
 
@@ -39,16 +39,28 @@ update-cells: cells
 check-rings: cells-primitives
 	$(PYTHON) -m kiepair.blocks.primitives rings build/gds
 
+# Check the substrate ring of the dac6 array, bias slice included
+check-rings-dac6: cells-dac6
+	$(PYTHON) -m kiepair.rings build/gds/dac6_array.gds dac6_array --implant psdm
+
 # Check that every group of the 5 x 5 array is centred on its dummy ring
 check-centroid: cells-primitives
 	$(PYTHON) -m kiepair.verify.centroid build/gds/nfet_array5.gds nfet_array5 D0 D1 D2 D3 D4
 
-# Compare common-centroid and row-order errors under gradients
-study-array: cells-primitives
-	$(PYTHON) -m kiepair.study.array build/gds/nfet_array5.gds doc/array_study.rst
+# Check that every bit of the dac6 array is centred on its dummy ring
+check-centroid-dac6: cells-dac6
+	$(PYTHON) -m kiepair.verify.centroid build/gds/dac6_array.gds dac6_array N0 N1 N2 N3 N4 N5
 
-# Fit the ACM model to ngspice and compare it with the mirror runs
-study: packages
+# Compare common-centroid and row-order errors under gradients
+study-array: cells-primitives cells-dac6
+	$(PYTHON) -m kiepair.study.array doc/array_study.rst nfet_array5=build/gds/nfet_array5.gds \
+		dac6_array=build/gds/dac6_array.gds
+
+# Size the dac6 unit, weigh its noise, set the mirrors' mismatch beside sign-off runs, then fit the ACM model
+study: packages cells
+	$(PYTHON) -m kiepair.study.sizing
+	$(PYTHON) -m kiepair.study.noise
+	$(PYTHON) -m kiepair.study.mirrors --clone . --run
 	$(PYTHON) -m kiepair.study.acm
 
 # Run the short ACM study: the dac6 unit source at tt and five inversion levels
@@ -56,7 +68,7 @@ check-acm: packages
 	$(PYTHON) -m kiepair.study.acm --short
 
 # Run the tests on the cells that make drew
-test: cells check-rings check-centroid check-acm
+test: cells check-rings check-rings-dac6 check-centroid check-centroid-dac6 check-acm
 	KIEPAIR_BUILD=$(CURDIR)/build $(PYTHON) -m pytest -q tests
 
 signoff: cells

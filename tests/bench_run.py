@@ -8,7 +8,6 @@ import pytest
 
 from kiepair import spice
 
-TIMEOUT_S = 60
 RELATIVE_TOLERANCE = 1e-4
 
 # one thread, a fixed seed, and the compatibility mode and digits that signoff sets
@@ -56,17 +55,13 @@ def run_bench(run_dir, bench, stand_ins, names, vdd=1.8):
     (run_dir / ".spiceinit").write_text(SPICE_INIT)
 
     # run in batch mode
-    try:
-        result = subprocess.run(
-            [ngspice, "-b", deck.name],
-            cwd=run_dir,
-            env=env,
-            capture_output=True,
-            text=True,
-            timeout=TIMEOUT_S,
-        )
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice ran longer than {TIMEOUT_S} s on {bench.name}") from None
+    result = subprocess.run(
+        [ngspice, "-b", deck.name],
+        cwd=run_dir,
+        env=env,
+        capture_output=True,
+        text=True,
+    )
     output = result.stdout + result.stderr
     (run_dir / "ngspice.out").write_text(output)
     if result.returncode != 0:

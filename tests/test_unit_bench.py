@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from bench_run import BenchError, check_figures, parse_figures, run_bench, wrap_bench
+from kiepair.blocks import dac6
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "dac6" / "unit.sp"
@@ -12,9 +13,11 @@ CASES = ROOT / "tests" / "cases" / "unit_bench"
 
 FIGURES = ("unit_current_ua", "unit_compliance_na", "unit_mid_v")
 
-# bias stand-in outputs in V
-VBN_V = 4e-6 * 100e3
-VCAS_V = 4e-6 * 200e3
+# Bias stand-in outputs in V. IREF is 1 uA for each reference unit of dac6.
+IREF_A = dac6.REFERENCE_UNITS * 1e-6
+ICAS_A = 4e-6
+VBN_V = IREF_A * 100e3
+VCAS_V = ICAS_A * 200e3
 
 
 def run_unit(run_dir, unit_case):
@@ -69,6 +72,19 @@ def test_wrap_rejects_deck_without_title():
     print("wrapping a deck whose first line is a card, which must raise")
     with pytest.raises(BenchError):
         wrap_bench(".dc Vd 0.6 1.6 0.01\n.end\n", [])
+
+
+# hold the bench's feeds to the block description
+
+def test_bench_feeds_one_microamp_a_reference_unit():
+    print(f"reading Iref and Icas of {BENCH.name}, {dac6.REFERENCE_UNITS} reference units in dac6")
+    sources = {}
+    for line in BENCH.read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0].lower() in ("iref", "icas"):
+            sources[fields[0].lower()] = fields[3]
+    print(sources)
+    assert sources == {"iref": f"{dac6.REFERENCE_UNITS}u", "icas": f"{round(ICAS_A * 1e6)}u"}
 
 
 # compare the bench with hand calculations

@@ -2,7 +2,7 @@ dac6 unit source bench
 
 * feed the bias slice, whose IREF and ICAS pins are the VBN and VCAS lines
 Vdd vdd 0 {vdd}
-Iref vdd iref 4u
+Iref vdd iref 16u
 Icas vdd icas 4u
 xbias iref icas 0 dac6_bias
 

@@ -21,6 +21,9 @@ RUNS = ROOT / "build" / "study" / "acm"
 DOCUMENT = ROOT / "doc" / "acm_study.rst"
 FIGURES = ROOT / "doc" / "figures"
 
+# Sections of the sizing step, written by their own studies before this one
+SECTIONS = tuple(ROOT / "build" / "study" / name / "section.rst" for name in ("sizing", "noise", "mirrors"))
+
 PAPER = Device("nfet", 120, 1.2, 20)
 UNIT = Device("nfet", 2, 8)
 FIT_SIZES = ((120, 1.2, 20), (2, 8, 1), (2.4, 0.5, 1), (0.42, 1.75, 1))
@@ -501,7 +504,7 @@ def _figure(name, caption):
     return [f".. figure:: figures/{name}.png", "", f"   {caption}", ""]
 
 
-def document(study, found, rows, checks, commit, command):
+def document(study, found, rows, checks, commit, command, sections=()):
     made = f"Made by ``{command}`` at commit {commit}."
     lines = ["ACM study of the current mirror", "===============================", ""]
     lines += [
@@ -686,10 +689,18 @@ def document(study, found, rows, checks, commit, command):
         "input capacitance at 1 Hz; and the noise from .noise and as the output noise over the .ac gain at the "
         "same frequency.", ""]
 
+    # Sizing step
+    for text in sections:
+        lines += [text, ""]
+
     # Rerun
     lines += _heading("Running the study")
     lines += [
-        "Run ``make study`` to repeat every run and write this page and its figures in doc/figures. The short "
+        "Run ``make study`` to repeat every run and write this page and its figures in doc/figures. It runs the "
+        "sizing, noise and mirror studies first (``python3 -m kiepair.study.sizing``, ``python3 -m "
+        "kiepair.study.noise`` and ``python3 -m kiepair.study.mirrors --clone . --run``), each of which writes "
+        "its section into build/study, and this page takes those sections only when they were made at the same "
+        "commit. The short "
         "form, ``python3 -m kiepair.study.acm --short``, runs the dac6 unit source at tt and five inversion "
         "levels with one distortion run, checks both readings of n against the stated range of "
         f"{SLOPE_RANGE[0]:g} to {SLOPE_RANGE[1]:g} and every second reading, and fails on a figure that is not "
@@ -828,6 +839,23 @@ def plots(study, found, rows, folder, made):
 
 # Command
 
+def sizing_sections(commit, paths=SECTIONS):
+    """The sections of the sizing studies, each of which must have been made at commit."""
+    texts = []
+    for path in paths:
+        try:
+            text = Path(path).read_text()
+        except (OSError, UnicodeDecodeError) as error:
+            raise StudyError(f"can't read {path}: {error}; run make study") from None
+        body = "\n".join(line for line in text.splitlines() if not line.startswith(".. Written by")).strip()
+        if not body:
+            raise StudyError(f"{path} is empty; run make study")
+        if f"at commit {commit}." not in body:
+            raise StudyError(f"{path} was not made at commit {commit}; run make study")
+        texts.append(body)
+    return texts
+
+
 def summary(found, rows, checks):
     for comparison in found:
         value, level = comparison.worst
@@ -870,8 +898,9 @@ def main(arguments=None):
         command = "make study"
         commit = study_revision()
         made = f"{command} at {commit}"
+        sections = sizing_sections(commit)
         plots(study, found, rows, options.figures, made)
-        Path(options.document).write_text(document(study, found, rows, checks, commit, command))
+        Path(options.document).write_text(document(study, found, rows, checks, commit, command, sections))
         print(f"wrote {options.document} and its figures in {time.monotonic() - started:.1f} s")
     except (StudyError, fit.FitError, runs.RunError, ValueError) as error:
         print(f"ACM study FAIL: {error}")
