@@ -63,7 +63,7 @@ study: packages cells
 	$(PYTHON) -m kiepair.study.mirrors --clone . --run
 	$(PYTHON) -m kiepair.study.acm
 
-# Run the short ACM study: the dac6 unit source at tt and five inversion levels
+# Run the short ACM study: the 2/8 source of the first dac6 unit at tt and five inversion levels
 check-acm: packages
 	$(PYTHON) -m kiepair.study.acm --short
 

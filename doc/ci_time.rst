@@ -16,6 +16,58 @@ of any one process of the run, as GNU time reports it.
      - Peak memory
    * - ``taskset -c 0,1 bash .ci/run`` on a fresh clone, HOME an empty
        folder, the machine's Python with the packages already installed
+     - ``make``, ``make test`` (the ring checks of thirteen library cells
+       and of dac6_array, the centroid checks of nfet_array5 and dac6_array,
+       the short ACM study and 1081 tests with one listed miss),
+       ``signoff run signoff/dac6.toml`` with drc, lvs and pex of dac6_unit,
+       dac6_bias and dac6_array, the unit and bits benches at tt, ss and ff
+       and two planted faults, and ``signoff run
+       signoff/primitives.toml`` with drc, lvs and pex of eight device cells
+       and five structure cells, four of them routed, the mirror, pmirror,
+       cascode, pair and array benches at tt, ss and ff, and four planted
+       faults
+     - 151.9 s
+     - 803 MB
+
+The run was made at commit 79ccb5e, with HOME an empty folder, while other
+work ran on six other cores of an 8-core machine. GNU time gave the wall time
+and the peak memory. It ended in ``SIGNOFF OPEN`` for dac6, with every failing
+item on the pending list, and in ``SIGNOFF PASS`` for
+signoff/primitives.toml. The dac6 spec check took 52 s of it, most of that
+the bits bench at tt, whose sweep over the extracted dac6_array takes a gmin
+stepping at every point under signoff's rshunt.
+
+A run draws the library cells six times and the dac6 cells five times.
+``make`` draws both, tests/test_build.py draws both once more to compare the
+bytes and the dac6 cells alone to check a build of one configuration, each of
+the four faults of signoff/primitives.toml draws the library cells of its
+copy with ``make -B cells-primitives``, and each of the two faults of
+signoff/dac6.toml draws the dac6 cells of its copy with ``make -B
+cells-dac6``. ``make test`` and the faults' check commands reuse those
+builds. Routing takes about 330 ms of each build of the library cells on one
+core, 267 ms of it for nfet_array5, or about 2 s of a run, as the kiepair
+user guide, section Router, gives. dac6_array, the largest cell, is drawn
+without the router, and a whole build of the dac6 cells took 0.30 to 0.32 s
+on one core. dac6_array measures 4,759.8 um2 with its bias slice and ring. The
+short ACM study (``make check-acm``) runs one fit sweep, one mirror deck and
+one distortion deck. The gradient study (``make study-array``) and the full
+ACM study with the sizing, noise and mirror studies (``make study``) are not
+part of CI.
+
+The two runs below were made at commit 1d3de4e at the same time, each on its
+own pair of cores of an 8-core machine, beside a third clone that timed the
+set-up commands of the kiepair user guide on a third pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 40 10 10
+
+   * - Run
+     - What it ran
+     - Wall time
+     - Peak memory
+   * - ``taskset -c 0,1 bash .ci/run`` on a fresh clone, HOME an empty
+       folder, the machine's Python with the packages already installed
      - ``make``, ``make test`` (the ring check of thirteen library cells,
        the centroid check of nfet_array5, the short ACM study and 841
        tests), ``signoff run signoff/dac6.toml`` with drc, lvs and pex of
@@ -33,25 +85,8 @@ of any one process of the run, as GNU time reports it.
      - 65.4 s
      - 412 MB
 
-Both runs were made at commit 1d3de4e at the same time, each on its own pair
-of cores of an 8-core machine, beside a third clone that timed the set-up
-commands of the kiepair user guide on a third pair.
-
-Both runs ended in ``SIGNOFF OPEN`` for dac6, with every failing item on the
-pending list, and in ``SIGNOFF PASS`` for signoff/primitives.toml. A run
-draws the library cells six times and the dac6 cells three times. ``make``
-draws both, tests/test_build.py draws both once more to compare the bytes and
-the dac6 cells alone to check a build of one configuration, and each of the
-four faults draws the library cells of its copy with ``make -B
-cells-primitives``. ``make test`` and the faults' check commands reuse those
-builds. Routing takes about 330 ms of each build of the library cells on one
-core, 267 ms of it for nfet_array5, or about 2 s of a run, as the kiepair
-user guide, section Router, gives. The short ACM study (``make check-acm``)
-runs one fit sweep, one mirror deck and one distortion deck, and took 8.3 s of
-the first run. The gradient study (``make study-array``) and the full ACM study
-(``make study``) are not part of CI. The gradient study took 15.8 s under
-``taskset -c 0,1`` at commit 32284ab, and the ACM study 27.8 s on 8 cores at
-commit 91ecb87.
+Both ended in ``SIGNOFF OPEN`` for dac6 and ``SIGNOFF PASS`` for
+signoff/primitives.toml.
 
 Earlier runs of the same kind give the growth. With the unit array and 700
 tests, before the ACM study, the two runs took 44.5 s and 44.9 s with a peak

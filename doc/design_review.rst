@@ -150,11 +150,15 @@ architecture plan, section Order of work, that will add it.
      - medium (stretch row)
      - The budget is corrected, and a 9 pF VBN capacitor (about 1,100 um2,
        about 53 nV/rtHz) is weighed against area.
-     - The eq. 19 comparison in the ACM study (``make study``, section
-       Noise) sets eq. 19 beside .noise of the A_I = 1 mirror. The corrected
-       budget and the noise stretch row are not built yet. The budget comes
-       with the sizing code and the noise row in step 7 (Monte Carlo,
-       corners and the stretch rows) of the order of work.
+     - The ACM study of the current mirror (``make study``), section Noise
+       budget of dac6, sets eq. 19 for the 63 units and for the reference
+       branch through VBN beside .noise runs of the bias slice and 63
+       schematic units into the 10 kOhm and 1 pF load, with and without a
+       VBN capacitor. tests/test_noise_study.py::test_load_alone_against_4ktr
+       and ::test_budget_by_hand check the load term and the budget's
+       arithmetic. The noise stretch row of the whole block comes with its
+       noise bench in step 7 (Monte Carlo, corners and the stretch rows) of
+       the order of work.
    * - R10
      - The unit sigma left out the kit's geometry factor on the VT offset,
        (0.008 x 8/L + 0.992)(0.035 x 7/W + 0.965)(0.001 x 56/(W L) + 0.999).
@@ -163,10 +167,13 @@ architecture plan, section Order of work, that will add it.
        55 percent low at small sizes.
      - medium
      - size_unit() uses the factor.
-     - A sizing test of size_unit() against a Monte Carlo of the chosen unit,
-       in the form set by R11. The sizing code and its test are not built
-       yet. They come in step 4 of the order of work (ACM equations, fits
-       and sizing code).
+     - kiepair.acm.sizing.vt_sigma applies the full factor, 1.09 at
+       W/L = 2/8 and 1.71 at 0.42/1.75 (L included; the W term alone is 1.55
+       at W = 0.42 um). tests/test_sizing.py::test_geometry_terms_equal_the_kit
+       and ::test_matching_constants_equal_the_kit read the factor's terms and
+       the matching constants from the kit's model files, and
+       ::test_unit_sigma_against_1000_devices holds the prediction to a
+       1000-device Monte Carlo as R11 sets.
    * - R11
      - A sigma estimated from 40 samples has a relative standard error of
        11 percent. A perfect prediction then falls outside a 15 percent
@@ -181,8 +188,13 @@ architecture plan, section Order of work, that will add it.
        must lie within 10 percent (a standard error of 2.2 percent, about
        50 s of run time). The geometry factor is always the full product,
        with L stated.
-     - The sizing test of size_unit(). It is not built yet. It comes in
-       step 4 of the order of work (ACM equations, fits and sizing code).
+     - tests/test_sizing.py::test_unit_sigma_against_1000_devices runs one
+       deck of 1000 nfet_01v8 devices at 2/8 (1 uA) and one at 0.42/1.75
+       (4 uA) on the tt_mm section of the combined library with seed 1, and
+       holds each predicted unit sigma within 10 percent. It also requires
+       the prediction without the geometry factor to fall outside 10 percent
+       at 0.42/1.75. The figures are in the ACM study of the current mirror,
+       section Sizing of the dac6 unit.
    * - R12
      - The project copy of the locked pending list accepts only a locked
        key, that key with /schematic, or that key with :ITEM. Renaming
@@ -244,9 +256,10 @@ architecture plan, section Order of work, that will add it.
      - The sizing step chooses a larger VBN capacitor, more reference
        units, or both, weighed against area. The noise stretch row reports
        the result.
-     - The noise comparison of the ACM study and the noise stretch row.
-       Neither is built yet. The noise comparison comes in step 4 (ACM
-       equations, fits and sizing code) and the noise row in step 7
+     - The ACM study of the current mirror, section Noise budget of dac6,
+       weighs VBN capacitors of 2 to 15 pF against 8 and 16 reference units
+       at tt, ss and ff and chooses 16 reference units, which dac6 now
+       draws. The noise stretch row comes with its noise bench in step 7
        (Monte Carlo, corners and the stretch rows) of the order of work.
    * - R17
      - A 500 ns transient with a 10 ps step over 63 extracted units and the
@@ -279,8 +292,9 @@ architecture plan, section Order of work, that will add it.
        row of dummy units two pitches below the ring of nfet_array5, which
        must leave the check passing. The fault array_dummy_row of
        signoff/primitives.toml drops the top dummy row, which must fail it.
-       The check and its fault on the dac6 array come in step 5 of the order
-       of work.
+       ``make check-centroid-dac6`` (run by ``make test``) passes on the
+       whole dac6_array, bias slice included, and the fault dac6_dummy_row
+       of signoff/dac6.toml drops its top dummy row, which must fail it.
    * - R19
      - Sizing allowed a redraw only where a binding row's margin improved,
        while the unit cell sets the array's area and a smaller source
@@ -291,8 +305,13 @@ architecture plan, section Order of work, that will add it.
      - size_unit returns a table of candidate units with their predicted
        DNL, INL and cell area, and the study records the choice and what it
        does to that fault.
-     - The sizing study and its tests. Neither is built yet. They come in
-       step 4 of the order of work (ACM equations, fits and sizing code).
+     - ``size_unit`` returns the table, and the ACM study of the current
+       mirror, section Sizing of the dac6 unit, gives the 30 candidates, the
+       choice (M_S 2.4/7 um, 36.45 um2 against 40.5 um2 for 2/8) and its
+       reason. Section Noise budget of dac6 states what 16 reference units
+       do to the open reference cascode fault (full scale 67.2 uA against
+       the row's 66.15 uA). tests/test_sizing.py holds the margin rule, the
+       least-area choice in both orders and the tie-break.
    * - R20
      - ``make test`` rebuilt every cell, the build test built three more
        times and every planted fault rebuilt its copy, so the dac6 array
@@ -306,9 +325,10 @@ architecture plan, section Order of work, that will add it.
        KIEPAIR_BUILD variable, tests/test_build.py builds once more, and
        every fault builds with ``make -B cells-primitives``. The kiepair
        user guide, section Router, gives six builds of the library cells and
-       three of the dac6 cells a CI run, and 267 ms of routing for
-       nfet_array5 on one core. The dac6 array is not built yet. Its
-       routing time comes in step 5 of the order of work.
+       five of the dac6 cells a CI run, and 267 ms of routing for
+       nfet_array5 on one core. dac6_array is drawn without the router, with
+       fixed bit risers that give every unit the same metal over its gates,
+       in 81 ms on one core.
    * - R21
      - The plan's settle bench window was 100 ns before and 400 ns after
        the step. At a 10 ps step that is 50,000 time points against 4,000

@@ -81,21 +81,30 @@ Run every step from the root of the checkout.
      - the same for the cells of one configuration
      - the same files, and build/dac6.stamp or build/primitives.stamp
    * - ``make test``
-     - runs the ring and centroid checks and the tests on the cells that
+     - runs the ring and centroid checks of the library cells and of
+       dac6_array, the short ACM study and the tests on the cells that
        ``make`` drew
      - pytest report
    * - ``make check-rings``
      - checks the ring of every library cell
      - ring closure report
+   * - ``make check-rings-dac6``
+     - checks the substrate ring of dac6_array
+     - ring closure report
    * - ``make check-centroid``
      - checks that every group of nfet_array5 is centred on its dummy ring
      - centroid report
+   * - ``make check-centroid-dac6``
+     - checks that every bit of dac6_array is centred on its dummy ring
+     - centroid report
    * - ``make study-array``
-     - simulates the 5 x 5 array under threshold gradients
+     - simulates nfet_array5 and dac6_array under threshold gradients
      - doc/array_study.rst
    * - ``make study``
-     - fits the ACM model to nfet_01v8 and pfet_01v8 and compares it with
-       ngspice runs of the mirror
+     - sizes the dac6 unit, weighs the dac6 noise, sets the mirrors'
+       predicted mismatch beside 100-sample sign-off runs, fits the ACM model
+       to nfet_01v8 and pfet_01v8 and compares it with ngspice runs of the
+       mirror
      - doc/acm_study.rst, doc/figures/acm_*.png
    * - ``make check-acm``
      - runs the short form of the ACM study (``make test`` runs it)
@@ -128,12 +137,14 @@ signoff/pending, which holds the open items a row each.
 dac6 cells
 ----------
 
-Two cells of dac6 exist today. The unit cell is one current source, a source
-device M_S with a cascode M_C stacked on it. The bias slice places a dummy, the
-four reference units, the capacitor cell, M_B and a second dummy in one row
-73 um long. In every dummy each terminal and the shared diffusion are tied to
-VSS, so sign-off drops its devices as shorted devices and the schematic leaves
-them out.
+Three cells of dac6 exist today. The unit cell is one current source, a source
+device M_S with a cascode M_C stacked on it on one diffusion. The bias slice
+places a dummy, the 16 reference units, the capacitor cell, M_B and a second
+dummy in one row 174 um long. The array places the 63 units of the six bits
+with their dummies and the same bias devices inside one substrate ring. In
+every dummy each terminal and the shared diffusion are tied to VSS, so
+sign-off drops its devices as shorted devices and the schematics leave them
+out.
 
 .. list-table::
    :header-rows: 1
@@ -163,10 +174,23 @@ them out.
    * -
      - VSS
      - ground
+   * - dac6_array
+     - N0 to N5
+     - cascode drains of bit k's 2^k units, each a met3 bus
+   * -
+     - IREF
+     - reference current input, the VBN spine (met2)
+   * -
+     - ICAS
+     - cascode bias current input, the VCAS spine (met2)
+   * -
+     - VSS
+     - ground, the substrate ring
 
 IREF is the VBN line because the reference units use the low-voltage cascode
-connection, with the source gates tied to the cascode drains. ICAS is the VCAS
-line, set by the diode-connected M_B.
+connection, with the source gates tied to the cascode drains. IREF must be
+1 uA for each reference unit, 16 uA in all, so that each unit carries 1 uA.
+ICAS is the VCAS line, set by the diode-connected M_B from 4 uA.
 
 .. list-table::
    :header-rows: 1
@@ -177,8 +201,8 @@ line, set by the diode-connected M_B.
      - L (um)
      - Use
    * - M_S
-     - 2
-     - 8
+     - 2.4
+     - 7
      - unit and reference source
    * - M_C
      - 2.4
@@ -189,18 +213,80 @@ line, set by the diode-connected M_B.
      - 1.75
      - diode that sets VCAS
    * - MOS capacitor on VBN
-     - 2
-     - 8
+     - 2.4
+     - 7
      - filters VBN to VSS
    * - MOS capacitor on VCAS
      - 2.4
      - 0.5
      - filters VCAS to VSS
 
-The unit cell frame is 10 um wide and 4 um high. The tap strip and the VSS
-met1 strap run along the bottom, the VBN met1 line lies at y = 0.62 to
-0.85 um and the VCAS met1 line at y = 3.57 to 3.80 um. Every line reaches both
-edges of the frame, so cells abut in a row and their lines join.
+The sizes of M_S and M_C come from ``size_unit``, whose table of candidates
+and choice are in the ACM study of the current mirror, section Sizing of the
+dac6 unit. The first sign-off used M_S of 2/8 um in a 10 um frame. The 16
+reference units come from the noise budget in the same study, section Noise
+budget of dac6.
+
+The unit cell frame is 9 um wide and 4.05 um high, both read from the drawn
+row by ``kiepair.blocks.dac6.unit_frame``. The tap strip and the VSS met1
+strap run along the bottom, the VBN met1 line lies at y = 0.62 to 0.85 um and
+the VCAS met1 line at y = 3.57 to 3.80 um. Every line reaches both edges of
+the frame, so cells abut in a row and their lines join. The height keeps the
+cascode's gate contacts 0.235 um (licon.9 + psdm.5a) from the tap strip of
+the row above.
+
+The dac6 array
+~~~~~~~~~~~~~~
+
+dac6_array assigns the 63 units to a 9 x 7 grid with ``common_centroid`` at
+the unit pitch of 9 um by 4.05 um, bit 0 at the centre and every other bit
+made of point-symmetric pairs. One dummy row and column stand on every side,
+so 11 x 9 cells are drawn. The bias slice lies below the bottom dummy row in
+two rows of 11 cells: the upper row holds nine reference units between two
+dummies, next to the array, and the lower row the other seven with the two
+capacitors and M_B, filled out with dummies. The substrate ring closes around
+both.
+
+Every active unit carries a met1 bar from its drain pad to the left under six
+met2 tracks, one a bit, which run up every column over the whole array. A via
+joins the bar to its own bit's track only, and each track has a via2 on its
+own bit's met3 bus over the bottom dummy row. Every unit therefore sees the
+same bar and the same six tracks over its gates, whatever its bit, and the
+bits differ in no metal over their gates. These risers are drawn, not routed,
+because routed risers covered the bits' gates unequally in a 9 x 7 probe
+array (met2 over 17 percent of the D0 gates and 2.4 percent of D5's, design
+review R26), so the router does not run on dac6_array. VBN and VCAS of every row, bias rows
+included, run out to the left on met1 to two met2 spines. Every tap strip's
+met1 strap reaches the ring on both sides, and a met2 line on every column
+edge joins all the straps, so VSS is a grid of met1 rows and met2 columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - Value
+   * - unit cell
+     - 9 x 4.05 um, 36.45 um2
+   * - array with bias slice and ring
+     - 4,759.8 um2 (signoff figure dac6_array.area_um2)
+   * - drawing of the cell
+     - 81 ms on one core, least of five ``array_cell`` calls
+
+``make check-centroid-dac6`` traces every unit of build/gds/dac6_array.gds to
+its bit bus and checks that each bit's centroid lies within 5 nm of the centre
+of the dummy ring. The dummies of the bias slice stand two pitches or more
+from the nearest bit unit, so they stay out of the ring and the centre
+(design review, R18). ``make check-rings-dac6`` checks that the substrate
+ring is one closed polygon around every device, bias slice included, with
+its straps unbroken. tests/test_dac6_cells.py runs the metal-only supply
+check on the array, in which every tap, and with it every source on a tap
+strip, reaches the VSS pin in metal, and checks that every unit's bar meets
+its own bit's track as the assignment gives. Both faults of signoff/dac6.toml
+plant a bug in a copy of kiepair/blocks/dac6.py: dac6_dummy_row leaves out the
+top dummy row, which the centroid check must report, and dac6_ring_segment
+leaves out the left segment of the ring's tap, which the ring check must
+report.
 
 Library device cells
 --------------------
@@ -411,6 +497,15 @@ swept only 1 mV either side of zero before, so 70 of 100 mismatch samples
 found no crossing. Its sweep now spans 20 mV either side, about six sigma,
 and every sample crossed, while the 10 uV step keeps the systematic figure
 as it was.
+
+The mirrors' sigmas are predicted through eq. 8 of the reference paper, gm/ID
+of the ACM fit times the threshold sigma of the kit's matching constant and
+geometry factor: 2.66 percent for nfet_mirror4, 2.46 percent for
+pfet_mirror4 and 2.41 percent for nfet_cascode, 11.8 percent under, 3.3
+percent under and 3.2 percent over the runs above. Each lies inside the
+band of about 14 percent within which a sigma from 100 samples falls at 95
+percent confidence. The ACM study of the current mirror, section Mismatch of
+the library mirrors, gives the terms.
 
 On the schematics (``signoff sim signoff/primitives.toml BENCH --schematic``
 at each corner) both mirror errors stay below 0.00003 % and the pair offset
@@ -1025,14 +1120,15 @@ groups spread over several rows climb to met2 and met3. The signed-off
 figures of the four routed cells are under Library structure cells.
 
 The unit pitch puts a drain pad at another offset from the tracks in every
-column. At the 10 um pitch of the dac6 unit, which is 21.74 met2 pitches,
-the drain pads of one row of 11 units sit 5 to 445 nm past the nearest met2
+column. At the 9 um pitch of the dac6 unit, which is 19.57 met2 pitches,
+the drain pads of one row of 11 units sit 45 to 445 nm past the nearest met2
 track, all at different offsets. tests/test_route.py::test_row_of_dac6_units
 joins the even and the odd columns of such a row as two nets, so neither can
 stay on met1, and every pad must then reach its net through a via of its
 own, with every net on one island and every shape its spacing from the
-other net. The same routed row passed drc in the throw-away run of unit
-arrays described under Library calls.
+other net. The same routed row, at the 10 um pitch of the first unit, passed
+drc in the throw-away run of unit arrays described under Library calls. That
+run was not repeated at 9 um.
 
 The case tests/cases/router/dense_pads.toml holds the pads, li1 columns and
 gate lines of a 0.42/0.15 pair, whose pads are 0.37 um high and 0.52 um
@@ -1088,19 +1184,74 @@ tests/test_build.py, which compares a fresh build with that of ``make``, and
 once in each of the four planted faults of signoff/primitives.toml, whose
 build step remakes only that configuration (``make -B cells-primitives``).
 ``make test`` and the faults' own check commands reuse the build. The dac6
-cells are built three times, in ``make`` and twice in tests/test_build.py. With about
-330 ms of routing in each build of the library cells, routing takes about
-2 s of a CI run.
+cells are built five times, in ``make``, twice in tests/test_build.py and
+once in each of the two planted faults of signoff/dac6.toml (``make -B
+cells-dac6``). dac6_array, the largest dac6 cell, takes no routing, and a
+whole build of the dac6 cells took 0.30 to 0.32 s on one core in three runs
+of ``taskset -c 7 python3 -m kiepair.build`` at commit 79ccb5e. With about 330 ms
+of routing in each build of the library cells, routing takes about 2 s of a
+CI run.
 
 Unit bench
 ----------
 
-benches/dac6/unit.sp feeds 4 uA into both IREF and ICAS of the extracted bias
-slice and holds the D pin of one extracted unit, swept from 0.6 to 1.6 V. The
-stretch row unit_mid has no limit and gives the source drain voltage of the
-unit (node MID) at D = 0.6 V, as a measure of the headroom of M_S and M_C.
-The results below were measured by ``signoff run signoff/dac6.toml`` on the
-extracted netlists at the corners tt, ss and ff.
+benches/dac6/unit.sp feeds 16 uA into IREF and 4 uA into ICAS of the
+extracted bias slice and holds the D pin of one extracted unit, swept from
+0.6 to 1.6 V. The stretch row unit_mid has no limit and gives the source drain
+voltage of the unit (node MID) at D = 0.6 V, as a measure of the headroom of
+M_S and M_C. The results below were measured by ``signoff run
+signoff/dac6.toml`` on the extracted netlists at the corners tt, ss and ff,
+at commit 79ccb5e. The last column is the standard deviation of the same
+figure over 100 fixed-seed mismatch samples at tt, from ``signoff sim
+signoff/dac6.toml unit --corner tt --samples 100`` at the same commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 16 22 16
+
+   * - Row
+     - Figure
+     - Limit
+     - Result
+     - Mismatch sigma at tt
+   * - unit_current
+     - unit current at D = 1.2 V
+     - 0.97 to 1.03 uA
+     - 1.0021 to 1.0032 uA
+     - 0.0103 uA (0.981 to 1.025 uA)
+   * - unit_compliance
+     - largest minus smallest unit current over the sweep
+     - at most 7.9 nA
+     - 0.37 to 0.91 nA
+     - 0.039 nA
+   * - unit_mid
+     - source drain voltage at D = 0.6 V
+     - stretch
+     - 0.214 V (ff) to 0.376 V (ss), 0.280 V at tt
+     - 6.7 mV
+
+The unit's own sigma predicted by ``size_unit`` at tt is 0.96 percent, and
+the 16 reference units add a quarter of that through VBN, so the bench should
+show 0.99 percent. The 100 samples gave 1.03 percent, 4 percent more.
+
+The length of M_B was chosen with the first unit (M_S 2/8 um) from ``signoff
+sim signoff/dac6.toml unit --schematic`` runs at L = 1.5, 1.75, 1.8, 2.0, 2.5
+and 3.0 um. A length of 1.75 um put MID at 0.279 V at tt, against a target of
+about 0.28 V. MID depends on M_B and the cascode, which the resizing of M_S
+left alone, and it reads 0.280 V at tt with the present unit.
+
+Bits bench
+----------
+
+benches/dac6/bits.sp feeds 16 uA into IREF and 4 uA into ICAS of the
+extracted dac6_array and holds every bit bus N0 to N5 at 1.2 V through its own
+source. It prints each bit's current over 2^k uA at that point, and sweeps N5
+from 0.57 to 1.0 V, the planned range of the cascode drain, in 43 mV steps for
+the compliance of bit 5. Under signoff's rshunt each point of a sweep over the
+extracted array takes its own gmin stepping at tt, about 4 s a point, which
+is why the sweep has eleven points and the bit currents come from one
+operating point. The rows are own rows of signoff/dac6.toml, measured at
+commit 79ccb5e by ``signoff run signoff/dac6.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -1110,23 +1261,39 @@ extracted netlists at the corners tt, ss and ff.
      - Figure
      - Limit
      - Result
-   * - unit_current
-     - unit current at D = 1.2 V
-     - 0.97 to 1.03 uA
-     - 1.0004 to 1.0008 uA
-   * - unit_compliance
-     - largest minus smallest unit current over the sweep
-     - at most 7.9 nA
-     - 0.42 to 1.14 nA
-   * - unit_mid
-     - source drain voltage at D = 0.6 V
-     - stretch
-     - 0.214 V (ff) to 0.376 V (ss), 0.280 V at tt
+   * - bit_error
+     - largest magnitude of a bit's current over 2^k uA, minus one
+     - at most 1 percent
+     - 0.367 (tt), 0.301 (ss), 0.445 (ff) percent
+   * - bit_compliance
+     - largest minus smallest bit 5 current as N5 moves from 0.57 to 1.0 V
+     - at most 25 nA
+     - 8.81 (tt), 6.88 (ss), 14.21 (ff) nA
 
-The length of M_B was chosen from ``signoff sim signoff/dac6.toml unit
---schematic`` runs at L = 1.5, 1.75, 1.8, 2.0, 2.5 and 3.0 um. A length of
-1.75 um puts MID at 0.279 V at tt, against a target of about 0.28 V.
+The six ratios differ by less than 0.03 percent at each corner, so
+bit_error is the gain from IREF to the array, which every bit shares. The
+schematic of dac6_array reads 0.028 percent at tt (``signoff sim
+signoff/dac6.toml bits --schematic --corner tt``), so the wiring of the
+extracted netlist adds about 0.34 percent. By estimate, the 16 uA of IREF
+drop about 0.4 mV along the met1 VBN lines of the bias rows between the
+spine and the reference drains, which through a gm/ID of about 11 1/V would
+account for it. No run has separated that term. The gain moves full scale,
+not DNL or INL.
 
+Over 40 fixed-seed mismatch samples at tt (``signoff sim signoff/dac6.toml
+bits --corner tt --samples 40`` at commit 79ccb5e), bit_error had a sigma of
+0.63 percent (0.34 to 2.57 percent) and bit_compliance one of 0.48 nA (7.63
+to 9.77 nA). The ratios of bits 0 to 5 had sigmas of 1.19, 0.72, 0.79, 0.54,
+0.43 and 0.40 percent. Bit 0 is a single unit, so a mismatch sample can carry
+it past the 1 percent of bit_error, a systematic row judged at the three
+corners without mismatch.
+
+tests/test_bits_bench.py runs the bench on stand-ins of dac6_array whose bit
+currents are known: the largest error on bit 0 and on bit 5 with both signs,
+errors of 1.01 and 0.99 percent, resistors on N5 that give 25.29 and 24.71 nA
+of compliance, an open bit, a shorted array and a sweep that misses an end.
+It also holds the bench's IREF to 1 uA for each reference unit of the block
+description (design review, R29).
 
 ACM model
 ---------
@@ -1197,8 +1364,11 @@ model library. For example, the unit source of dac6 at tt::
 
 ``make study`` writes doc/acm_study.rst with the fitted values of nfet_01v8
 and pfet_01v8 at 120/1.2, 2/8, 2.4/0.5 and 0.42/1.75 at tt, ss and ff, and
-each comparison of the model with ngspice beside the paper's own figures. It
-runs 36 decks, which took 27.8 s on 8 cores in the run at commit 91ecb87 that
-wrote the page. ``make check-acm`` runs the dac6 unit source at tt and five
+each comparison of the model with ngspice beside the paper's own figures. Its
+own 36 decks took 27.8 s on 8 cores in the run at commit 91ecb87. Before them
+it runs the sizing study (95 fit sweeps and mismatch decks, about 145 s with
+three at a time), the noise study (24 .noise decks, about 40 s) and the
+mirror study with its three 100-sample sign-off runs, whose sections the page
+takes in. ``make check-acm`` runs the 2/8 source of the first dac6 unit at tt and five
 inversion levels, checks both readings of n against 1.3 to 1.8 and every
 second reading of the study, and fails on a figure that is not finite.

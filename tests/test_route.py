@@ -419,7 +419,8 @@ def test_timing_refuses_cell_without_router():
 
 
 def test_row_of_dac6_units():
-    print("routing the drains of one row of 11 dac6 units at a 10 um pitch, odd and even columns apart")
+    print(f"routing the drains of one row of 11 dac6 units at a {dac6.CELL_WIDTH / 1000:g} um pitch, odd and even "
+          "columns apart")
     layout = new_layout()
     unit = dac6.unit_cell(layout)
     cell = layout.create_cell("unit_row")

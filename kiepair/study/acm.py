@@ -701,8 +701,8 @@ def document(study, found, rows, checks, commit, command, sections=()):
         "kiepair.study.noise`` and ``python3 -m kiepair.study.mirrors --clone . --run``), each of which writes "
         "its section into build/study, and this page takes those sections only when they were made at the same "
         "commit. The short "
-        "form, ``python3 -m kiepair.study.acm --short``, runs the dac6 unit source at tt and five inversion "
-        "levels with one distortion run, checks both readings of n against the stated range of "
+        "form, ``python3 -m kiepair.study.acm --short``, runs the 2/8 source of the first dac6 unit at tt and five "
+        "inversion levels with one distortion run, checks both readings of n against the stated range of "
         f"{SLOPE_RANGE[0]:g} to {SLOPE_RANGE[1]:g} and every second reading, and fails on a figure that is not "
         "finite. ``make test`` runs it.", ""]
     return "\n".join(lines)

@@ -741,8 +741,8 @@ def section(study, chosen, commit, command, limits=LIMITS):
     lines += [f"Eq. 19 reads {-max(shares):.0f} to {-min(shares):.0f} percent below the kit's noise for both device "
               f"terms. Channel thermal noise makes up at least {thermal * 100:.0f} percent of the power of each of "
               f"those .noise terms, and the hand pole lies within {poles:.0f} percent of the .ac pole, so the gap lies "
-              "in the kit's channel noise against the ACM form. The page ACM study of the current mirror finds a gap "
-              "of about the same size in the input-referred noise of the 2/8 mirror. The load term matches 4kTR "
+              "in the kit's channel noise against the ACM form. The section Noise above finds a gap of about the "
+              "same size in the input-referred noise of the 2/8 mirror. The load term matches 4kTR "
               "through the 1 pF pole.", ""]
     by_name = {row.case.name: row for row in rows}
     if "cap9" in by_name and "ref8_cap9" in by_name:
