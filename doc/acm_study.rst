@@ -3,7 +3,7 @@ ACM study of the current mirror
 
 The all-region (ACM) model of the simple current mirror in Design Tradeoffs of CMOS Current Mirrors Using One-Equation for All-Region Model (sections 1 and 2) is implemented in kiepair.acm and fitted to the kit's nfet_01v8 and pfet_01v8. Each figure of the model is set beside an ngspice run of the same mirror on the kit's combined model library, which signoff loads. The model guides sizing and never gates a release.
 
-Every run is one ngspice process with one thread in a run folder of its own under build/study/acm. The corners are those of the dac6 specification: tt at 1.8 V and 27 C, ss at 1.62 V and 125 C, and ff at 1.98 V and -40 C. A deviation is the model's value minus the simulated one, as a share of the simulated one, and each table gives the largest magnitude over i_f from 0.01 to 100. Made by ``make study`` at commit 79ccb5e.
+Every run is one ngspice process with one thread in a run folder of its own under build/study/acm. The corners are those of the dac6 specification: tt at 1.8 V and 27 C, ss at 1.62 V and 125 C, and ff at 1.98 V and -40 C. A deviation is the model's value minus the simulated one, as a share of the simulated one, and each table gives the largest magnitude over i_f from 0.01 to 100. Made by ``make study`` at commit 1146601.
 
 Fitted parameters
 -----------------
@@ -264,11 +264,11 @@ Each device is swept in saturation, its drain held at VDD/2 and its gate swept i
      - 0.880
      - 7.0 %
 
-Made by ``make study`` at commit 79ccb5e.
+Made by ``make study`` at commit 1146601.
 
 .. figure:: figures/acm_fit.png
 
-   gm/ID of nfet 120/1.2 at tt against the fitted form. Made by ``make study`` at commit 79ccb5e.
+   gm/ID of nfet 120/1.2 at tt against the fitted form. Made by ``make study`` at commit 1146601.
 
 Output and input resistance
 ---------------------------
@@ -321,7 +321,7 @@ The output resistance is 1/gds of M2 from the operating point with the output he
      - +104.4 %
      - 0.01
 
-Made by ``make study`` at commit 79ccb5e.
+Made by ``make study`` at commit 1146601.
 
 .. list-table::
    :header-rows: 1
@@ -355,15 +355,15 @@ Made by ``make study`` at commit 79ccb5e.
      - -8.0 %
      - 100
 
-Made by ``make study`` at commit 79ccb5e.
+Made by ``make study`` at commit 1146601.
 
 .. figure:: figures/acm_rout.png
 
-   Output resistance against eq. 6 (the paper's Fig. 2). Made by ``make study`` at commit 79ccb5e.
+   Output resistance against eq. 6 (the paper's Fig. 2). Made by ``make study`` at commit 1146601.
 
 .. figure:: figures/acm_rin.png
 
-   Input resistance against eq. 7. Made by ``make study`` at commit 79ccb5e.
+   Input resistance against eq. 7. Made by ``make study`` at commit 1146601.
 
 Current gain error from VT0 mismatch
 ------------------------------------
@@ -416,11 +416,11 @@ M2's gate sits 10 mV above M1's, which is a VT0 step of -10 mV, and M2's drain f
      - +15.2 %
      - 100
 
-Made by ``make study`` at commit 79ccb5e.
+Made by ``make study`` at commit 1146601.
 
 .. figure:: figures/acm_gain_vt0.png
 
-   Gain error of the 10 mV gate offset against eq. 8 (the paper's Fig. 3). Made by ``make study`` at commit 79ccb5e.
+   Gain error of the 10 mV gate offset against eq. 8 (the paper's Fig. 3). Made by ``make study`` at commit 1146601.
 
 Current gain error from beta mismatch
 -------------------------------------
@@ -443,11 +443,11 @@ The kit gives nfet_01v8 no beta mismatch, so M2 is drawn 1 % wider than M1 and e
      - -13.9 %
      - 1.78
 
-Made by ``make study`` at commit 79ccb5e.
+Made by ``make study`` at commit 1146601.
 
 .. figure:: figures/acm_gain_beta.png
 
-   Gain error of a 1 % wider M2 against eq. 9 at tt. Made by ``make study`` at commit 79ccb5e.
+   Gain error of a 1 % wider M2 against eq. 9 at tt. Made by ``make study`` at commit 1146601.
 
 Current gain error into a second mirror
 ---------------------------------------
@@ -500,11 +500,11 @@ M2 drives the input of a second mirror, a diode-connected device of M2's size at
      - -0.236 % at 13.3
      - -0.225 % at 2.37
 
-Made by ``make study`` at commit 79ccb5e.
+Made by ``make study`` at commit 1146601.
 
 .. figure:: figures/acm_gain_rout.png
 
-   Gain error into a second mirror against eq. 11 (the paper's Fig. 4). Made by ``make study`` at commit 79ccb5e.
+   Gain error into a second mirror against eq. 11 (the paper's Fig. 4). Made by ``make study`` at commit 1146601.
 
 Input voltage
 -------------
@@ -543,11 +543,11 @@ The input voltage is V_GS of the diode-connected M1. Eq. 22 uses the fitted VT0 
      - +6.1 mV
      - 31.6
 
-Made by ``make study`` at commit 79ccb5e.
+Made by ``make study`` at commit 1146601.
 
 .. figure:: figures/acm_vin.png
 
-   Input voltage against eq. 22. Made by ``make study`` at commit 79ccb5e.
+   Input voltage against eq. 22. Made by ``make study`` at commit 1146601.
 
 Noise
 -----
@@ -576,13 +576,13 @@ The input-referred noise comes from .noise at tt, with the output current sensed
      - 25.6 to 1.48e+05
      - 3.16e+03 to 5.01e+06
 
-Made by ``make study`` at commit 79ccb5e.
+Made by ``make study`` at commit 1146601.
 
 The white level lies at least 29.8 times above the flicker corner in every spectrum. Where the two are closest, the flicker noise still adds about 1/29.8 of the power density at the white level, so the white level reads that much high there.
 
 .. figure:: figures/acm_noise.png
 
-   Input-referred noise density against eq. 19 at tt (the paper's Fig. 5). Made by ``make study`` at commit 79ccb5e.
+   Input-referred noise density against eq. 19 at tt (the paper's Fig. 5). Made by ``make study`` at commit 1146601.
 
 Bandwidth
 ---------
@@ -602,7 +602,7 @@ The bandwidth is the -3 dB frequency of the current gain from .ac at tt, with th
      - +93.2 %
      - 100
 
-Made by ``make study`` at commit 79ccb5e.
+Made by ``make study`` at commit 1146601.
 
 The table below gives, over the same range of i_f, the gate capacitance of both devices from the operating point (cgg) and the whole input capacitance read from .ac at 1 Hz, each over the Cox W L (1 + A_I)/2 = Cox W L that eq. 21 assumes.
 
@@ -619,11 +619,11 @@ The table below gives, over the same range of i_f, the gate capacitance of both 
      - 0.77 to 1.40
      - 0.69 to 1.17
 
-Made by ``make study`` at commit 79ccb5e.
+Made by ``make study`` at commit 1146601.
 
 .. figure:: figures/acm_bandwidth.png
 
-   Bandwidth against eq. 21 at tt. Made by ``make study`` at commit 79ccb5e.
+   Bandwidth against eq. 21 at tt. Made by ``make study`` at commit 1146601.
 
 Harmonic distortion
 -------------------
@@ -713,11 +713,11 @@ The input is a sine of 0.25 times the bias at one part in 100000 of the eq. 21 b
      - -29.3 %
      - 1.3e-06, 1.5e-07
 
-Made by ``make study`` at commit 79ccb5e.
+Made by ``make study`` at commit 1146601.
 
 .. figure:: figures/acm_distortion.png
 
-   HD2 and HD3 of the 10 mV offset mirror against eq. 25 and 26 at tt. Made by ``make study`` at commit 79ccb5e.
+   HD2 and HD3 of the 10 mV offset mirror against eq. 25 and 26 at tt. Made by ``make study`` at commit 1146601.
 
 Second readings
 ---------------
@@ -818,14 +818,14 @@ Each kind of simulated figure is read a second way at one point. A pair that dis
      - -0.0 %
      - 1 %
 
-Made by ``make study`` at commit 79ccb5e.
+Made by ``make study`` at commit 1146601.
 
 The readings are: Rout from the operating point's gds and from the slope of a 20 mV drain sweep; Rin from .ac and from 1/(gm + gds) of M1; the offset gain error from the mirror and by hand from the fit sweep, as the current 10 mV further up the gate; the loaded gain error from .ac and from -Rin3/(Rout2 + Rin3) of the operating point; the input voltage from the mirror and from the fit sweep at the same current; the bandwidth from .ac and from the input pole, the input conductance over the input capacitance at 1 Hz; and the noise from .noise and as the output noise over the .ac gain at the same frequency.
 
 Sizing of the dac6 unit
 -----------------------
 
-kiepair.acm.sizing.size_unit chooses the unit source M_S of the dac6 array from a table of candidate units. Each candidate is one nfet_01v8 finger with W of 1, 1.5, 2, 2.4, 3 um and L of 4, 5, 6, 7, 8, 10 um. The cascode M_C is held at the drawn 2.4/0.5 um, so the cell of every source up to 2.4 um wide has the height that the cascode sets. The targets are those of the dac6 specification: 6 bits, an LSB of 1 uA, DNL and INL of 0.5 LSB (mean plus three sigma) and a lowest cascode drain of 0.57 V, the 0.6 V output less the drop of the on switch. Every candidate and the cascode are fitted at tt, ss and ff as in the ACM study of the current mirror, one ngspice process with one thread in a run folder of its own under build/study/sizing. Made by ``python3 -m kiepair.study.sizing`` at commit 79ccb5e.
+kiepair.acm.sizing.size_unit chooses the unit source M_S of the dac6 array from a table of candidate units. Each candidate is one nfet_01v8 finger with W of 1, 1.5, 2, 2.4, 3 um and L of 4, 5, 6, 7, 8, 10 um. The cascode M_C is held at the drawn 2.4/0.5 um, so the cell of every source up to 2.4 um wide has the height that the cascode sets. The targets are those of the dac6 specification: 6 bits, an LSB of 1 uA, DNL and INL of 0.5 LSB (mean plus three sigma) and a lowest cascode drain of 0.57 V, the 0.6 V output less the drop of the on switch. Every candidate and the cascode are fitted at tt, ss and ff as in the ACM study of the current mirror, one ngspice process with one thread in a run folder of its own under build/study/sizing. Made by ``python3 -m kiepair.study.sizing`` at commit 1146601.
 
 Figures and rule
 ~~~~~~~~~~~~~~~~
@@ -1060,7 +1060,7 @@ The table gives every candidate with its drawn cell area, read from a unit row d
      - 0.102 (ff)
      - pass
 
-Made by ``python3 -m kiepair.study.sizing`` at commit 79ccb5e.
+Made by ``python3 -m kiepair.study.sizing`` at commit 1146601.
 
 Choice
 ~~~~~~
@@ -1121,7 +1121,7 @@ The chosen unit (M_S 2.4/7 um) at each corner:
      - 0.308
      - 1.157
 
-Made by ``python3 -m kiepair.study.sizing`` at commit 79ccb5e.
+Made by ``python3 -m kiepair.study.sizing`` at commit 1146601.
 
 The first sign-off's unit (M_S 2/8 um) at each corner:
 
@@ -1177,7 +1177,7 @@ The first sign-off's unit (M_S 2/8 um) at each corner:
      - 0.314
      - 1.167
 
-Made by ``python3 -m kiepair.study.sizing`` at commit 79ccb5e.
+Made by ``python3 -m kiepair.study.sizing`` at commit 1146601.
 
 MID and VCAS against .op
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1220,7 +1220,7 @@ The VCAS target rests on the ACM relation with one n. Each corner's target is re
      - 0.906
      - 0.212
 
-Made by ``python3 -m kiepair.study.sizing`` at commit 79ccb5e.
+Made by ``python3 -m kiepair.study.sizing`` at commit 1146601.
 
 Unit sigma against Monte Carlo
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1261,12 +1261,12 @@ Each prediction is set beside one deck of 1000 separate instances of nfet_01v8 o
      - +6.3 %
      - -37.9 %
 
-Made by ``python3 -m kiepair.study.sizing`` at commit 79ccb5e.
+Made by ``python3 -m kiepair.study.sizing`` at commit 1146601.
 
 Noise budget of dac6
 --------------------
 
-The schematic .noise decks hold the committed bias slice and 63 instances of dac6_unit, their drains joined at one output with 10 kOhm to a fixed 1.8 V and 1 pF to ground. IREF is N x 1 uA for N reference units and ICAS is 4 uA, both ideal. A variant of the bias slice with N reference units, each a copy of its first, is written into the deck for N other than the committed slice's 16. The MOS capacitor is nfet_01v8 in 5 um by 10 um fingers with its gate on VBN and source, drain and bulk on VSS, sized by gate area at the kit's Cox (8.325 fF/um2 from toxe). The corners are tt, ss, ff of the dac6 specification. Each run is one ngspice process with one thread in its own folder under build/study/noise. Made by ``python3 -m kiepair.study.noise`` at commit 79ccb5e.
+The schematic .noise decks hold the committed bias slice and 63 instances of dac6_unit, their drains joined at one output with 10 kOhm to a fixed 1.8 V and 1 pF to ground. IREF is N x 1 uA for N reference units and ICAS is 4 uA, both ideal. A variant of the bias slice with N reference units, each a copy of its first, is written into the deck for N other than the committed slice's 16. The MOS capacitor is nfet_01v8 in 5 um by 10 um fingers with its gate on VBN and source, drain and bulk on VSS, sized by gate area at the kit's Cox (8.325 fF/um2 from toxe). The corners are tt, ss, ff of the dac6 specification. Each run is one ngspice process with one thread in its own folder under build/study/noise. Made by ``python3 -m kiepair.study.noise`` at commit 1146601.
 
 The added area counts each capacitor finger at 1.3 times its gate area (contacts, tap strip and spacing) and each extra reference unit as one 36.45 um2 unit cell. The kiepair architecture (Starting sizes and budgets) estimates the block at about 9,000 um2 without a capacitor, against the area row's 15,000 um2.
 
@@ -1601,7 +1601,7 @@ The pole of VBN is read a second way from .ac, as the -3 dB frequency of the VBN
      - 1.048
      - -7.0 %
 
-Eq. 19 reads 38 to 41 percent below the kit's noise for both device terms. Channel thermal noise makes up at least 95 percent of the power of each of those .noise terms, and the hand pole lies within 12 percent of the .ac pole, so the gap lies in the kit's channel noise against the ACM form. The page ACM study of the current mirror finds a gap of about the same size in the input-referred noise of the 2/8 mirror. The load term matches 4kTR through the 1 pF pole.
+Eq. 19 reads 38 to 41 percent below the kit's noise for both device terms. Channel thermal noise makes up at least 95 percent of the power of each of those .noise terms, and the hand pole lies within 12 percent of the .ac pole, so the gap lies in the kit's channel noise against the ACM form. The section Noise above finds a gap of about the same size in the input-referred noise of the 2/8 mirror. The load term matches 4kTR through the 1 pF pole.
 
 More reference units lower the gain from the reference by N but raise the VBN pole by N, so above the pole their noise at the output grows as the root of N. With 9 pF on VBN the pole lies below 1 MHz, and 8 reference units give 118.5 nV/rtHz against 111.1 nV/rtHz with 4.
 
@@ -1623,7 +1623,7 @@ The mismatch sigma of each signed-off mirror is predicted through eq. 8 of Desig
 
 A cascode's threshold step moves the drain of its source device by the step over n, which the source's gds/ID turns into a current error. The table adds this term for the cascoded mirror with gds/ID from the fit at a drain of VDD/2. The source's drain sits lower in the cell, where gds is larger, so the term reads low. It would have to grow 21-fold to add 1 percent to the predicted sigma.
 
-The simulated sigma is the sample sigma of error_pct from ``signoff sim signoff/primitives.toml BENCH --samples 100 -j 2`` on the extracted cells in a clean clone at commit 79ccb5e, which signoff prints rounded to two decimals. The same run of this study started the signoff runs (--run). Each sigma is recomputed from the 100 sample logs and rounds to the printed value. The deviation is the predicted sigma over the simulated one, minus one. With 100 samples a sample sigma lies within -13.9 % and +13.9 % of the true sigma at 95 percent confidence, so a deviation from -12.2 % to +16.2 % is within the sampling error. Made by ``python3 -m kiepair.study.mirrors`` at commit 79ccb5e.
+The simulated sigma is the sample sigma of error_pct from ``signoff sim signoff/primitives.toml BENCH --samples 100 -j 2`` on the extracted cells in a clean clone at commit 1146601, which signoff prints rounded to two decimals. The same run of this study started the signoff runs (--run). Each sigma is recomputed from the 100 sample logs and rounds to the printed value. The deviation is the predicted sigma over the simulated one, minus one. With 100 samples a sample sigma lies within -13.9 % and +13.9 % of the true sigma at 95 percent confidence, so a deviation from -12.2 % to +16.2 % is within the sampling error. Made by ``python3 -m kiepair.study.mirrors`` at commit 1146601.
 
 .. list-table::
    :header-rows: 1
@@ -1700,4 +1700,4 @@ signoff printed these lines:
 Running the study
 -----------------
 
-Run ``make study`` to repeat every run and write this page and its figures in doc/figures. It runs the sizing, noise and mirror studies first (``python3 -m kiepair.study.sizing``, ``python3 -m kiepair.study.noise`` and ``python3 -m kiepair.study.mirrors --clone . --run``), each of which writes its section into build/study, and this page takes those sections only when they were made at the same commit. The short form, ``python3 -m kiepair.study.acm --short``, runs the dac6 unit source at tt and five inversion levels with one distortion run, checks both readings of n against the stated range of 1.3 to 1.8 and every second reading, and fails on a figure that is not finite. ``make test`` runs it.
+Run ``make study`` to repeat every run and write this page and its figures in doc/figures. It runs the sizing, noise and mirror studies first (``python3 -m kiepair.study.sizing``, ``python3 -m kiepair.study.noise`` and ``python3 -m kiepair.study.mirrors --clone . --run``), each of which writes its section into build/study, and this page takes those sections only when they were made at the same commit. The short form, ``python3 -m kiepair.study.acm --short``, runs the 2/8 source of the first dac6 unit at tt and five inversion levels with one distortion run, checks both readings of n against the stated range of 1.3 to 1.8 and every second reading, and fails on a figure that is not finite. ``make test`` runs it.

@@ -322,8 +322,10 @@ architecture plan, section Order of work, that will add it.
        router's time on the largest routed cell is recorded with the count
        of builds per CI run.
      - ``make test`` reuses the build through build stamps and the
-       KIEPAIR_BUILD variable, tests/test_build.py builds once more, and
-       every fault builds with ``make -B cells-primitives``. The kiepair
+       KIEPAIR_BUILD variable, tests/test_build.py builds every cell once
+       more and the dac6 cells once alone, and every fault builds its own
+       configuration with ``make -B cells-primitives`` or ``make -B
+       cells-dac6``. The kiepair
        user guide, section Router, gives six builds of the library cells and
        five of the dac6 cells a CI run, and 267 ms of routing for
        nfet_array5 on one core. dac6_array is drawn without the router, with

@@ -9,6 +9,7 @@ from kiepair import spice
 from kiepair.acm import fit, gm_over_id, inversion_level, output_resistance, runs, thermal_voltage
 from kiepair.acm.fit import DeviceFit, Sweep
 from kiepair.study import acm as study
+from kiepair.study import rst_table, run_pool
 from kiepair.study.acm import StudyError
 
 PHI_T = thermal_voltage(27)
@@ -373,3 +374,59 @@ def test_corners_refuse_bad_file(tmp_path, text):
     path.write_text(text)
     with pytest.raises(runs.RunError):
         runs.corners(path)
+
+
+# Sections of the sizing step
+
+def _sections(tmp_path, texts):
+    paths = []
+    for name, text in texts.items():
+        path = tmp_path / name / "section.rst"
+        path.parent.mkdir()
+        path.write_text(text)
+        paths.append(path)
+    return paths
+
+
+def test_sizing_sections_are_taken_in_order_without_their_comment(tmp_path):
+    print("three sections made at commit abc1234")
+    paths = _sections(tmp_path, {
+        "sizing": ".. Written by python3 -m kiepair.study.sizing\n\nSizing\n------\n\nMade at commit abc1234.\n",
+        "noise": "Noise\n-----\n\nMade at commit abc1234.\n",
+        "mirrors": "Mirrors\n-------\n\nMade at commit abc1234.\n"})
+    texts = study.sizing_sections("abc1234", paths)
+    assert [text.splitlines()[0] for text in texts] == ["Sizing", "Noise", "Mirrors"]
+    assert not any(".. Written by" in text for text in texts)
+
+
+@pytest.mark.parametrize("case", ["missing", "empty", "other_commit"])
+def test_sizing_sections_refuse_a_missing_empty_or_stale_section(tmp_path, case):
+    print(f"sizing section {case}, which must raise")
+    texts = {"sizing": "Sizing\n------\n\nMade at commit abc1234.\n"}
+    if case == "empty":
+        texts["noise"] = ".. Written by python3 -m kiepair.study.noise\n\n"
+    elif case == "other_commit":
+        texts["noise"] = "Noise\n-----\n\nMade at commit def5678.\n"
+    paths = _sections(tmp_path, texts)
+    if case == "missing":
+        paths.append(tmp_path / "noise" / "section.rst")
+    with pytest.raises(study.StudyError, match="run make study"):
+        study.sizing_sections("abc1234", paths)
+
+
+def test_rst_table_by_hand():
+    print("a table of one header row and two rows")
+    assert rst_table(["a", "b"], [["1", "2"], ["3", "4"]]) == [
+        ".. list-table::", "   :header-rows: 1", "",
+        "   * - a", "     - b", "   * - 1", "     - 2", "   * - 3", "     - 4", ""]
+
+
+def test_run_pool_names_the_run_that_fails():
+    print("two runs, the second of which raises, which must name it")
+
+    def broken(value):
+        raise ValueError(f"bad {value}")
+
+    with pytest.raises(study.StudyError, match="run second: bad 2"):
+        run_pool({"first": (abs, (-1,)), "second": (broken, (2,))}, 2, study.StudyError)
+    assert run_pool({"first": (abs, (-1,)), "second": (abs, (3,))}, 2, study.StudyError) == {"first": 1, "second": 3}

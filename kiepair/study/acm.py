@@ -5,7 +5,6 @@ import math
 import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -14,7 +13,7 @@ import numpy as np
 from kiepair import acm
 from kiepair.acm import fit, runs
 from kiepair.acm.runs import Device
-from kiepair.study import RevisionError, revision
+from kiepair.study import RevisionError, revision, run_pool
 
 ROOT = Path(__file__).resolve().parents[2]
 RUNS = ROOT / "build" / "study" / "acm"
@@ -201,18 +200,6 @@ class Study:
     plateaus: dict = field(default_factory=dict)
 
 
-def _pool_run(jobs, workers):
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {key: pool.submit(function, *arguments) for key, (function, arguments) in jobs.items()}
-        results = {}
-        for key, future in futures.items():
-            try:
-                results[key] = future.result()
-            except (runs.RunError, ValueError) as error:
-                raise StudyError(f"run {key}: {error}") from None
-    return results
-
-
 def eq21_bandwidth(sweep_run, device_fit, level):
     device = sweep_run.device
     mobility = acm.mobility(device_fit.i_s / device.squares, device_fit.n, device_fit.phi_t, sweep_run.cox)
@@ -237,7 +224,7 @@ def run_study(folder=RUNS, short=False, workers=None):
     print(f"running {len(devices) * len(corner_names)} fit sweeps, {workers} at a time")
     jobs = {(device, name): (runs.run_sweep, (device, corners[name], folder / f"sweep_{device.key}_{name}"))
             for device in devices for name in corner_names}
-    sweeps = _pool_run(jobs, workers)
+    sweeps = run_pool(jobs, workers, StudyError)
     fits = {}
     for key, sweep_run in sweeps.items():
         try:
@@ -262,7 +249,7 @@ def run_study(folder=RUNS, short=False, workers=None):
                 device, corners[NOISE_CORNER], level, device_fit.i_s, DEPTH, frequency,
                 folder / f"distortion_{device.key}_{level:g}".replace(".", "p"), SAMPLES))
     print(f"running {len(jobs)} mirror and distortion benches, {workers} at a time")
-    results = _pool_run(jobs, workers)
+    results = run_pool(jobs, workers, StudyError)
     mirrors = {(key[1], key[2]): value for key, value in results.items() if key[0] == "mirror"}
     distortion = {(key[1], key[2]): value for key, value in results.items() if key[0] == "distortion"}
     # Read the bandwidth and the noise floor of each level once

@@ -17,7 +17,7 @@ from kiepair.acm import fit, runs
 from kiepair.acm.runs import Device
 from kiepair.acm.sizing import vt_sigma
 from kiepair.spice import RunError
-from kiepair.study import RevisionError, revision
+from kiepair.study import RevisionError, revision, rst_table
 
 ROOT = Path(__file__).resolve().parents[2]
 RESULTS = ROOT / "build" / "study" / "mirrors"
@@ -287,14 +287,6 @@ def compare(fits, sweeps, readings, recomputed):
 
 # Section
 
-def _rst_table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
-
-
 def section(rows, fits, commit, ran, made):
     low, high = sigma_band()
 
@@ -337,14 +329,14 @@ def section(rows, fits, commit, ran, made):
                       f"{row.simulated:.3f} ({structure.bench}, printed {row.reading.sigma:g})",
                       f"{row.deviation * 100:+.1f} %",
                       f"{swept:.2f} %, {deviation(swept, row.simulated) * 100:+.1f} %"])
-    lines += _rst_table(header, table)
+    lines += rst_table(header, table)
     lines += ["The last column repeats the prediction with gm/ID read from the fit sweep at the mirror's current "
               "in place of the ACM form, which separates the error of the model's gm/ID from that of the kit's "
               "mismatch.", ""]
 
     lines += [f"The ACM fits at {CORNER}:", ""]
     header = ["device", "n", "Is (nA)", "L V_A (V)", "alpha"]
-    lines += _rst_table(header, [[device.label, f"{device_fit.n:.3f}", f"{device_fit.i_s * 1e9:.1f}",
+    lines += rst_table(header, [[device.label, f"{device_fit.n:.3f}", f"{device_fit.i_s * 1e9:.1f}",
                                   f"{device_fit.early:.2f}", f"{device_fit.alpha:.3f}"]
                                  for device, device_fit in fits.items()])
     lines += ["signoff printed these lines:", "", "::", ""]

@@ -17,7 +17,7 @@ from kiepair.acm import fit, runs
 from kiepair.acm.runs import Device
 from kiepair.blocks import dac6
 from kiepair.spice import RunError
-from kiepair.study import RevisionError, revision
+from kiepair.study import RevisionError, revision, rst_table
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS = ROOT / "cells"
@@ -652,14 +652,6 @@ def check_gains(study):
 
 # Section
 
-def _rst_table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
-
-
 def _nv(value):
     return f"{value * 1e9:.1f}"
 
@@ -697,7 +689,7 @@ def section(study, chosen, commit, command, limits=LIMITS):
         table.append([row.case.label, capacitor, f"{row.area:,.0f}"]
                      + [_nv(row.noise[name]) for name in corners]
                      + [f"{row.total * 1e6:.1f}", _nv(row.budget.total)])
-    lines += _rst_table(header, table)
+    lines += rst_table(header, table)
 
     # Terms
     lines += [
@@ -722,7 +714,7 @@ def section(study, chosen, commit, command, limits=LIMITS):
                           f"{deviation(group.total, hand) * 100:+.1f} %"])
         others = math.sqrt(sum(groups[name].total ** 2 for name in ("cascodes", "bias", "capacitor")))
         table.append([row.case.name, "cascodes, bias and capacitor", "left out", _nv(others), "", ""])
-    lines += _rst_table(header, table)
+    lines += rst_table(header, table)
 
     header = ["case", "VBN capacitance (pF)", "pole, hand (MHz)", "pole, .ac (MHz)", "deviation"]
     table = [[row.case.name, f"{row.run.vbn_capacitance * 1e12:.2f}", f"{row.budget.pole / 1e6:.3f}",
@@ -730,7 +722,7 @@ def section(study, chosen, commit, command, limits=LIMITS):
              for row in rows]
     lines += ["The pole of VBN is read a second way from .ac, as the -3 dB frequency of the VBN impedance seen "
               "from IREF.", ""]
-    lines += _rst_table(header, table)
+    lines += rst_table(header, table)
 
     # Say how far eq. 19 lies from the kit
     shares = [deviation(row.run.groups[term].total, getattr(row.budget, term)) * 100

@@ -5,7 +5,6 @@ import math
 import re
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,7 +14,7 @@ from kiepair import acm, spice
 from kiepair.acm import fit, runs, sizing
 from kiepair.acm.runs import Device
 from kiepair.blocks import dac6
-from kiepair.study import RevisionError, revision
+from kiepair.study import RevisionError, revision, run_pool
 
 ROOT = Path(__file__).resolve().parents[2]
 RUNS = ROOT / "build" / "study" / "sizing"
@@ -228,18 +227,6 @@ class Study:
     seconds: float
 
 
-def _pool(jobs, workers):
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {key: pool.submit(function, *arguments) for key, (function, arguments) in jobs.items()}
-        results = {}
-        for key, future in futures.items():
-            try:
-                results[key] = future.result()
-            except (spice.RunError, fit.FitError, ValueError) as error:
-                raise StudyError(f"run {key}: {error}") from None
-    return results
-
-
 def candidate_devices(widths=sizing.SOURCE_WIDTHS, lengths=sizing.SOURCE_LENGTHS, cascode=sizing.CASCODE):
     devices = [Device("nfet", width, length) for width in widths for length in lengths]
     return devices + [Device("nfet", *cascode)]
@@ -268,7 +255,7 @@ def run_study(folder=RUNS, workers=WORKERS, devices=None, corner_names=sizing.CO
         jobs[("sigma", device)] = (run_sigma_check, (device, current, corners[SIGMA_CORNER],
                                                      folder / f"sigma_{device.key}"))
     print(f"running {len(jobs)} fit sweeps and mismatch decks, {workers} at a time", flush=True)
-    results = _pool(jobs, workers)
+    results = run_pool(jobs, workers, StudyError)
     checks = [value for key, value in results.items() if key[0] == "sigma"]
 
     # Fit every sweep
@@ -295,7 +282,7 @@ def run_study(folder=RUNS, workers=WORKERS, devices=None, corner_names=sizing.CO
     jobs = {name: (run_mid_check, (corners[name], chosen.choice.corners[name], cascode, folder / f"mid_{name}"))
             for name in corner_names}
     print(f"running {len(jobs)} MID decks, {workers} at a time", flush=True)
-    mids = list(_pool(jobs, workers).values())
+    mids = list(run_pool(jobs, workers, StudyError).values())
     return Study(corners, fits, chosen, checks, mids, time.monotonic() - started)
 
 
