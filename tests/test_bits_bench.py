@@ -198,7 +198,7 @@ def test_compliance_of_a_resistor_on_n5(tmp_path, case, ohms, passes):
     assert within("bit_compliance", figures["bit_compliance_na"]) == passes
 
 
-def test_compliance_of_a_falling_current_ignores_points_above_1_volt(tmp_path):
+def test_compliance_of_a_falling_current_stops_at_1_volt(tmp_path):
     print("running the bits bench with bit 5 falling by 50 nA/V and rising by 2 uA/V above 1.05 V")
     figures = run_bits(tmp_path, "compliance_falling.sp")
 
@@ -243,3 +243,14 @@ def test_sweep_that_misses_a_point_fails(tmp_path, sweep):
     # confirm that nothing was printed in place of the figure
     output = (tmp_path / "ngspice.out").read_text()
     assert f"{MISSED_POINTS[sweep]} =" not in output
+
+
+def test_hold_off_1_2_volt_fails(tmp_path):
+    print("running the bits bench with N5 held at 1.19 V, which must raise")
+    text = BENCH.read_text()
+    assert "V5 n5 0 1.2\n" in text
+    bench = tmp_path / "bits.sp"
+    bench.write_text(text.replace("V5 n5 0 1.2\n", "V5 n5 0 1.19\n"))
+    with pytest.raises(BenchError, match="problem"):
+        run_bits(tmp_path, "bit0_high.sp", bench)
+    assert "bit0_ratio =" not in (tmp_path / "ngspice.out").read_text()

@@ -339,13 +339,19 @@ def _table(path, wanted=None):
     return names, np.array(rows)
 
 
+def _sweep(path, column, values):
+    """Frequency and one positive column of a sweep on rising frequencies."""
+    names, data = _table(path, ("frequency", column))
+    frequency = data[:, names.index("frequency")]
+    magnitude = data[:, names.index(column)]
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0) or np.any(magnitude <= 0):
+        raise NoiseError(f"{path} holds no rising sweep of positive {values}")
+    return frequency, magnitude
+
+
 def read_spectrum(path):
     """Frequency and output noise density of the sweep, which must span the band on rising frequencies."""
-    names, data = _table(path, ("frequency", "onoise_spectrum"))
-    frequency = data[:, names.index("frequency")]
-    density = data[:, names.index("onoise_spectrum")]
-    if frequency.size < 2 or np.any(np.diff(frequency) <= 0) or np.any(density <= 0):
-        raise NoiseError(f"{path} holds no rising sweep of positive densities")
+    frequency, density = _sweep(path, "onoise_spectrum", "densities")
     if not (math.isclose(frequency[0], BAND[0], rel_tol=1e-9) and math.isclose(frequency[-1], BAND[1], rel_tol=1e-9)):
         raise NoiseError(f"{path} spans {frequency[0]:.6g} to {frequency[-1]:.6g} Hz, not {BAND[0]:g} to {BAND[1]:g}")
     return frequency, density
@@ -424,11 +430,7 @@ def read_contributions(path, spot=SPOT):
 
 def read_pole(path):
     """-3 dB frequency of the VBN impedance against its value at the lowest frequency."""
-    names, data = _table(path, ("frequency", "vbn_response"))
-    frequency = data[:, names.index("frequency")]
-    response = data[:, names.index("vbn_response")]
-    if frequency.size < 2 or np.any(np.diff(frequency) <= 0) or np.any(response <= 0):
-        raise NoiseError(f"{path} holds no rising sweep of positive magnitudes")
+    frequency, response = _sweep(path, "vbn_response", "magnitudes")
     below = np.nonzero(response < response[0] / math.sqrt(2))[0]
     if below.size == 0:
         raise NoiseError(f"{path}: VBN stays above -3 dB up to {frequency[-1]:.3g} Hz")
