@@ -5,8 +5,8 @@ export PYTHONPATH := $(CURDIR)
 
 SOURCES := $(shell find kiepair -name '*.py')
 
-.PHONY: all packages cells cells-dac6 cells-primitives update-cells check-rings check-rings-dac6 check-centroid \
-	check-centroid-dac6 check-acm study-array study test signoff clean
+.PHONY: all packages lint cells cells-dac6 cells-primitives update-cells check-rings check-rings-dac6 check-centroid \
+	check-centroid-dac6 check-gate-metal check-gate-metal-dac6 check-acm study-array study test signoff clean
 
 all: cells
 
@@ -19,6 +19,10 @@ packages:
 	else \
 		exit $$status; \
 	fi
+
+# Run the linter over the library and its tests
+lint: packages
+	$(PYTHON) -m pyflakes kiepair tests
 
 # Draw layouts into build/gds and write schematics into build/cells, one stamp a configuration
 cells: cells-dac6 cells-primitives
@@ -45,11 +49,19 @@ check-rings-dac6: cells-dac6
 
 # Check that every group of the 5 x 5 array is centred on its dummy ring
 check-centroid: cells-primitives
-	$(PYTHON) -m kiepair.verify.centroid build/gds/nfet_array5.gds nfet_array5 D0 D1 D2 D3 D4
+	$(PYTHON) -m kiepair.verify.centroid build/gds/nfet_array5.gds nfet_array5 D0=1 D1=2 D2=4 D3=8 D4=10
 
 # Check that every bit of the dac6 array is centred on its dummy ring
 check-centroid-dac6: cells-dac6
-	$(PYTHON) -m kiepair.verify.centroid build/gds/dac6_array.gds dac6_array N0 N1 N2 N3 N4 N5
+	$(PYTHON) -m kiepair.verify.centroid build/gds/dac6_array.gds dac6_array N0=1 N1=2 N2=4 N3=8 N4=16 N5=32
+
+# Check that every unit of the 5 x 5 array sees the same metal over its gates
+check-gate-metal: cells-primitives
+	$(PYTHON) -m kiepair.verify.gate_metal build/gds/nfet_array5.gds nfet_array5 D0 D1 D2 D3 D4
+
+# Check that every unit of the dac6 array sees the same metal over its gates
+check-gate-metal-dac6: cells-dac6
+	$(PYTHON) -m kiepair.verify.gate_metal build/gds/dac6_array.gds dac6_array N0 N1 N2 N3 N4 N5
 
 # Compare common-centroid and row-order errors under gradients
 study-array: cells-primitives cells-dac6
@@ -68,7 +80,8 @@ check-acm: packages
 	$(PYTHON) -m kiepair.study.acm --short
 
 # Run the tests on the cells that make drew
-test: cells check-rings check-rings-dac6 check-centroid check-centroid-dac6 check-acm
+test: lint cells check-rings check-rings-dac6 check-centroid check-centroid-dac6 check-gate-metal \
+	check-gate-metal-dac6 check-acm
 	KIEPAIR_BUILD=$(CURDIR)/build $(PYTHON) -m pytest -q tests
 
 signoff: cells

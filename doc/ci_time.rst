@@ -44,10 +44,10 @@ the four faults of signoff/primitives.toml draws the library cells of its
 copy with ``make -B cells-primitives``, and each of the two faults of
 signoff/dac6.toml draws the dac6 cells of its copy with ``make -B
 cells-dac6``. ``make test`` and the faults' check commands reuse those
-builds. Routing takes about 330 ms of each build of the library cells on one
-core, 267 ms of it for nfet_array5, or about 2 s of a run, as the kiepair
-user guide, section Router, gives. dac6_array, the largest cell, is drawn
-without the router, and a whole build of the dac6 cells took 0.30 to 0.32 s
+builds. Routing takes about 73 ms of each build of the library cells on one
+core, or under 0.5 s of a run, as the kiepair user guide, section Router,
+gives. nfet_array5 and dac6_array, the largest cells, are drawn without the
+router, and a whole build of the dac6 cells took 0.30 to 0.32 s
 on one core. dac6_array measures 4,759.8 um2 with its bias slice and ring. The
 short ACM study (``make check-acm``) runs one fit sweep, one mirror deck and
 one distortion deck. The gradient study (``make study-array``) and the full

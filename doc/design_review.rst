@@ -6,7 +6,9 @@ round (R1 to R10) was held before any design work began. The second round
 (R11 to R17) read the library specification and the next steps of the order
 of work and ran schematic and extracted simulations. The third round (R18 to
 R23) read the steps from the router to the dac6 array and the switch
-drivers, and ran short schematic simulations. Each fix is carried in
+drivers, and ran short schematic simulations. The fourth round (R24 to
+R34) read the array checks, the router and the tests, and probed them with
+planted bugs. Each fix is carried in
 the kiepair architecture plan, and the figures in the failing cases are the
 design review's own hand calculations and ngspice runs.
 
@@ -327,9 +329,10 @@ architecture plan, section Order of work, that will add it.
        configuration with ``make -B cells-primitives`` or ``make -B
        cells-dac6``. The kiepair
        user guide, section Router, gives six builds of the library cells and
-       five of the dac6 cells a CI run, and 267 ms of routing for
-       nfet_array5 on one core. dac6_array is drawn without the router, with
-       fixed bit risers that give every unit the same metal over its gates,
+       five of the dac6 cells a CI run. nfet_array5 and dac6_array are drawn
+       without the router, with fixed risers that give every unit the same
+       metal over its gates, so routing takes about 73 ms of a build of the
+       library cells. dac6_array is drawn
        in 81 ms on one core.
    * - R21
      - The plan's settle bench window was 100 ns before and 400 ns after
@@ -370,6 +373,71 @@ architecture plan, section Order of work, that will add it.
        voltage.
      - The settle bench and its own row. Neither is built yet. They come in
        step 6 of the order of work.
+
+   * - R24
+     - A point-symmetric pair of bit-5 units of a 9 x 7 array turned into
+       dummies left every centroid on the centre, so the centroid and ring
+       checks passed and only LVS failed.
+     - high
+     - The centroid check takes each group's expected unit count and fails
+       on any other count.
+     - ``make check-centroid`` and ``make check-centroid-dac6`` give every
+       group's count, and tests/test_centroid.py draws the case of
+       tests/cases/centroid/bit5_pair_dummies.toml, which fails on the count
+       alone (30 units of 32) with every offset at 0.00 nm.
+   * - R25
+     - The centroid check stopped on a 1 x N array with an error that named
+       the wrong axis.
+     - low
+     - The pitch across a single row or column is the step to the dummies
+       beside it, and without such dummies the error names the right axis.
+     - tests/test_centroid.py passes 1 x 5 and 5 x 1 arrays, fails a unit
+       moved along the row and names the axis. A single row whose dummy rows
+       stand two pitches away still passes, which the listed miss
+       kiepair:miss:centroid_single_line_far_dummies holds.
+   * - R26
+     - In a 9 x 7 probe of the dac6 weights, routed risers put met2 over 17
+       and 14 percent of the D0 and D1 gates but 2.4 percent of D5's.
+     - medium
+     - A layout check of every active unit's gate area under met1, met2 and
+       met3, each within 2 percentage points of the array's mean, met by
+       identical risers.
+     - ``make check-gate-metal`` and ``make check-gate-metal-dac6`` pass
+       with a worst deviation of 0.00 points. nfet_array5 is drawn with the
+       same met2 tracks and met1 bar in every unit, like dac6_array, and both
+       stay signed off. nfet_array5 as routed at commit c7bf269 failed
+       with 33 faults. tests/test_gate_metal.py holds the limit at 1.9, 2.0
+       and 2.1 points on each layer.
+   * - R27
+     - An A* estimate that overstates the distance and an owner list that
+       returns another net's shapes passed every router test, and no test
+       drew the li1 via pad.
+     - medium
+     - Cases whose wire length must equal the hand-worked shortest length,
+       open and around a blockage on either side, a case that draws the li1
+       pad and a case that needs each net's own fill.
+     - tests/test_route.py routes the cases shortest_open, shortest_under,
+       shortest_over, li1_pad and own_fill of tests/cases/router, and
+       applies five planted router bugs to a copy, each of which must fail.
+   * - R33
+     - The printed eq. 21 carries an extra factor n, which explains most of
+       its +93 to +106 percent deviation from the .ac runs at i_f = 100.
+     - low
+     - The ACM study sets the eq. 20 form with the paper's input
+       capacitance beside the printed form.
+     - The ACM study, section Bandwidth, from ``make study``, and
+       tests/test_acm_study.py, which holds the ratio of the two forms at n.
+   * - R34
+     - Tests that compared values below 1e-9 with pytest.approx and no abs
+       passed whatever the code gave, among them test_eq19_limits with the
+       1/6 of eq. 19 changed to 2/6.
+     - medium
+     - Every such comparison gets an explicit abs or is made in scaled
+       units, and eq. 19's bracket is computed without cancellation.
+     - The suite passes with approx's default abs set to 0 (1266 passed,
+       one listed miss). test_eq19_limits fails the 2/6 change, and
+       test_eq19_against_50_digit_decimals holds eq. 19 down to
+       i_f = 1e-6.
 
 The budgets that the design review recomputed for headroom, compliance,
 settling, DNL and INL, and area all held against their limits.

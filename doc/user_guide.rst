@@ -81,10 +81,13 @@ Run every step from the root of the checkout.
      - the same for the cells of one configuration
      - the same files, and build/dac6.stamp or build/primitives.stamp
    * - ``make test``
-     - runs the ring and centroid checks of the library cells and of
-       dac6_array, the short ACM study and the tests on the cells that
-       ``make`` drew
+     - runs the linter, the ring, centroid and gate metal checks of the
+       library cells and of dac6_array, the short ACM study and the tests on
+       the cells that ``make`` drew
      - pytest report
+   * - ``make lint``
+     - runs pyflakes, pinned in requirements.txt, over kiepair and tests
+     - every unused name, undefined name or shadowed import
    * - ``make check-rings``
      - checks the ring of every library cell
      - ring closure report
@@ -92,11 +95,19 @@ Run every step from the root of the checkout.
      - checks the substrate ring of dac6_array
      - ring closure report
    * - ``make check-centroid``
-     - checks that every group of nfet_array5 is centred on its dummy ring
+     - checks that every group of nfet_array5 holds its weight in units and
+       is centred on its dummy ring
      - centroid report
    * - ``make check-centroid-dac6``
-     - checks that every bit of dac6_array is centred on its dummy ring
+     - the same for every bit of dac6_array
      - centroid report
+   * - ``make check-gate-metal``
+     - checks that every active unit of nfet_array5 has the same share of
+       its gate area under met1, met2 and met3
+     - gate metal report
+   * - ``make check-gate-metal-dac6``
+     - the same for dac6_array
+     - gate metal report
    * - ``make study-array``
      - simulates nfet_array5 and dac6_array under threshold gradients
      - doc/array_study.rst
@@ -429,7 +440,7 @@ and the schematics leave them out.
    * - nfet_array5
      - 5 x 5 common-centroid array of 2/2 nfet_01v8 units in groups of 1,
        2, 4, 8 and 10 with a dummy ring of units, each group's drains
-       joined by the router
+       joined on met2 riser tracks and a met3 bus
      - D0 to D4, G, VSS
      - 556.39
 
@@ -486,7 +497,7 @@ from ``signoff sim signoff/primitives.toml BENCH --samples 100``.
        its own meter, the common gate servoed until the 25 units sink
        25 uA, largest magnitude of a group's current over its weight
        against the total over 25, minus one
-     - 0.0067, 0.0055, 0.0078 %
+     - 0.0068, 0.0055, 0.0080 %
      - 1.71 % (0.58 to 9.18 %)
 
 The pair's sigma agrees with the kit's matching constant. Each 2/1 finger
@@ -761,11 +772,25 @@ draws a ``Unit`` at every position of a grid of ``rows`` + 2 by ``columns``
 dummies on the outer ring of positions, so one dummy row and column stand on
 every side. Each row line but the supply is joined to a met2 spine of its
 own right of the array and labelled there. The array is ringed, the supply
-line of every row and its tap strip's implant run out to the ring, and the
-router then joins each group's drain pads inside the ring. Group k's pads
-are labelled ``nets[k]``, D0, D1 and so on by default. It returns an
-``Array``, a ``Structure`` that also holds ``table`` and the frame origin of
-every position in ``origins``.
+line of every row and its tap strip's implant run out to the ring. Group
+k's pads are labelled ``nets[k]``, D0, D1 and so on by default. It returns
+an ``Array``, a ``Structure`` that also holds ``table`` and the frame origin
+of every position in ``origins``.
+
+The drains are joined by fixed risers, not by the router. Every column
+carries one met2 track a group, 0.3 um wide at a 0.44 um pitch and centred
+on the frame, from the bottom dummy row to the top one. Every active unit
+carries the same met1 bar, 0.32 um high, from its drain pad under all the
+tracks, with one via to its own group's track. The tracks of a group join
+on a met3 bus labelled with the group's net over the bottom dummy row, and
+over the top dummy row for groups that no longer fit below (five buses fit
+over a 3.3 um row). Every active unit therefore sees the same met1 and met2
+over its gates, whatever its group. The router had covered the groups'
+gates unequally (design review R26), and ``make check-gate-metal`` now
+holds every unit's share of gate area under met1, met2 and met3 within 2
+percentage points of the array's mean. ``unit_array`` raises ValueError
+when the tracks of all groups don't fit across the unit or their buses
+don't fit over the two dummy rows.
 
 .. list-table::
    :header-rows: 1
@@ -774,8 +799,8 @@ every position in ``origins``.
    * - Port
      - Shape
    * - D0 to Dn, or ``nets``
-     - met1 pad on every drain of the group, each labelled, joined by the
-       router
+     - met1 pad on every drain of the group, each labelled, joined through
+       the group's riser tracks to its labelled met3 bus
    * - G
      - met2 spine joining the G lines of every row
    * - VSS
@@ -944,28 +969,90 @@ The centroid check reads a built array from its GDS file and traces every
 diffusion island through licon1, li1, mcon, met1, via, met2, via2 and met3
 to the labelled nets, never by cell or instance names. An island whose
 source or drain reaches a group's net belongs to that group, and an island
-whose every terminal reaches the supply is a dummy. The unit pitch is the
-most common step between the group units' centres. The dummy ring is every
-position within one pitch of a group unit, side or diagonal, that holds no
-group unit, and each must hold a dummy. The centre is the mean of those
-dummies, so dummies further out, such as the dummies of the dac6 bias slice,
-don't move it. Each group's centroid must lie within 5 nm of the centre::
+whose every terminal reaches the supply is a dummy. Each group must hold
+exactly the number of units you give for it, because a point-symmetric pair
+of units lost to the dummies leaves every centroid on the centre. The unit
+pitch is the most common step between the group units' centres. In a single
+row or column the pitch across it is the step to the dummies beside it. The
+dummy ring is every position within one pitch of a group unit, side or
+diagonal, that holds no group unit, and each must hold a dummy. The centre
+is the mean of those dummies, so dummies further out, such as the dummies of
+the dac6 bias slice, don't move it. Each group's centroid must lie within
+5 nm of the centre::
 
-   python3 -m kiepair.verify.centroid FILE.gds CELL D0 D1 D2 ... [--supply VSS] [--tolerance 5]
+   python3 -m kiepair.verify.centroid FILE.gds CELL D0=1 D1=2 D2=4 ... [--supply VSS] [--tolerance 5]
 
-It prints the centre, the pitch and each group's count and centroid offset,
-then each fault, and ends with ``centroid PASS`` (exit 0), ``centroid FAIL``
-(exit 1) or ``centroid ERROR`` (exit 2) for a missing or unreadable file, a
-missing cell or label, a group with no unit and a unit that joins two
-groups. ``kiepair.verify.centroid.check_centroids(path, cell_name, groups,
-supply="VSS", tolerance=5.0)`` returns the same as a ``CentroidReport``, and
-``trace_units`` returns the traced islands.
+It prints the centre, the pitch and each group's count against its weight
+and centroid offset, then each fault, and ends with ``centroid PASS`` (exit
+0), ``centroid FAIL`` (exit 1) or ``centroid ERROR`` (exit 2). A wrong count,
+a group with no unit at all, an empty ring position and an offset beyond the
+tolerance are faults. A missing or unreadable file, a missing cell or label,
+a group given without its count or twice, and a unit that joins two groups
+are errors. ``kiepair.verify.centroid.check_centroids(path, cell_name,
+groups, supply="VSS", tolerance=5.0)``, with ``groups`` a dict of counts by
+net, returns the same as a ``CentroidReport``, and ``trace_units`` returns
+the traced islands.
 
 On nfet_array5 every group's offset is 0.00 nm. tests/test_centroid.py moves
 one of the eight D3 units by 45 nm, which moves D3's centroid by 5.6 nm and
 must fail, and by 35 nm (4.4 nm), which must pass, and it checks the sign of
 the offset. A row of extra dummy cells two pitches below the ring must leave
-the check passing, and an array without its top dummy row must fail.
+the check passing, and an array without its top dummy row must fail. The
+case tests/cases/centroid/bit5_pair_dummies.toml draws a 9 x 7 array of the
+dac6 weights with one point-symmetric pair of bit-5 units as dummies. Every
+centroid stays at 0.00 nm, and the check fails on the count alone (30 units
+of 32). Arrays of 1 x 5 and 5 x 1 units pass, and one unit moved along the
+single row by 15 nm fails.
+
+Gate metal check
+~~~~~~~~~~~~~~~~
+
+Metal over a gate shifts its threshold in a way the models don't carry, so
+every active unit of an array must see the same metal over its gates. The
+gate metal check takes the active units that the centroid check traces,
+measures for each the share of its gate area (poly over its own diffusion)
+under met1, under met2 and under met3, and fails when a unit's share on a
+layer lies more than 2 percentage points from that layer's mean over the
+active units. Dummies and islands of no group are left out, and pin shapes
+don't count as metal::
+
+   python3 -m kiepair.verify.gate_metal FILE.gds CELL D0 D1 D2 ... [--supply VSS] [--limit 2]
+
+It prints each layer's mean and its worst unit, then each fault, and ends
+with ``gate metal PASS`` (exit 0), ``gate metal FAIL`` (exit 1) or ``gate
+metal ERROR`` (exit 2) for a missing file, cell or label, a group without
+units, a unit without gate area or no active unit at all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 16 16 16 16
+
+   * - Cell
+     - Active units
+     - met1 mean
+     - met2 mean
+     - met3 mean
+     - Worst deviation
+   * - nfet_array5
+     - 25
+     - 16.00 %
+     - 72.00 %
+     - 0.00 %
+     - 0.00 points
+   * - dac6_array
+     - 63
+     - 4.70 %
+     - 22.27 %
+     - 0.00 %
+     - 0.00 points
+
+Both rows come from ``make check-gate-metal`` and ``make
+check-gate-metal-dac6`` on the layouts of this release. nfet_array5 with
+the drains routed as before failed with 33 faults, its worst unit 13.59
+points over the met3 mean. tests/test_gate_metal.py holds the check on small
+arrays with one unit bare among covered units and one covered among bare
+units on each layer, at 1.9, 2.0 and 2.1 points from the mean, and against
+a share worked out by hand.
 
 Router
 ------
@@ -1113,10 +1200,8 @@ nfet_mirror4 and pfet_mirror4 the output pads grow to the met1 tracks below
 and above the row, and the route passes over the reference on the upper
 one. ``matched_pair`` routes S and then DA within 1 um of the row before its
 ring is drawn. In nfet_pair both nets stay on met1 below the row, S inside
-DA, each grown from its pads. ``unit_array`` routes each group's drains
-inside the ring after everything else is drawn. In nfet_array5 the pads of
-a group in one row often join on met1 between the VSS and G lines, and
-groups spread over several rows climb to met2 and met3. The signed-off
+DA, each grown from its pads. ``unit_array`` no longer calls the router,
+because routed risers covered the groups' gates unequally. The signed-off
 figures of the four routed cells are under Library structure cells.
 
 The unit pitch puts a drain pad at another offset from the tracks in every
@@ -1149,9 +1234,9 @@ left a pin across its edge, which the covering wire described above now
 prevents, and tests/test_route.py::test_wire_leaving_pin_side_covers_pin
 holds it. CI does not repeat these runs.
 
-``python3 -m kiepair.route`` times the router on the routed library cells,
-each drawn five times, and prints the least time. On one core (``taskset -c
-0``) it gave the following.
+``python3 -m kiepair.study.route_time`` times the router on the routed
+library cells, each drawn five times, and prints the least time. On one core
+(``taskset -c 0``), with unit_array no longer routed, it gave the following.
 
 .. list-table::
    :header-rows: 1
@@ -1161,23 +1246,20 @@ each drawn five times, and prints the least time. On one core (``taskset -c
      - Router (ms)
      - Whole cell (ms)
    * - nfet_mirror4
-     - 23.4
-     - 29.4
+     - 27.0
+     - 34.1
    * - pfet_mirror4
-     - 23.5
-     - 29.6
+     - 26.9
+     - 33.8
    * - nfet_cascode
-     - 4.6
-     - 10.3
+     - 5.2
+     - 11.6
    * - nfet_pair
-     - 11.8
-     - 15.3
-   * - 1:16 nfet mirror of 2/2 units
-     - 131.1
-     - 145.3
-   * - nfet_array5, the largest routed cell
-     - 267.2
-     - 306.4
+     - 13.8
+     - 17.9
+   * - 1:16 nfet mirror of 2/2 units, the largest routed cell
+     - 168.4
+     - 186.1
 
 A CI run builds the library cells six times: once in ``make``, once in
 tests/test_build.py, which compares a fresh build with that of ``make``, and
@@ -1188,9 +1270,10 @@ cells are built five times, in ``make``, twice in tests/test_build.py and
 once in each of the two planted faults of signoff/dac6.toml (``make -B
 cells-dac6``). dac6_array, the largest dac6 cell, takes no routing, and a
 whole build of the dac6 cells took 0.30 to 0.32 s on one core in three runs
-of ``taskset -c 7 python3 -m kiepair.build`` at commit 79ccb5e. With about 330 ms
-of routing in each build of the library cells, routing takes about 2 s of a
-CI run.
+of ``taskset -c 7 python3 -m kiepair.build`` at commit 79ccb5e. nfet_array5
+is drawn with fixed risers now, so routing takes about 73 ms of each build of
+the library cells (the four signed-off routed cells above), or under 0.5 s of
+a CI run.
 
 Unit bench
 ----------
@@ -1337,13 +1420,23 @@ value that is None.
      - input-referred thermal noise in A2/Hz
    * - ``bandwidth(i_f, mu, n, phi_t, length, gain)``
      - 21
-     - -3 dB bandwidth in Hz, length in m
+     - -3 dB bandwidth in Hz, length in m, as printed
+   * - ``bandwidth_eq20(i_f, mu, phi_t, length, gain)``
+     - 20
+     - the same from eq. 20 with the paper's input capacitance, which
+       carries no n
    * - ``input_voltage(i_f, vt0, n, phi_t)``
      - 22
      - V_GS of the input in V
    * - ``second_harmonic(...)``, ``third_harmonic(...)``
      - 25, 26
      - HD2 and HD3 against the input amplitude
+
+``noise_current`` evaluates eq. 19's bracket as i_f (2s + 1)/(6 (s + 1)^2)
+with s = sqrt(1 + i_f), the same expression without the cancellation that
+cost the printed form 1.3e-4 of its value at i_f = 1e-6.
+tests/test_acm_model.py holds it against 50-digit decimal arithmetic at i_f
+from 1e-6 to 100.
 
 The fits come from ``kiepair.acm.fit.fit_device(sweep)``, which takes a
 ``Sweep`` of the magnitudes of VGS and ID, gm and gds from a .dc run in saturation and returns

@@ -1,4 +1,4 @@
-# Contacts from li1 to met1
+# Contacts and vias
 
 from kiepair import tech
 from kiepair.draw import box, contact_row
@@ -43,6 +43,18 @@ def mcon_row(cell, li, cover=False):
     left, right = columns[0] - M1_END, columns[-1] + MCON + M1_END
     left, right = _stretch(left, right, MCON + 2 * M1_ENCLOSURE)
     return box(cell, "met1", left, li.bottom - M1_ENCLOSURE, right, li.bottom + MCON + M1_ENCLOSURE)
+
+
+def via_cut(cell, cut, x, y):
+    """One via or via2 cut centred on x, y, with the met1 pad that a via needs."""
+    size = tech.rule("via.1a_a" if cut == "via" else "via2.1a_a")
+    x -= x % tech.GRID
+    y -= y % tech.GRID
+    left, bottom = x - size // 2, y - size // 2
+    box(cell, cut, left, bottom, left + size, bottom + size)
+    if cut == "via":
+        across, along = tech.rule("via.4a"), tech.rule("via.5a")
+        box(cell, "met1", left - across, bottom - along, left + size + across, bottom + size + along)
 
 
 def _stretch(low, high, breadth):

@@ -59,7 +59,8 @@ def test_distortion_row_that_is_not_finite_fails():
 
 def test_zero_gain_just_past_its_limit():
     print(f"checking the mirror copies without offset against {study.ZERO_LIMIT:g}")
-    assert study.zero_gain(made_up_study(0.99 * study.ZERO_LIMIT)) == pytest.approx(0.99 * study.ZERO_LIMIT)
+    inside = 0.99 * study.ZERO_LIMIT
+    assert study.zero_gain(made_up_study(inside)) == pytest.approx(inside, rel=1e-9, abs=0)
     with pytest.raises(study.StudyError, match="without offset"):
         study.zero_gain(made_up_study(1.01 * study.ZERO_LIMIT))
 
@@ -105,7 +106,7 @@ def test_noise_plateau_takes_the_deeper_dip_in_either_order():
     for density, where in (([9.0, 5.0, 3.0, 4.0, 2.0, 6.0, 8.0], 4), ([9.0, 5.0, 2.0, 4.0, 3.0, 6.0, 8.0], 2)):
         plateau = study.noise_plateau(frequency, np.array(density) * 1e-13)
         print(f"least density {plateau.density:.1e} at {plateau.frequency:g} Hz")
-        assert plateau.density == pytest.approx(2e-13)
+        assert plateau.density * 1e13 == pytest.approx(2.0, rel=1e-9, abs=0)
         assert plateau.frequency == pytest.approx(frequency[where])
 
 
@@ -114,5 +115,5 @@ def test_zero_gain_takes_the_larger_magnitude_in_either_order():
     second = made_up_study(4e-7)
     key = next(iter(second.mirrors))
     second.mirrors[key] = dataclasses.replace(second.mirrors[key], gain_zero=second.mirrors[key].gain_zero[::-1] * -1)
-    assert study.zero_gain(first) == pytest.approx(4e-7)
-    assert study.zero_gain(second) == pytest.approx(4e-7)
+    assert study.zero_gain(first) * 1e7 == pytest.approx(4.0, rel=1e-9, abs=0)
+    assert study.zero_gain(second) * 1e7 == pytest.approx(4.0, rel=1e-9, abs=0)

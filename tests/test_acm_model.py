@@ -1,6 +1,8 @@
 # ACM model of the current mirror
 
+import decimal
 import math
+from decimal import Decimal
 
 import numpy as np
 import pytest
@@ -42,7 +44,7 @@ def test_eq5_pinch_off_at_source_when_if_is_3():
 
 def test_eq5_inverse_round_trip():
     levels = np.logspace(-6, 4, 41)
-    assert acm.inversion_level(acm.pinch_off(levels, PHI_T), PHI_T) == pytest.approx(levels, rel=1e-9)
+    assert acm.inversion_level(acm.pinch_off(levels, PHI_T), PHI_T) == pytest.approx(levels, rel=1e-9, abs=0)
     assert acm.inversion_level(0, PHI_T) == pytest.approx(3)
 
 
@@ -82,13 +84,36 @@ def test_eq11_by_hand_and_is_rin_over_rout():
 
 
 def test_eq19_limits():
-    # Weak inversion: shot noise 2 q I in each device
+    # Compare in units of q Is, because the densities lie near 1e-32 A2/Hz
     i_s, level = 1e-7, 1e-6
-    assert acm.noise_current(level, i_s) == pytest.approx(4 * acm.CHARGE * i_s * level, rel=1e-5)
+    unit = acm.CHARGE * i_s
+    print(f"eq. 19 at i_f {level:g} against 2 q I in each device")
+    assert acm.noise_current(level, i_s) / unit == pytest.approx(4 * level, rel=1e-5, abs=0)
 
     # At i_f = 8: (27/3 - 9/2 + 1/6) / 8 = 0.5729
-    assert acm.noise_current(8, i_s) == pytest.approx(32 * acm.CHARGE * i_s * (9 - 4.5 + 1 / 6) / 8)
-    assert acm.noise_current(8, i_s, gain=4) == pytest.approx(acm.noise_current(8, i_s) * 1.25 / 2)
+    print("eq. 19 at i_f 8 by hand, at unity gain and at a gain of 4")
+    assert acm.noise_current(8, i_s) / unit == pytest.approx(32 * (9 - 4.5 + 1 / 6) / 8, rel=1e-12, abs=0)
+    assert acm.noise_current(8, i_s, gain=4) / unit == pytest.approx(32 * 1.25 * (9 - 4.5 + 1 / 6) / 8 / 2,
+                                                                     rel=1e-12, abs=0)
+
+
+def exact_eq19(level, i_s):
+    """Eq. 19 at unity gain in its printed form, in 50-digit decimals of the given floats."""
+    with decimal.localcontext() as context:
+        context.prec = 50
+        level = Decimal(level)
+        one = Decimal(1)
+        bracket = ((one + level) ** Decimal("1.5") / 3 - (one + level) / 2 + one / 6) / level
+        return 32 * Decimal(acm.CHARGE) * Decimal(i_s) * bracket
+
+
+@pytest.mark.parametrize("level", [1e-6, 1e-3, 1.0, 100.0])
+def test_eq19_against_50_digit_decimals(level):
+    i_s = 1e-7
+    exact = exact_eq19(level, i_s)
+    found = acm.noise_current(level, i_s)
+    print(f"eq. 19 at i_f {level:g}: {found:.15e} against {float(exact):.15e} A2/Hz")
+    assert float(Decimal(found) / exact) == pytest.approx(1, rel=0, abs=1e-12)
 
 
 def test_eq21_and_mobility_by_hand():

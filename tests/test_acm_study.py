@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from kiepair import spice
+from kiepair import acm, spice
 from kiepair.acm import fit, gm_over_id, inversion_level, output_resistance, runs, thermal_voltage
 from kiepair.acm.fit import DeviceFit, Sweep
 from kiepair.study import acm as study
@@ -124,7 +124,7 @@ def test_noise_plateau_of_made_up_spectrum():
     plateau = study.noise_plateau(NOISE_FREQUENCY, spectrum())
     print(f"white level {plateau.density:.4g} at {plateau.frequency:.4g} Hz, corner {plateau.corner:.4g} Hz")
 
-    assert plateau.density == pytest.approx(WHITE, rel=0.02)
+    assert plateau.density / WHITE == pytest.approx(1.0, rel=0.02)
     assert plateau.density >= WHITE
     assert FLICKER_CORNER < plateau.frequency < HIGH_RISE
     assert plateau.corner == pytest.approx(FLICKER_CORNER, rel=0.1)
@@ -430,3 +430,208 @@ def test_run_pool_names_the_run_that_fails():
     with pytest.raises(study.StudyError, match="run second: bad 2"):
         run_pool({"first": (abs, (-1,)), "second": (broken, (2,))}, 2, study.StudyError)
     assert run_pool({"first": (abs, (-1,)), "second": (abs, (3,))}, 2, study.StudyError) == {"first": 1, "second": 3}
+
+
+# Bandwidth of eq. 20 and eq. 21
+
+def test_bandwidth_eq20_by_hand():
+    # mu 0.03 m2/Vs, phi_t 25 mV, L 2 um, i_f 8 so that sqrt(1 + i_f) - 1 = 2:
+    # A_I = 1 gives 0.03 * 0.025 * 2 / (2 * pi * 4e-12) = 5.96831e7 Hz, and A_I = 3 half of it.
+    # A stray n of 1.5 or a factor of 2 lands far outside 1e-6.
+    value = acm.bandwidth_eq20(8.0, 0.03, 0.025, 2e-6)
+    print(f"eq. 20 form at i_f 8: {value:.6e} Hz against 5.96831e7 Hz")
+    assert value == pytest.approx(5.96831e7, rel=1e-6)
+    assert acm.bandwidth_eq20(8.0, 0.03, 0.025, 2e-6, gain=3.0) == pytest.approx(2.984155e7, rel=1e-6)
+
+
+@pytest.mark.parametrize("n", [1.0, 1.3, 1.52], ids=["one", "low", "unit"])
+def test_printed_eq21_is_n_times_eq20_form(n):
+    levels = np.logspace(-2, 2, 17)
+    ratio = acm.bandwidth(levels, 0.03, n, PHI_T, 8e-6) / acm.bandwidth_eq20(levels, 0.03, PHI_T, 8e-6)
+    print(f"eq. 21 over the eq. 20 form with n {n}: {ratio.min():.9f} to {ratio.max():.9f}")
+    assert ratio == pytest.approx(np.full(levels.size, n), rel=1e-12)
+
+
+def test_study_bandwidths_differ_by_the_fitted_n():
+    sweep_run = runs.SweepRun(study.UNIT, MADE_UP, None, 4.148e-9, 0.9)
+    levels = np.logspace(-2, 2, 9)
+    for n in (1.45, 1.52):
+        device_fit = DeviceFit(n=n, i_s=6e-8, residual=0.01, n_peak=1.48, peak_level=1e-3, vt0=0.6, early=20.0,
+                               alpha=0.8, phi_t=PHI_T)
+        ratio = study.eq21_bandwidth(sweep_run, device_fit, levels) / study.eq20_bandwidth(sweep_run, device_fit,
+                                                                                           levels)
+        print(f"study bandwidths with the fitted n {n}: ratio {ratio.min():.9f} to {ratio.max():.9f}")
+        assert ratio == pytest.approx(np.full(levels.size, n), rel=1e-12)
+
+
+@pytest.mark.parametrize("arguments", [(-1.0, 0.03, 0.025, 2e-6), (0.0, 0.03, 0.025, 2e-6),
+                                       (np.nan, 0.03, 0.025, 2e-6), ([1.0, -0.5], 0.03, 0.025, 2e-6),
+                                       (1.0, 0.03, 0.025, 0.0), (1.0, 0.03, 0.025, -2e-6),
+                                       (1.0, None, 0.025, 2e-6), (1.0, "fast", 0.025, 2e-6),
+                                       (1.0, 0.03, 0.0, 2e-6)],
+                         ids=["negative_level", "zero_level", "nan_level", "negative_in_array", "zero_length",
+                              "negative_length", "missing_mobility", "garbled_mobility", "zero_phi_t"])
+def test_bandwidth_eq20_refuses(arguments):
+    print(f"eq. 20 form of {arguments!r}, which must raise")
+    with pytest.raises(ValueError):
+        acm.bandwidth_eq20(*arguments)
+
+
+def test_bandwidth_eq20_refuses_a_gain_of_zero():
+    print("eq. 20 form with A_I = 0, which must raise")
+    with pytest.raises(ValueError, match="gain"):
+        acm.bandwidth_eq20(1.0, 0.03, 0.025, 2e-6, gain=0.0)
+
+
+def test_transconductance_by_hand():
+    # 2 * 1e-7 * (sqrt(9) - 1) / (1.5 * 0.025) = 1.066667e-5 S
+    value = study.transconductance(8.0, 1e-7, 1.5, 0.025)
+    print(f"ACM gm at i_f 8: {value:.6e} S")
+    assert value == pytest.approx(1.0666667e-5, rel=1e-6)
+
+    # The same as ID gm/ID at every level
+    levels = np.logspace(-2, 2, 9)
+    assert study.transconductance(levels, 1e-7, 1.5, PHI_T) == pytest.approx(
+        levels * 1e-7 * gm_over_id(levels, 1.5, PHI_T), rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("arguments", [(-1.0, 1e-7, 1.5, 0.025), (1.0, 0.0, 1.5, 0.025), (1.0, 1e-7, 0.99, 0.025),
+                                       (1.0, 1e-7, None, 0.025)],
+                         ids=["negative_level", "zero_i_s", "n_below_one", "missing_n"])
+def test_transconductance_refuses(arguments):
+    print(f"ACM gm of {arguments!r}, which must raise")
+    with pytest.raises(ValueError):
+        study.transconductance(*arguments)
+
+
+# Bandwidth table
+
+BANDWIDTH_FIT = DeviceFit(n=1.5, i_s=6e-8, residual=0.01, n_peak=1.48, peak_level=1e-3, vt0=0.6, early=20.0,
+                          alpha=0.8, phi_t=PHI_T)
+TOX = 4.148e-9
+
+
+def bandwidth_study(scale, levels=study.DECADES, capacitance=1.2, gm_ratio=1.1, gm_in=None):
+    """A made-up tt study whose .ac bandwidth is eq. 21 over scale, and the comparisons of both forms."""
+    device = study.UNIT
+    corner = runs.Corner("tt", "nokit", 1.8, 27)
+    levels = np.array(levels, dtype=float)
+    sweep_run = runs.SweepRun(device, corner, None, TOX, 0.9)
+    printed = study.eq21_bandwidth(sweep_run, BANDWIDTH_FIT, levels)
+    derived = study.eq20_bandwidth(sweep_run, BANDWIDTH_FIT, levels)
+    simulated = printed / scale
+    assumed = sweep_run.cox * device.width * 1e-6 * device.length * 1e-6
+    model_gm = study.transconductance(levels, BANDWIDTH_FIT.i_s, BANDWIDTH_FIT.n, BANDWIDTH_FIT.phi_t)
+    ones = np.ones(levels.size)
+    mirror = runs.MirrorRun(device=device, corner=corner, current=levels * BANDWIDTH_FIT.i_s, vin=ones, rout=ones,
+                            rin=ones, rin_op=ones, gain_offset=ones, gain_beta=ones, gain_zero=0 * ones,
+                            gain_loaded=ones, gain_loaded_op=ones,
+                            gm_in=model_gm / gm_ratio if gm_in is None else np.array(gm_in, dtype=float),
+                            gate_capacitance=capacitance * assumed * ones,
+                            input_capacitance=capacitance * assumed * ones, input_conductance=ones,
+                            frequency=ones, response=np.ones((levels.size, levels.size)))
+    made_up = study.Study(tuple(levels), {(device, "tt"): BANDWIDTH_FIT}, {(device, "tt"): sweep_run},
+                          {(device, "tt"): mirror}, {}, {"tt": corner}, True)
+    found = [study.Comparison("bandwidth", device, "tt", levels, simulated, printed,
+                              study.deviation(simulated, printed)),
+             study.Comparison("bandwidth_eq20", device, "tt", levels, simulated, derived,
+                              study.deviation(simulated, derived))]
+    return made_up, found
+
+
+def table_after(lines, second):
+    """The body rows of the list-table whose second header cell is second, as lists of cells."""
+    start = next(index for index in range(len(lines) - 1)
+                 if lines[index] == "   * - mirror" and lines[index + 1] == f"     - {second}")
+    rows = []
+    for line in lines[start:]:
+        if line.startswith("   * - "):
+            rows.append([line[7:]])
+        elif line.startswith("     - "):
+            rows[-1].append(line[7:])
+        elif not line.strip():
+            break
+    return rows[1:]
+
+
+@pytest.mark.parametrize("scale, printed_share, derived_share", [(1.25, "+25.0 %", "-16.7 %"),
+                                                                 (0.8, "-20.0 %", "-46.7 %"),
+                                                                 (3.0, "+200.0 %", "+100.0 %")],
+                         ids=["between", "above_both", "below_both"])
+def test_bandwidth_table_has_both_forms_with_their_sense(scale, printed_share, derived_share):
+    # With n = 1.5 the eq. 20 form over .ac is scale / 1.5, so a scale of 1.25 puts .ac between the two forms
+    made_up, found = bandwidth_study(scale)
+    lines = study.bandwidth_section(made_up, found, "Made by test.")
+    rows = table_after(lines, "i_f")
+    print(f".ac at eq. 21 over {scale}: {rows[-1]}")
+    assert [row[1] for row in rows] == ["0.01", "0.1", "1", "10", "100"]
+    for row in rows:
+        assert row[0] == "nfet 2/8"
+        assert float(row[3]) / float(row[2]) == pytest.approx(scale, rel=0.01)
+        assert float(row[5]) / float(row[2]) == pytest.approx(scale / 1.5, rel=0.01)
+        assert (row[4], row[6]) == (printed_share, derived_share)
+        assert (row[7], row[8]) == ("1.20", "1.10")
+    assert table_after(lines, "bandwidth, eq. 21")[0][1::2] == [printed_share, derived_share]
+
+    # Text on n and the two ratios
+    text = " ".join(lines)
+    assert "extra factor n" in text and "n = 1.500 for nfet 2/8" in text
+    assert "At i_f = 100 (nfet 2/8) the input capacitance is 1.20 times Cox W L" in text
+
+
+@pytest.mark.parametrize("scale, expected", [
+    ([1.0, 1.2, 1.3, 1.4, 1.9], ["nfet 2/8", "+90.0 %", "100", "-33.3 %", "0.01"]),
+    ([1.9, 1.4, 1.3, 1.2, 1.0], ["nfet 2/8", "+90.0 %", "0.01", "-33.3 %", "100"]),
+], ids=["rising", "falling"])
+def test_bandwidth_table_takes_the_largest_deviation_of_each_form(scale, expected):
+    # Eq. 21 deviates by scale - 1 and the eq. 20 form by scale/1.5 - 1, so the two worst lie at opposite ends
+    made_up, found = bandwidth_study(np.array(scale))
+    row = table_after(study.bandwidth_section(made_up, found, "Made by test."), "bandwidth, eq. 21")[0]
+    print(f".ac at eq. 21 over {scale}: largest {row}")
+    assert row == expected
+
+
+def test_bandwidth_rows_hold_the_deviation_of_each_form():
+    made_up, found = bandwidth_study(1.25, capacitance=0.7, gm_ratio=0.95)
+    rows = study.bandwidth_rows(made_up, found)
+    print(f"{len(rows)} rows, the first {rows[0]}")
+    assert [row["level"] for row in rows] == pytest.approx(list(study.DECADES))
+    for row in rows:
+        assert row["printed"] / row["derived"] == pytest.approx(1.5, rel=1e-12)
+        assert row["printed_deviation"] == pytest.approx(0.25, rel=1e-9)
+        assert row["derived_deviation"] == pytest.approx(1.25 / 1.5 - 1, rel=1e-9)
+        assert row["capacitance"] == pytest.approx(0.7, rel=1e-9)
+        assert row["gm"] == pytest.approx(0.95, rel=1e-9)
+
+
+def test_bandwidth_rows_refuse_a_missing_decade():
+    print("bandwidth runs up to i_f 50 only, which must raise")
+    made_up, found = bandwidth_study(1.25, levels=(0.01, 0.1, 1.0, 10.0, 50.0))
+    with pytest.raises(StudyError, match="no run at i_f 100"):
+        study.bandwidth_rows(made_up, found)
+
+
+def test_bandwidth_rows_refuse_a_missing_form():
+    print("bandwidth table without the eq. 20 form, which must raise")
+    made_up, found = bandwidth_study(1.25)
+    with pytest.raises(StudyError, match="no bandwidth_eq20 comparison"):
+        study.bandwidth_rows(made_up, found[:1])
+
+
+@pytest.mark.parametrize("spoil", [0.0, -1e-6, np.nan], ids=["zero", "negative", "nan"])
+def test_bandwidth_rows_refuse_a_bad_gm(spoil):
+    gm_in = np.full(len(study.DECADES), 1e-6)
+    gm_in[2] = spoil
+    print(f"kit gm of {spoil} at i_f 1, which must raise")
+    made_up, found = bandwidth_study(1.25, gm_in=gm_in)
+    with pytest.raises(StudyError, match="at i_f 1 is not positive and finite"):
+        study.bandwidth_rows(made_up, found)
+
+
+def test_bandwidth_rows_refuse_a_study_without_tt():
+    made_up, found = bandwidth_study(1.25)
+    key = next(iter(made_up.mirrors))
+    made_up.mirrors[(key[0], "ss")] = made_up.mirrors.pop(key)
+    print("mirror run at ss only, which must raise")
+    with pytest.raises(StudyError, match="no mirror was run at tt"):
+        study.bandwidth_rows(made_up, found)

@@ -1,12 +1,15 @@
 # Common-centroid assignment and unit arrays
 
+import dataclasses
 from fractions import Fraction
 
 import pytest
 
+import kiepair.place.array
+from kiepair import tech
 from kiepair.draw import layer, new_layout
 from kiepair.place import common_centroid, mos_unit, row_order, unit_array
-from kiepair.place.array import Unit
+from kiepair.place.array import EXTENT_MARGIN, SPINE_GAP, SPINE_WIDTH, Unit
 
 TEST_WEIGHTS = [1, 2, 4, 8, 10]
 DAC_WEIGHTS = [1, 2, 4, 8, 16, 32]
@@ -203,4 +206,44 @@ def test_oversize_array_refused(width, height, words):
     layout = new_layout()
     with pytest.raises(ValueError, match=words):
         unit_array(large, 5, 5, TEST_WEIGHTS, layout=layout)
+    assert layout.cells() == 0
+
+
+class ExtentPassed(Exception):
+    pass
+
+
+@pytest.mark.parametrize("past", [0, 1], ids=["inside", "past"])
+@pytest.mark.parametrize("side", ["width", "height"])
+def test_array_extent_at_the_limit(side, past, monkeypatch):
+    unit = mos_unit("nfet_01v8", 2.0, 2.0)
+    spines = len(unit.lines) * (SPINE_WIDTH + SPINE_GAP)
+
+    # Size the frame so that 5 x 5 units, the dummy ring and both margins end 1 nm short of the limit
+    room = tech.COORDINATE_LIMIT - 1 - 2 * EXTENT_MARGIN
+    if side == "width":
+        large = dataclasses.replace(unit, width=(room - spines) // 7 + past)
+        words = "5 columns of"
+    else:
+        large = dataclasses.replace(unit, height=room // 7 + past)
+        words = "5 rows of"
+    print(f"5 x 5 frames of {large.width} by {large.height} nm, {past} nm past the largest that fits in {side}")
+
+    # Stop right after a passing check, because drawing 2 m of ring takes minutes
+    check = kiepair.place.array.check_extent
+
+    def check_then_stop(*arguments):
+        check(*arguments)
+        raise ExtentPassed
+
+    monkeypatch.setattr(kiepair.place.array, "check_extent", check_then_stop)
+    layout = new_layout()
+    if past:
+        with pytest.raises(ValueError, match=words) as refusal:
+            unit_array(large, 5, 5, TEST_WEIGHTS, layout=layout)
+        print("refused:", refusal.value)
+    else:
+        with pytest.raises(ExtentPassed):
+            unit_array(large, 5, 5, TEST_WEIGHTS, layout=layout)
+        print("accepted")
     assert layout.cells() == 0

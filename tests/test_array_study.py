@@ -340,8 +340,8 @@ def test_dac6_deck_offsets_the_source_gate():
                               f"L={size.cascode_l:g}", f"W={size.cascode_w:g}", "nf=1"]
     assert cards["Xmb"][1:5] == ["vcas", "vcas", "0", "0"]
     assert cards["Xmb"][6:8] == [f"L={dac6.BIAS_L:g}", f"W={dac6.BIAS_W:g}"]
-    assert float(cards["Iref"][3]) == pytest.approx(63e-6)
-    assert float(cards["Icas"][3]) == pytest.approx(4e-6)
+    assert float(cards["Iref"][3]) * 1e6 == pytest.approx(63, rel=1e-12, abs=0)
+    assert float(cards["Icas"][3]) * 1e6 == pytest.approx(4, rel=1e-12, abs=0)
     assert "let gm_sum = gm_sum + @m.xu00s.msky130_fd_pr__nfet_01v8[gm]" in text
     assert [line for line in text.splitlines() if line.startswith("print")] == [
         f"print {name}" for name in ("i_n0", "i_n1", "i_n2", "i_n3", "i_n4", "i_n5", "gm_sum", "id_sum")]

@@ -70,8 +70,8 @@ def test_bench_feeds_one_microamp_per_reference_unit():
             assert fields[0].lower() not in sources, f"{fields[0]} is given twice"
             sources[fields[0].lower()] = (fields[1].lower(), fields[2].lower(), spice_number(fields[3]))
     print(" ", sources)
-    assert sources["iref"] == ("vdd", "iref", pytest.approx(dac6.REFERENCE_UNITS * 1e-6, rel=1e-12))
-    assert sources["icas"] == ("vdd", "icas", pytest.approx(4e-6, rel=1e-12))
+    assert sources["iref"] == ("vdd", "iref", pytest.approx(dac6.REFERENCE_UNITS * 1e-6, rel=1e-12, abs=0))
+    assert sources["icas"] == ("vdd", "icas", pytest.approx(4e-6, rel=1e-12, abs=0))
 
 
 def test_spice_number_refuses_garbled_values():

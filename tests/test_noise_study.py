@@ -119,12 +119,14 @@ def test_deck_refuses_made_up_kit():
 def test_contributions_by_group():
     print("groups of a made-up summary at 1 MHz")
     groups, whole = noise.read_contributions(CASES / "contributions.txt")
-    assert whole == pytest.approx(13e-9)
-    assert groups["units"].total == pytest.approx(3e-9)
-    assert groups["units"].thermal == pytest.approx(2.4e-9)
-    assert groups["units"].flicker == pytest.approx(1.8e-9)
-    assert groups["reference"].total == pytest.approx(4e-9)
-    assert groups["load"].total == pytest.approx(12e-9)
+
+    # Compare in nV/rtHz
+    assert whole * 1e9 == pytest.approx(13, rel=1e-9, abs=0)
+    assert groups["units"].total * 1e9 == pytest.approx(3, rel=1e-9, abs=0)
+    assert groups["units"].thermal * 1e9 == pytest.approx(2.4, rel=1e-9, abs=0)
+    assert groups["units"].flicker * 1e9 == pytest.approx(1.8, rel=1e-9, abs=0)
+    assert groups["reference"].total * 1e9 == pytest.approx(4, rel=1e-9, abs=0)
+    assert groups["load"].total * 1e9 == pytest.approx(12, rel=1e-9, abs=0)
     assert groups["cascodes"].total == 0
 
 
@@ -154,11 +156,15 @@ def test_spectrum_without_the_spot_point_refused():
 def test_integrate_by_hand():
     print("flat and 1/f densities integrated by hand")
     frequency = np.array([1e3, 1e4, 1e5])
-    assert noise.integrate(frequency, np.full(3, 2e-9)) == pytest.approx(2e-9 * math.sqrt(1e5 - 1e3))
+    flat = noise.integrate(frequency, np.full(3, 2e-9))
+    print(f"flat 2 nV/rtHz from 1 to 100 kHz: {flat * 1e6:.4f} uV")
+    assert flat * 1e6 == pytest.approx(2e-3 * math.sqrt(1e5 - 1e3), rel=1e-9, abs=0)
 
     # A density whose power falls as 1/f gives S1 f1 ln(f2 / f1)
     density = 1e-7 * np.sqrt(1e3 / frequency)
-    assert noise.integrate(frequency, density) == pytest.approx(math.sqrt(1e-14 * 1e3 * math.log(100)))
+    falling = noise.integrate(frequency, density)
+    print(f"1/f from 100 nV/rtHz at 1 kHz: {falling * 1e6:.4f} uV")
+    assert falling * 1e6 == pytest.approx(1e6 * math.sqrt(1e-14 * 1e3 * math.log(100)), rel=1e-6, abs=0)
     with pytest.raises(NoiseError):
         noise.integrate(frequency[::-1], density)
 
@@ -185,19 +191,30 @@ def test_budget_by_hand():
     pole = 38.4e-6 / (2 * math.pi * 6.4e-12)
     hand = noise.budget(15, 60e-9, 1.5, 0.025, 27, 4, 6.4e-12)
     assert hand.pole == pytest.approx(pole, rel=1e-9) and hand.pole == pytest.approx(954.93e3, rel=1e-5)
-    assert hand.units == pytest.approx(math.sqrt(63 * single * impedance), rel=1e-9)
-    assert hand.units == pytest.approx(29.47e-9, rel=1e-3)
-    assert hand.reference == pytest.approx(math.sqrt(63 ** 2 / 4 * single * impedance / (1 + (1e6 / pole) ** 2)),
-                                           rel=1e-9)
-    assert hand.reference == pytest.approx(80.78e-9, rel=1e-3)
-    assert hand.load == pytest.approx(12.85e-9, rel=1e-3)
+
+    # Compare the densities in nV/rtHz
+    units = math.sqrt(63 * single * impedance) * 1e9
+    reference = math.sqrt(63 ** 2 / 4 * single * impedance / (1 + (1e6 / pole) ** 2)) * 1e9
+    print(f"units {hand.units * 1e9:.3f}, reference {hand.reference * 1e9:.3f}, load {hand.load * 1e9:.3f} nV/rtHz")
+    assert hand.units * 1e9 == pytest.approx(units, rel=1e-9, abs=0)
+    assert hand.units * 1e9 == pytest.approx(29.47, rel=1e-3, abs=0)
+    assert hand.reference * 1e9 == pytest.approx(reference, rel=1e-9, abs=0)
+    assert hand.reference * 1e9 == pytest.approx(80.78, rel=1e-3, abs=0)
+    assert hand.load * 1e9 == pytest.approx(12.85, rel=1e-3, abs=0)
 
 
 def test_budget_terms_add_up_to_eq19_of_the_whole_mirror():
     print("units and reference at 1 Hz against eq. 19 of the 4-unit reference with a gain of 63/4")
-    hand = noise.budget(15, 60e-9, 1.5, 0.025, 27, 4, 1.0, frequency=1.0)
+
+    # Take 6.4 pF on VBN, whose pole near 955 kHz leaves the reference's term at 1 Hz within 1.1e-12 of
+    # its unfiltered value. A capacitance of 1 F would put the pole near 6 uHz and filter that term away.
+    hand = noise.budget(15, 60e-9, 1.5, 0.025, 27, 4, 6.4e-12, frequency=1.0)
     whole = acm.noise_current(15, 4 * 60e-9, 63 / 4) * (63 / 4) ** 2 * 1e8
-    assert hand.units ** 2 + hand.reference ** 2 == pytest.approx(whole, rel=1e-6)
+
+    # Compare in nV2/Hz
+    print(f"units {hand.units * 1e9:.3f} and reference {hand.reference * 1e9:.3f} nV/rtHz, "
+          f"eq. 19 {math.sqrt(whole) * 1e9:.3f} nV/rtHz")
+    assert (hand.units ** 2 + hand.reference ** 2) * 1e18 == pytest.approx(whole * 1e18, rel=1e-6, abs=0)
 
 
 def test_budget_refuses_bad_capacitance():
@@ -286,8 +303,11 @@ def test_choose_needs_the_plan_and_finite_noise():
 def test_load_alone_against_4ktr(tmp_path):
     print("the load alone with the bias slice and no units, at 1 MHz and over the band")
     result = noise.run_case(Case("load", 4), 0, TT, tmp_path / "load", units=0)
-    assert result.spot == pytest.approx(math.sqrt(noise.load_noise(27)), rel=1e-5)
-    assert result.spot == pytest.approx(12.85e-9, rel=1e-3)
-    assert result.total == pytest.approx(noise.load_total(27), rel=1e-3)
-    assert result.groups["load"].total == pytest.approx(result.spot, rel=1e-6)
+
+    # Compare the densities in nV/rtHz and the total in uV
+    print(f"load {result.spot * 1e9:.4f} nV/rtHz at 1 MHz, {result.total * 1e6:.3f} uV over the band")
+    assert result.spot * 1e9 == pytest.approx(math.sqrt(noise.load_noise(27)) * 1e9, rel=1e-5, abs=0)
+    assert result.spot * 1e9 == pytest.approx(12.85, rel=1e-3, abs=0)
+    assert result.total * 1e6 == pytest.approx(noise.load_total(27) * 1e6, rel=1e-3, abs=0)
+    assert result.groups["load"].total * 1e9 == pytest.approx(result.spot * 1e9, rel=1e-6, abs=0)
     assert result.figures["full_scale_ua"] == pytest.approx(0, abs=1e-3)

@@ -1,6 +1,7 @@
 # Pinned Python packages
 
 import ast
+import re
 import sys
 import tomllib
 from importlib import metadata
@@ -73,12 +74,20 @@ def imported_packages():
     return {name for name in names if name not in sys.stdlib_module_names and name not in own}
 
 
-def test_pins_are_exactly_what_the_project_imports():
+def tools_run_by_make():
+    """Modules that the Makefile runs with python -m, apart from the project's own and pip."""
+    text = (ROOT / "Makefile").read_text(encoding="utf-8")
+    return {name for name in re.findall(r"\$\(PYTHON\) -m ([A-Za-z_]\w*)", text) if name not in ("kiepair", "pip")}
+
+
+def test_pins_are_exactly_what_the_project_imports_and_runs():
     distributions = metadata.packages_distributions()
     imported = {distributions[name][0].lower() for name in imported_packages()}
+    tools = {distributions[name][0].lower() for name in tools_run_by_make()}
     pinned = {name.lower() for name, _ in read_pins(ROOT / "requirements.txt")}
-    print("imported", sorted(imported), "pinned", sorted(pinned))
-    assert imported == pinned
+    print("imported", sorted(imported), "run by make", sorted(tools), "pinned", sorted(pinned))
+    assert "pyflakes" in tools
+    assert imported | tools == pinned
 
 
 def test_pyproject_pins_match_requirements():

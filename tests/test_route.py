@@ -1,20 +1,32 @@
 # Grid router
 
+import ast
+import importlib.util
+import os
+import shutil
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
+from types import SimpleNamespace
 
 import klayout.db as db
 import pytest
 
+import kiepair.place
+import kiepair.route
 from kiepair import tech
 from kiepair.blocks import dac6
 from kiepair.devices import nfet
 from kiepair.draw import label, layer, new_layout, trace_stack, write_gds
 from kiepair.route import METALS, STACK, TRACKS, VIAS, Net, Pin, RoutingError, port_pins, route
 from kiepair.route import _segment, _via_pad
-from kiepair.route.__main__ import CELLS, main, time_cell
+from kiepair.study import route_time
+from kiepair.study.route_time import CELLS, main, time_cell
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "router"
+MUTANTS = CASES / "mutants"
 CUTS = ("mcon", "via", "via2")
 VIAS_SPACE = {via.cut: via.space for via in VIAS.values()}
 
@@ -133,7 +145,8 @@ def check_clearance(before, nets, routed):
 
 
 ROUTED_CASES = ["two_pin", "multi_pin", "blockage", "crossing", "supply_width", "near_cut", "rip_up",
-                "joined_pins", "dense_pads"]
+                "joined_pins", "dense_pads", "shortest_open", "shortest_under", "shortest_over", "li1_pad",
+                "own_fill"]
 
 
 @pytest.mark.parametrize("name", ROUTED_CASES)
@@ -390,6 +403,253 @@ def test_bad_retries_refused(retries):
         route(cell, nets, area=dbox(case["area"]), retries=retries)
 
 
+# Shortest wires
+
+def wire_lengths(shapes):
+    """Centre-line length in nm of the wires on each metal, and the count of each cut."""
+    found = {}
+    for metal, shape in shapes:
+        if metal in CUTS:
+            found[metal] = found.get(metal, 0) + 1
+            continue
+        if metal not in TRACKS:
+            raise ValueError(f"{metal!r} is neither a routing layer nor a cut")
+        piece = shape.to_itype(tech.DBU)
+        across, along = sorted((piece.width(), piece.height()))
+
+        # Count wires and stubs, which are one track width across, and pass over pads, which are wider or square
+        if across == TRACKS[metal].width and along > across:
+            found[metal] = found.get(metal, 0) + along - across
+    return found
+
+
+def route_with(router, name):
+    """Draw a case and route it with the given router module."""
+    case = read_case(name)
+    layout, cell, nets = draw_case(case, name)
+    pairs = [(net.name, [(pin.layer, pin.box) for pin in net.pins]) for net in nets]
+    return layout, cell, router.route(cell, pairs, area=dbox(case["area"]))
+
+
+def drawn_lengths(name, router=kiepair.route):
+    _, _, routed = route_with(router, name)
+    found = wire_lengths(routed["A"].shapes)
+    print(name, "drawn", found)
+    return found
+
+
+# Hand-worked shortest routes, lengths in nm
+SHORTEST = {
+    # met1 10 x 0.46 - 1.2 = 3.4 um out to the met2 track in the pin, met2 3.0 - 0.34 = 2.66 um up to the pin
+    "shortest_open": {"met1": 10 * 460 - 1200, "met2": 3000 - 340, "via": 1},
+    # met1 6.0 - 1.2 = 4.8 um, met2 5 x 0.34 - 2 x 0.34 = 1.02 um down to the first track 0.07 + 0.14 um clear of 1.2
+    "shortest_under": {"met1": 6000 - 1200, "met2": 5 * 340 - 2 * 340, "via": 2},
+    # met1 6.0 - 1.2 = 4.8 um, met2 8 x 0.34 - 5 x 0.34 = 1.02 um up to the first track 0.07 + 0.14 um clear of 2.2
+    "shortest_over": {"met1": 6000 - 1200, "met2": 8 * 340 - 5 * 340, "via": 2},
+}
+
+
+def test_wire_lengths_measure():
+    print("one 1 um met1 wire, its stub, a via with both pads and an li1 pad")
+    shapes = [("met1", _segment((0, 0), (1000, 0), 140)), ("met1", _segment((1000, 0), (1160, 0), 140)),
+              ("met1", _via_pad("met1", VIAS[("met1", "met2")].lower, 0, 0, 140)),
+              ("met2", _via_pad("met2", VIAS[("met1", "met2")].upper, 0, 0, 140)),
+              ("via", db.Box(-75, -75, 75, 75)), ("li1", _via_pad("li1", VIAS[("li1", "met1")].lower, 0, 0, 170))]
+    found = wire_lengths([(metal, shape.to_dtype(tech.DBU)) for metal, shape in shapes])
+    print(found)
+    assert found == {"met1": 1160, "via": 1}
+
+    # Refuse a layer the router does not draw
+    with pytest.raises(ValueError, match="'met4' is neither"):
+        wire_lengths([("met4", db.DBox(0, 0, 1, 0.3))])
+
+
+@pytest.mark.parametrize("name", sorted(SHORTEST))
+def test_wire_takes_shortest_length(name):
+    print(name, "hand-worked", SHORTEST[name])
+    assert drawn_lengths(name) == SHORTEST[name]
+
+
+# Own shapes of a net
+
+# Gap between each net's wire edge (track 0.34 + 0.07, track 2.04 - 0.07) and its strap, over the strap's free length
+OWN_FILLS = {"A": db.DBox(1.2, 0.41, 3.0, 0.45), "B": db.DBox(3.5, 1.93, 5.0, 1.97)}
+
+
+def own_fill_faults(router):
+    """Route the own_fill case and list each missing fill and every met1 gap under m1.2."""
+    layout, cell, routed = route_with(router, "own_fill")
+    faults = [f"no fill of {name} at {fill}" for name, fill in OWN_FILLS.items()
+              if ("met1", fill) not in routed[name].shapes]
+    metal = db.Region(cell.begin_shapes_rec(layout.find_layer(*tech.LAYERS["met1"]))).merged()
+    faults += [f"met1 gap under m1.2 at {pair}" for pair in metal.space_check(tech.rule("m1.2")).each()]
+    print("own_fill faults", faults)
+    return faults
+
+
+def test_gap_to_own_strap_is_filled():
+    assert own_fill_faults(kiepair.route) == []
+
+
+def test_li1_via_pad_meets_li1_rules():
+    _, layout, cell, _, routed, _ = route_case("li1_pad")
+    shapes = [(metal, shape.to_itype(tech.DBU)) for metal, shape in routed["A"].shapes]
+    cuts = [shape for metal, shape in shapes if metal == "mcon"]
+    print("mcon cuts", cuts)
+    assert len(cuts) == 1
+    cut = cuts[0]
+    assert cut.width() == cut.height() == tech.rule("ct.1_a")
+
+    # Draw the li1 pad as the cut itself, the helper's enclosure on li1 being 0
+    pad = _via_pad("li1", VIAS[("li1", "met1")].lower, cut.center().x, cut.center().y, TRACKS["li1"].width)
+    print("li1 pad", pad, "li1 pieces", [shape for metal, shape in shapes if metal == "li1"])
+    assert ("li1", pad) in shapes
+    assert pad == cut
+    assert pad.width() >= tech.rule("li.1") and pad.height() >= tech.rule("li.1")
+
+    # Enclose the cut in met1 by m1.5 along the met1 track and 791_m1.4 across it
+    assert ("met1", cut.enlarged(tech.rule("m1.5"), tech.rule("791_m1.4"))) in shapes
+
+    # Hold the li1 that holds the pad to li.1 and li.6, which the pad alone (0.17 x 0.17 um) misses
+    area_rule = round(tech.RULES["li.6"][0] / tech.DBU ** 2)
+    li1 = db.Region(cell.begin_shapes_rec(layout.find_layer(*tech.LAYERS["li1"]))).merged()
+    holder = [polygon for polygon in li1.each() if polygon.bbox().contains(cut.p1) and polygon.bbox().contains(cut.p2)]
+    print("pad alone", pad.area(), "nm2, li1 around it", [polygon.area() for polygon in holder], "nm2, li.6", area_rule)
+    assert pad.area() < area_rule
+    assert len(holder) == 1 and holder[0].area() >= area_rule
+    assert db.Region(holder[0]).width_check(tech.rule("li.1")).is_empty()
+
+
+# Deliberate test bugs of the router
+
+def mutant(tmp_path, patch):
+    """A copy of the router module with a deliberate test bug patched in."""
+    program = shutil.which("git")
+    if program is None:
+        pytest.fail("git is needed to plant the router's test bugs")
+    copy = tmp_path / "kiepair" / "route" / "__init__.py"
+    copy.parent.mkdir(parents=True)
+    shutil.copyfile(ROOT / "kiepair" / "route" / "__init__.py", copy)
+    result = subprocess.run([program, "apply", "-p1", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0, f"{patch.name} does not apply to the router"
+    assert copy.read_text() != (ROOT / "kiepair" / "route" / "__init__.py").read_text()
+
+    # Load the copy beside the real router, so the rest of kiepair is untouched
+    spec = importlib.util.spec_from_file_location(f"route_{patch.stem}", copy)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("name, case", [("estimate_far_edge", "shortest_under"), ("estimate_sign", "shortest_over"),
+                                        ("estimate_doubled", "shortest_open")])
+def test_overstated_estimate_is_caught(tmp_path, name, case):
+    found = drawn_lengths(case, mutant(tmp_path, MUTANTS / f"{name}.patch"))
+    expected = SHORTEST[case]
+    print(name, "on", case, "hand-worked", expected)
+    wire = sum(found.get(metal, 0) for metal in METALS)
+    assert wire > sum(expected.get(metal, 0) for metal in METALS) or found["via"] > expected["via"]
+
+
+def test_other_net_shapes_are_caught(tmp_path):
+    faults = own_fill_faults(mutant(tmp_path, MUTANTS / "owners_other_net.patch"))
+    assert any(fault.startswith("no fill of A") for fault in faults)
+    assert any(fault.startswith("no fill of B") for fault in faults)
+    assert any(fault.startswith("met1 gap") for fault in faults)
+
+
+def test_half_li1_pad_is_caught(tmp_path):
+    router = mutant(tmp_path, MUTANTS / "li1_pad_half.patch")
+    _, _, routed = route_with(router, "li1_pad")
+    shapes = [(metal, shape.to_itype(tech.DBU)) for metal, shape in routed["A"].shapes]
+    cut = next(shape for metal, shape in shapes if metal == "mcon")
+    print("li1 pieces", [shape for metal, shape in shapes if metal == "li1"], "cut", cut)
+    assert ("li1", cut) not in shapes
+
+
+@pytest.mark.parametrize("text", [None, "deliberate test bug: context that the router does not hold\n\n"
+                                  "--- a/kiepair/route/__init__.py\n+++ b/kiepair/route/__init__.py\n"
+                                  "@@ -1,1 +1,1 @@\n-# Maze router\n+# Broken router\n"])
+def test_missing_or_stale_patch_fails(tmp_path, text):
+    patch = tmp_path / "stale.patch"
+    if text is not None:
+        patch.write_text(text)
+    print("patch", "missing" if text is None else "with context the router does not hold")
+    with pytest.raises(AssertionError, match="does not apply"):
+        mutant(tmp_path / "copy", patch)
+
+
+# Import order
+
+ABOVE_ROUTER = ("kiepair.place", "kiepair.blocks", "kiepair.study")
+
+
+def above_router(name):
+    return any(name == package or name.startswith(package + ".") for package in ABOVE_ROUTER)
+
+
+def imports_above_router(folder, package):
+    """Every import in the sources under folder, the package named package, of a module above the router."""
+    sources = sorted(folder.rglob("*.py"))
+    if not sources:
+        raise ValueError(f"no Python sources in {folder}")
+    found = []
+    for path in sources:
+        parts = package.split(".") + list(path.relative_to(folder).with_suffix("").parts)
+        home = parts[:-1]
+        for node in ast.walk(ast.parse(path.read_text(encoding="utf-8"), filename=str(path))):
+            if isinstance(node, ast.Import):
+                names = [alias.name for alias in node.names]
+            elif isinstance(node, ast.ImportFrom):
+                # Resolve a relative import from the module's own package
+                base = ".".join(home[:len(home) - node.level + 1] + [node.module or ""]).strip(".") \
+                    if node.level else node.module
+                names = [base] + [f"{base}.{alias.name}" for alias in node.names]
+            else:
+                continue
+            found += [(path.name, name) for name in names if above_router(name)]
+    return sorted(set(found))
+
+
+def test_router_imports_nothing_above_it():
+    found = imports_above_router(ROOT / "kiepair" / "route", "kiepair.route")
+    print("imports of place, blocks or study in kiepair/route:", found)
+    assert found == []
+
+
+def test_router_loads_nothing_above_it():
+    code = "import sys, kiepair.route; print(*sorted(name for name in sys.modules if name.startswith('kiepair')))"
+    result = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True,
+                            env={**os.environ, "PYTHONPATH": str(ROOT)})
+    loaded = result.stdout.split()
+    print("importing kiepair.route loads", loaded, result.stderr)
+    assert result.returncode == 0 and "kiepair.route" in loaded
+    assert [name for name in loaded if above_router(name)] == []
+
+
+def test_upward_imports_are_found(tmp_path):
+    folder = tmp_path / "route"
+    folder.mkdir()
+    (folder / "__init__.py").write_text("from kiepair import tech\nfrom kiepair import place\n")
+    (folder / "drawn.py").write_text("import kiepair.blocks.dac6\nfrom ..study import route_time\n"
+                                     "from . import drawn\nfrom ..draw import layer\n")
+    (folder / "late.py").write_text("def timed():\n    from kiepair.study.route_time import main\n")
+    found = imports_above_router(folder, "kiepair.route")
+    print(found)
+    assert found == [("__init__.py", "kiepair.place"), ("drawn.py", "kiepair.blocks.dac6"),
+                     ("drawn.py", "kiepair.study"), ("drawn.py", "kiepair.study.route_time"),
+                     ("late.py", "kiepair.study.route_time"), ("late.py", "kiepair.study.route_time.main")]
+
+
+def test_import_check_refuses_empty_or_garbled_sources(tmp_path):
+    with pytest.raises(ValueError, match="no Python sources"):
+        imports_above_router(tmp_path, "kiepair.route")
+    (tmp_path / "broken.py").write_text("from kiepair import (\n")
+    with pytest.raises(SyntaxError):
+        imports_above_router(tmp_path, "kiepair.route")
+
+
 # Router time command
 
 def test_timing_prints_every_routed_cell(capsys):
@@ -416,6 +676,36 @@ def test_timing_refuses_bad_repeat(repeat):
 def test_timing_refuses_cell_without_router():
     with pytest.raises(RuntimeError, match="without a call of the router"):
         time_cell(lambda: None, 1)
+
+
+@pytest.mark.parametrize("router_ms", [[5, 3], [3, 5]])
+def test_timing_keeps_least_run(monkeypatch, router_ms):
+    clock = SimpleNamespace(now=0.0)
+    script = iter(router_ms)
+
+    # Step a clock of its own: each router call takes the next scripted time, the rest of the cell 1 ms
+    def router(*arguments, **options):
+        clock.now += next(script) / 1000
+
+    def draw():
+        clock.now += 0.001
+        kiepair.place.route()
+
+    monkeypatch.setattr(route_time, "time", SimpleNamespace(perf_counter=lambda: clock.now))
+    monkeypatch.setattr(kiepair.route, "route", router)
+    monkeypatch.setattr(kiepair.place, "route", router)
+    route_s, whole_s = time_cell(draw, 2)
+    print("router runs", router_ms, "ms, least", route_s * 1000, "ms of", whole_s * 1000, "ms")
+    assert round(route_s * 1000, 6) == 3 and round(whole_s * 1000, 6) == 4
+    assert kiepair.place.route is router
+
+
+def test_timing_runs_as_module():
+    result = subprocess.run([sys.executable, "-m", "kiepair.study.route_time", "--repeat", "0"], cwd=ROOT,
+                            capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(ROOT)})
+    print(result.returncode, result.stderr)
+    assert result.returncode == 2
+    assert "python3 -m kiepair.study.route_time" in result.stderr and "--repeat must be at least 1" in result.stderr
 
 
 def test_row_of_dac6_units():

@@ -8,7 +8,7 @@ import klayout.db as kdb
 import pytest
 
 from kiepair.tech import LAYERS
-from kiepair.verify.supply import SupplyCheckError, check_gds, check_supplies
+from kiepair.verify.supply import SupplyCheck, SupplyCheckError, check_gds, check_supplies
 
 ROOT = Path(__file__).resolve().parents[1]
 CONTACTS = (0.2, 0.6, 1.0, 1.4)
@@ -176,6 +176,56 @@ def test_ptap_in_nwell_is_unclassified():
     sketch = strapped()
     sketch.box("nwell", 2.42, -0.18, 3.12, 2.18)
     assert kinds(sketch.check()) == ["tap-implant"]
+
+
+# tap contact count
+def test_tap_contacts_of_the_sketch():
+    print("counting the cuts of two p-tap strips and one n-tap strip")
+    sketch = ntap_sketch("VDD")
+    check = SupplyCheck(sketch.layout, "TOP")
+    assert kinds(check.run()) == []
+
+    # Expect three strips of len(CONTACTS) cuts, the p-strips on one met1 strap
+    print(f"  {check.contacts} tap contacts on {check.tap_islands} islands")
+    assert (check.contacts, check.tap_islands) == (3 * len(CONTACTS), 2)
+
+
+def test_tap_contacts_at_the_overlap_limit():
+    for shift, extra in ((0.0, 0), (0.001, 1)):
+        print(f"counting a licon that overlaps a p-tap by {shift * 1000:g} nm")
+        sketch = strapped()
+        sketch.box("li1", 0.4, 0.5, 0.8, 0.8)
+        sketch.box("licon1", 0.34 - shift, 0.55, 0.51 - shift, 0.72)
+        check = SupplyCheck(sketch.layout, "TOP")
+        check.run()
+        print(f"  {check.contacts} tap contacts")
+        assert check.contacts == 2 * len(CONTACTS) + extra
+
+
+def test_tap_contacts_of_the_dac6_unit(build_folder):
+    path = build_folder / "gds" / "dac6_unit.gds"
+    print(f"counting the tap contacts of dac6_unit in {path}")
+    layout = kdb.Layout()
+    layout.read(str(path))
+    tap = kdb.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(*LAYERS["tap"])))
+    tap.merge()
+    strip = tap.bbox()
+    print(f"  tap in {tap.count()} piece from ({strip.left}, {strip.bottom}) to ({strip.right}, {strip.top}) nm")
+    assert layout.dbu == 0.001
+    assert tap.count() == 1 and (strip.left, strip.bottom, strip.right, strip.top) == (0, 0, 9000, 410)
+
+    # Count the cuts along the 9 um strip. They are 0.17 um wide at a 0.17 um space
+    # (0.34 um pitch) with 0.12 um of tap beyond each end cut, so
+    # floor((9.00 - 2 x 0.12 + 0.17) / 0.34) = floor(26.26) = 26.
+    check = SupplyCheck(layout, "dac6_unit", "VSS", ())
+    assert kinds(check.run()) == []
+    print(f"  {check.contacts} tap contacts on {check.tap_islands} islands")
+    assert (check.contacts, check.tap_islands) == (26, 1)
+
+    # Read the same count from the command line
+    result = run_cli(path, "dac6_unit", "--no-supply")
+    assert result.returncode == 0
+    assert result.stdout.splitlines()[-2] == "26 tap contacts on 1 islands in dac6_unit"
 
 
 # split and shorted power nets

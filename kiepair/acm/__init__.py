@@ -135,7 +135,12 @@ def noise_current(i_f, i_s, gain=1.0):
     """Input-referred thermal noise current density in A2/Hz, eq. 19, whose kT/q has gone into i_s."""
     i_f = _level(i_f)
     gain = _positive("gain", gain)
-    charge = ((1 + i_f) ** 1.5 / 3 - (1 + i_f) / 2 + 1 / 6) / i_f
+
+    # Take the bracket as i_f (2 s + 1) / (6 (s + 1)^2) with s = sqrt(1 + i_f). The printed
+    # ((1 + i_f)^1.5 / 3 - (1 + i_f) / 2 + 1 / 6) / i_f is equal but loses digits to cancellation
+    # at small i_f, 1.3e-4 of the value at i_f = 1e-6.
+    root = np.sqrt(1 + i_f)
+    charge = i_f * (2 * root + 1) / (6 * (root + 1) ** 2)
     return 16 * CHARGE * _positive("i_s", i_s) * (1 + 1 / gain) * charge
 
 
@@ -149,6 +154,20 @@ def bandwidth(i_f, mu, n, phi_t, length, gain=1.0):
     """-3 dB bandwidth in Hz of the current gain, eq. 21 as printed, with length in m."""
     i_f = _level(i_f)
     return (_positive("mu", mu) * _slope(n) * _positive("phi_t", phi_t)
+            / ((1 + _positive("gain", gain)) * math.pi * _positive("length", length) ** 2)
+            * (np.sqrt(1 + i_f) - 1))
+
+
+def bandwidth_eq20(i_f, mu, phi_t, length, gain=1.0):
+    """-3 dB bandwidth in Hz of the current gain from eq. 20, with length in m.
+
+    Eq. 20 is gm1/(2 pi C_in). With the ACM gm of eqs. 3 and 7, mu Cox phi_t
+    (W/L)(sqrt(1 + i_f) - 1), and the paper's C_in = Cox W L (1 + A_I)/2 of
+    section 2.4, it is mu phi_t (sqrt(1 + i_f) - 1)/((1 + A_I) pi L^2). The
+    printed eq. 21 is n times this.
+    """
+    i_f = _level(i_f)
+    return (_positive("mu", mu) * _positive("phi_t", phi_t)
             / ((1 + _positive("gain", gain)) * math.pi * _positive("length", length) ** 2)
             * (np.sqrt(1 + i_f) - 1))
 

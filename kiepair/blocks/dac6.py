@@ -9,10 +9,10 @@ from kiepair import tech
 from kiepair.devices import MODELS, Gate, check_size, draw_row
 from kiepair.draw import box, label, new_layout, write_gds
 from kiepair.netlist import Mos, Subcircuit, write
-from kiepair.place import LI_OVERLAP, _ring
+from kiepair.place import LI_OVERLAP, ring_structure
 from kiepair.place.array import common_centroid
 from kiepair.rings import TAP_HEIGHT, draw_tap_strip
-from kiepair.wire import M1_ENCLOSURE, MCON, mcon_column, mcon_row
+from kiepair.wire import M1_ENCLOSURE, MCON, mcon_column, mcon_row, via_cut
 
 NFET = MODELS["nfet_01v8"]
 
@@ -268,18 +268,6 @@ def bias_rows(columns):
             ["dummy"] + ["reference"] * upper + ["dummy"] * (columns - 1 - upper)]
 
 
-def _via(cell, cut, x, y):
-    """One via cut centred on x, y with the met1 pad it needs when cut is a via."""
-    size = tech.rule("via.1a_a" if cut == "via" else "via2.1a_a")
-    x -= x % tech.GRID
-    y -= y % tech.GRID
-    left, bottom = x - size // 2, y - size // 2
-    box(cell, cut, left, bottom, left + size, bottom + size)
-    if cut == "via":
-        across, along = tech.rule("via.4a"), tech.rule("via.5a")
-        box(cell, "met1", left - across, bottom - along, left + size + across, bottom + size + along)
-
-
 def array_cell(layout, size=UNIT):
     """The 63 units of dac6 in a common-centroid grid with a dummy ring, the bias slice below, in one ring.
 
@@ -326,7 +314,7 @@ def array_cell(layout, size=UNIT):
     bar = bar_box(frame)
     for (row, column), (x, y) in sorted(units.items()):
         bit = table[row][column]
-        _via(cell, "via", x + tracks[bit], y + bar.center().y)
+        via_cut(cell, "via", x + tracks[bit], y + bar.center().y)
 
     # Draw one met3 bus a bit over the bottom dummy row
     bus_floor = floor * frame.height + (frame.height - (BITS - 1) * BUS_PITCH - BUS_WIDTH) // 2 // tech.GRID * tech.GRID
@@ -345,7 +333,7 @@ def array_cell(layout, size=UNIT):
         for bit, centre in enumerate(tracks):
             x = column * frame.width + centre
             box(cell, "met2", x - TRACK_WIDTH // 2, bus_floor - OVERRUN, x + TRACK_WIDTH // 2, top)
-            _via(cell, "via2", x, buses[bit].center().y)
+            via_cut(cell, "via2", x, buses[bit].center().y)
 
     # Draw the VSS grid on every column edge, down to each row's tap strip
     strip = (frame.vss_line[0] + frame.vss_line[1]) // 2
@@ -353,7 +341,7 @@ def array_cell(layout, size=UNIT):
         x = column * frame.width
         box(cell, "met2", x - GRID_WIDTH // 2, 0, x + GRID_WIDTH // 2, top)
         for row in range(lines):
-            _via(cell, "via", x, row * frame.height + strip)
+            via_cut(cell, "via", x, row * frame.height + strip)
 
     # Run VBN and VCAS out to their spines
     spines = {}
@@ -364,13 +352,13 @@ def array_cell(layout, size=UNIT):
         for row in range(lines):
             y = row * frame.height
             box(cell, "met1", spine.left, y + line[0], 0, y + line[1])
-            _via(cell, "via", spine.center().x, y + (line[0] + line[1]) // 2)
+            via_cut(cell, "via", spine.center().x, y + (line[0] + line[1]) // 2)
         label(cell, "met2", name, spine)
         spines[name] = spine
         right = spine.left - SPINE_GAP
 
     # Ring the whole and run every tap strip's met1 and implant out to it
-    inner, strap = _ring(cell, "n")
+    inner, strap = ring_structure(cell, "n")
     for row in range(lines):
         y = row * frame.height
         box(cell, "met1", inner.left - TAP_HEIGHT // 2, y + frame.vss_line[0], spines["IREF"].left, y + frame.vss_line[1])

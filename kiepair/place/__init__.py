@@ -41,7 +41,7 @@ class Structure:
     ports: dict
 
 
-def _start(device, sizes, kit, layout, name, default):
+def open_cell(device, sizes, kit, layout, name, default):
     """Check the device and sizes, and open the structure's cell.
 
     default makes the cell name from the checked sizes.
@@ -62,11 +62,11 @@ def _start(device, sizes, kit, layout, name, default):
 
 
 def _check_fits(device, sizes, kit, extent):
-    """Refuse a structure beyond the coordinate range before _start opens its cell.
+    """Refuse a structure beyond the coordinate range before open_cell opens its cell.
 
     extent gives the arguments of check_extent.  The sizes are checked first,
     so a bad size keeps its own message, and an unknown device is left for
-    _start to name.
+    open_cell to name.
     """
     if device not in MODELS:
         return
@@ -97,7 +97,7 @@ def _implant(cell, rows, kind):
     box(cell, "nsdm" if kind == "n" else "psdm", extent.left, extent.bottom, extent.right, extent.top)
 
 
-def _ring(cell, kind):
+def ring_structure(cell, kind):
     """Ring everything drawn so far and label its lower side as the supply.
 
     Returns the inner box of the ring and the supply port's met1 strap.
@@ -125,7 +125,7 @@ def _ports(**shapes):
     return {name: [("met1", shape.to_dtype(tech.DBU))] for name, shape in shapes.items()}
 
 
-def _tie_gate_to_drain(cell, bar, drain):
+def tie_gate_to_drain(cell, bar, drain):
     """Join a gate bar to the drain column beside it in li1."""
     box(cell, "li1", min(bar.right - LI_OVERLAP, drain.left), drain.top - LI_OVERLAP, drain.right, bar.top)
 
@@ -156,7 +156,7 @@ def mirror_1_to_n(device, w, l, outputs, kit="sky130A", layout=None, name=None):
                       tech.um(w) + 2 * EXTENT_MARGIN,
                       f"length {float(l):.10g} um of {outputs + 3} units", f"width {float(w):.10g} um")
     _check_fits(device, [(w, l)], kit, extent)
-    layout, cell = _start(device, [(w, l)], kit, layout, name, default)
+    layout, cell = open_cell(device, [(w, l)], kit, layout, name, default)
     kind = KINDS[device]
 
     # Draw the units in a row
@@ -179,7 +179,7 @@ def mirror_1_to_n(device, w, l, outputs, kit="sky130A", layout=None, name=None):
     # Tie each dummy gate to its drain
     for role, row in units:
         if role == "dummy":
-            _tie_gate_to_drain(cell, row.gate_li[0]["top"], row.sd_li[1])
+            tie_gate_to_drain(cell, row.gate_li[0]["top"], row.sd_li[1])
 
     # Pad the reference and output drains
     input_pad = mcon_column(cell, reference.sd_li[1])
@@ -187,7 +187,7 @@ def mirror_1_to_n(device, w, l, outputs, kit="sky130A", layout=None, name=None):
     output_pads = [mcon_column(cell, row.sd_li[1]) for role, row in units if role == "output"]
 
     # Ring the row and drop every source and dummy drain into it
-    inner, supply = _ring(cell, kind)
+    inner, supply = ring_structure(cell, kind)
     for role, row in units:
         columns = row.sd_li if role == "dummy" else row.sd_li[:1]
         for column in columns:
@@ -223,7 +223,7 @@ def cascode_mirror(device, source_w, source_l, cascode_w, cascode_l, outputs=1, 
                 f"{wider[0]} width {float(wider[1]):.10g} um")
 
     _check_fits(device, [(source_w, source_l), (cascode_w, cascode_l)], kit, extent)
-    layout, cell = _start(device, [(source_w, source_l), (cascode_w, cascode_l)], kit, layout, name, default)
+    layout, cell = open_cell(device, [(source_w, source_l), (cascode_w, cascode_l)], kit, layout, name, default)
     kind = KINDS[device]
 
     # Draw the units, source gates contacted below and cascode gates above
@@ -265,10 +265,10 @@ def cascode_mirror(device, source_w, source_l, cascode_w, cascode_l, outputs=1, 
     # Tie each dummy's gates to its own diffusion
     dummies = [row for role, row in units if role == "dummy"]
     for row in dummies:
-        _tie_gate_to_drain(cell, row.gate_li[1]["top"], row.sd_li[2])
+        tie_gate_to_drain(cell, row.gate_li[1]["top"], row.sd_li[2])
 
     # Ring the row and drop sources and every dummy node into it
-    inner, supply = _ring(cell, kind)
+    inner, supply = ring_structure(cell, kind)
     floor = inner.bottom - TAP_HEIGHT // 2
     for role, row in units:
         columns = row.sd_li if role == "dummy" else row.sd_li[:1]
@@ -299,7 +299,7 @@ def matched_pair(device, w, l, kit="sky130A", layout=None, name=None):
     extent = lambda: (6 * (tech.um(l) + GATE_ALLOWANCE) + 2 * EXTENT_MARGIN, tech.um(w) + 2 * EXTENT_MARGIN,
                       f"length {float(l):.10g} um of 4 fingers and 2 dummies", f"width {float(w):.10g} um")
     _check_fits(device, [(w, l)], kit, extent)
-    layout, cell = _start(device, [(w, l)], kit, layout, name, default)
+    layout, cell = open_cell(device, [(w, l)], kit, layout, name, default)
     kind = KINDS[device]
 
     # Draw the four fingers with their dummies
@@ -338,7 +338,7 @@ def matched_pair(device, w, l, kit="sky130A", layout=None, name=None):
     # Route the sources and the A drains about the row, then ring the pair
     area = cell.bbox().enlarged(PAIR_MARGIN, PAIR_MARGIN).to_dtype(tech.DBU)
     route(cell, [Net(name, port_pins(cell, name)) for name in ("S", "DA")], area=area)
-    _, supply = _ring(cell, kind)
+    _, supply = ring_structure(cell, kind)
     ports = _ports(DB=b_drain, GA=a_pad, GB=b_pad, **{SUPPLIES[kind]: supply})
     ports["DA"] = [("met1", pads[index].to_dtype(tech.DBU)) for index in (0, 4)]
     ports["S"] = [("met1", pads[index].to_dtype(tech.DBU)) for index in (1, 3)]
@@ -346,3 +346,7 @@ def matched_pair(device, w, l, kit="sky130A", layout=None, name=None):
 
 
 from kiepair.place.array import Unit, common_centroid, mos_unit, row_order, unit_array  # noqa: E402
+
+__all__ = ["MAX_OUTPUTS", "SUPPLIES", "Structure", "open_cell", "ring_structure", "tie_gate_to_drain",
+           "mirror_1_to_n", "cascode_mirror", "matched_pair", "Unit", "common_centroid", "mos_unit", "row_order",
+           "unit_array"]

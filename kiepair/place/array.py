@@ -8,10 +8,9 @@ import klayout.db as db
 from kiepair import tech
 from kiepair.devices import EXTENT_MARGIN, GATE_ALLOWANCE, KINDS, MODELS, Gate, check_extent, check_size, draw_row
 from kiepair.draw import box, label, new_layout
-from kiepair.place import LI_OVERLAP, SUPPLIES, UNIT_SPACE, Structure, _ring, _start, _tie_gate_to_drain
+from kiepair.place import LI_OVERLAP, SUPPLIES, UNIT_SPACE, Structure, open_cell, ring_structure, tie_gate_to_drain
 from kiepair.rings import TAP_HEIGHT, draw_tap_strip
-from kiepair.route import Net, port_pins, route
-from kiepair.wire import mcon_column, mcon_row
+from kiepair.wire import mcon_column, mcon_row, via_cut
 
 MAX_SIDE = 99
 
@@ -22,6 +21,14 @@ METAL_SPACE = tech.rule("m1.2")
 VIA = tech.rule("via.1a_a")
 SPINE_WIDTH = VIA + 2 * tech.rule("m2.5")
 SPINE_GAP = 300
+
+# Drain risers: met2 tracks over every unit, met3 buses over the dummy rows
+TRACK_WIDTH = 300
+TRACK_PITCH = 440
+BAR_HEIGHT = 320
+BUS_WIDTH = 350
+BUS_PITCH = 650
+OVERRUN = 300
 
 
 @dataclass
@@ -199,7 +206,7 @@ def mos_unit(device, w, l, kit="sky130A"):
         # Drop the source onto the strip
         box(cell, "li1", source.left, strip.li.bottom, source.right, source.bottom + LI_OVERLAP)
         if not active:
-            _tie_gate_to_drain(cell, bar, drain)
+            tie_gate_to_drain(cell, bar, drain)
             box(cell, "li1", drain.left, strip.li.bottom, drain.right, drain.bottom + LI_OVERLAP)
             return None
 
@@ -228,8 +235,10 @@ def _unit_rows(w, l, row_x, diff_y):
 def unit_array(unit, rows, columns, weights, nets=None, kit="sky130A", layout=None, name=None):
     """A common-centroid array of units in one ring, with one dummy row and column on every side.
 
-    Group k's drains are joined by the router and labelled nets[k] (D0, D1
-    and so on by default).  Row lines other than the supply are labelled on
+    Group k's drains rise on met2 tracks, one a group in every column, to a
+    met3 bus labelled nets[k] (D0, D1 and so on by default) over the bottom
+    or top dummy row.  Every active unit carries the same met1 bar under the
+    same tracks, so each unit's gates see the same metal.  Row lines other than the supply are labelled on
     their spines, and the supply on the ring.  Returns an Array.
     """
     if not isinstance(unit, Unit):
@@ -247,13 +256,15 @@ def unit_array(unit, rows, columns, weights, nets=None, kit="sky130A", layout=No
     if supply not in unit.lines:
         raise ValueError(f"the unit draws no {supply} line")
     device = {"n": "nfet_01v8", "p": "pfet_01v8"}[unit.kind]
+    track_centres(unit, len(weights))
+    bus_rows(unit, len(weights))
     spines = len(unit.lines) * (SPINE_WIDTH + SPINE_GAP)
     check_extent((columns + 2) * unit.width + spines + 2 * EXTENT_MARGIN,
                  (rows + 2) * unit.height + 2 * EXTENT_MARGIN,
                  f"{columns} columns of {tech.to_um(unit.width):.10g} um units",
                  f"{rows} rows of {tech.to_um(unit.height):.10g} um units")
     default = lambda: f"{device}_array{rows}x{columns}"
-    layout, cell = _start(device, [], kit, layout, name, default)
+    layout, cell = open_cell(device, [], kit, layout, name, default)
 
     # Draw the units, dummies on the outer ring of positions
     origins = {}
@@ -291,7 +302,7 @@ def unit_array(unit, rows, columns, weights, nets=None, kit="sky130A", layout=No
         x = spine.right + SPINE_GAP
 
     # Ring the array and run every supply line and strip implant out to it
-    inner, strap = _ring(cell, unit.kind)
+    inner, strap = ring_structure(cell, unit.kind)
     bottom, upper = unit.lines[supply]
     implant = "psdm" if unit.kind == "n" else "nsdm"
     for row in range(rows + 2):
@@ -301,12 +312,67 @@ def unit_array(unit, rows, columns, weights, nets=None, kit="sky130A", layout=No
         low = inner.bottom if row == 0 else y + unit.strip_implant[0]
         box(cell, implant, inner.left, low, inner.right, y + unit.strip_implant[1])
 
-    # Join each group's drains inside the ring
-    joined = [Net(net, port_pins(cell, net)) for net, weight in zip(nets, weights) if weight > 1]
-    route(cell, joined, area=inner.to_dtype(tech.DBU))
+    # Join each group's drains on its own riser tracks
+    _risers(cell, unit, pads, table, nets, rows, columns)
 
     ports = {net: [("met1", pad.to_dtype(tech.DBU)) for position, pad in sorted(pads.items())
                    if table[position[0]][position[1]] == index] for index, net in enumerate(nets)}
     ports.update({line: [("met2", spine.to_dtype(tech.DBU))] for line, spine in spines.items()})
     ports[supply] = [("met1", strap.to_dtype(tech.DBU))]
     return Array(layout, cell, unit.model, ports, table, origins)
+
+
+def track_centres(unit, groups):
+    """x of each group's met2 track in the unit frame, centred on the frame at TRACK_PITCH."""
+    span = (groups - 1) * TRACK_PITCH + TRACK_WIDTH + tech.rule("m2.2")
+    if span > unit.width:
+        raise ValueError(f"{groups} groups need {tech.to_um(span):.3f} um of riser tracks, "
+                         f"wider than the {tech.to_um(unit.width):.3f} um unit")
+    first = (unit.width - (groups - 1) * TRACK_PITCH) // 2 // tech.GRID * tech.GRID
+    return [first + group * TRACK_PITCH for group in range(groups)]
+
+
+def bus_rows(unit, groups):
+    """Dummy row (0 bottom, 1 top) and bottom edge in the frame of each group's met3 bus."""
+    fit = (unit.height - BUS_WIDTH - tech.rule("m3.2")) // BUS_PITCH + 1
+    if groups > 2 * fit:
+        raise ValueError(f"{groups} groups need more met3 buses than the {2 * fit} that fit over two "
+                         f"dummy rows of {tech.to_um(unit.height):.3f} um")
+    placed = []
+    for side, count in ((0, min(groups, fit)), (1, groups - min(groups, fit))):
+        floor = (unit.height - (count - 1) * BUS_PITCH - BUS_WIDTH) // 2 // tech.GRID * tech.GRID
+        placed += [(side, floor + index * BUS_PITCH) for index in range(count)]
+    return placed
+
+
+def _risers(cell, unit, pads, table, nets, rows, columns):
+    """Bar every active drain out under the tracks, via to its own track, and join the tracks on buses."""
+    tracks = track_centres(unit, len(nets))
+    reach = tech.rule("via.1a_a") // 2 + tech.rule("via.4a")
+
+    # Draw one bar a unit, the same in every unit, and its via to its own group's track
+    for (row, column), pad in sorted(pads.items()):
+        x, y = (column + 1) * unit.width, (row + 1) * unit.height
+        middle = pad.center().y // tech.GRID * tech.GRID
+        left = min(pad.left, x + tracks[0] - reach)
+        right = max(pad.right, x + tracks[-1] + reach)
+        box(cell, "met1", left, middle - BAR_HEIGHT // 2, right, middle + BAR_HEIGHT // 2)
+        via_cut(cell, "via", x + tracks[table[row][column]], middle)
+
+    # Lay the buses over the bottom and top dummy rows
+    left = unit.width + tracks[0] - TRACK_WIDTH // 2 - OVERRUN
+    right = columns * unit.width + tracks[-1] + TRACK_WIDTH // 2 + OVERRUN
+    buses = []
+    for net, (side, bottom) in zip(nets, bus_rows(unit, len(nets))):
+        y = side * (rows + 1) * unit.height + bottom
+        buses.append(box(cell, "met3", left, y, right, y + BUS_WIDTH))
+        label(cell, "met3", net, buses[-1])
+
+    # Run every track over the whole column, with a via2 on its own bus
+    low = min([bus.bottom for bus in buses] + [unit.height]) - OVERRUN
+    high = max([bus.top for bus in buses] + [(rows + 1) * unit.height]) + OVERRUN
+    for column in range(1, columns + 1):
+        for group, centre in enumerate(tracks):
+            x = column * unit.width + centre
+            box(cell, "met2", x - TRACK_WIDTH // 2, low, x + TRACK_WIDTH // 2, high)
+            via_cut(cell, "via2", x, buses[group].center().y)

@@ -37,6 +37,9 @@ SHORT_LEVELS = (0.01, 0.1, 1.0, 10.0, 100.0)
 DISTORTION_LEVELS = (0.1, 1.0, 10.0)
 SHORT_DISTORTION_LEVELS = (1.0,)
 
+# Levels of the bandwidth table, one a decade
+DECADES = (0.01, 0.1, 1.0, 10.0, 100.0)
+
 # The sine is one part in 1e5 of the eq. 21 bandwidth, so that the current into the
 # gate capacitances adds harmonics near 1e-6 only, and a quarter of the bias deep,
 # so that the terms of eq. 24 beyond the third move HD2 by about 2 percent at most.
@@ -200,10 +203,24 @@ class Study:
     plateaus: dict = field(default_factory=dict)
 
 
-def eq21_bandwidth(sweep_run, device_fit, level):
+def transconductance(i_f, i_s, n, phi_t):
+    """gm in S of a saturated device, 2 Is (sqrt(1 + i_f) - 1)/(n phi_t), the inverse of eq. 7."""
+    i_f = acm._level(i_f)
+    return 2 * acm._positive("i_s", i_s) * (np.sqrt(1 + i_f) - 1) / (acm._slope(n) * acm._positive("phi_t", phi_t))
+
+
+def _mobility(sweep_run, device_fit):
     device = sweep_run.device
-    mobility = acm.mobility(device_fit.i_s / device.squares, device_fit.n, device_fit.phi_t, sweep_run.cox)
-    return acm.bandwidth(level, mobility, device_fit.n, device_fit.phi_t, device.length * 1e-6)
+    return acm.mobility(device_fit.i_s / device.squares, device_fit.n, device_fit.phi_t, sweep_run.cox)
+
+
+def eq21_bandwidth(sweep_run, device_fit, level):
+    return acm.bandwidth(level, _mobility(sweep_run, device_fit), device_fit.n, device_fit.phi_t,
+                         sweep_run.device.length * 1e-6)
+
+
+def eq20_bandwidth(sweep_run, device_fit, level):
+    return acm.bandwidth_eq20(level, _mobility(sweep_run, device_fit), device_fit.phi_t, sweep_run.device.length * 1e-6)
 
 
 def run_study(folder=RUNS, short=False, workers=None):
@@ -317,6 +334,8 @@ def comparisons(study):
                               acm.gain_error_beta(levels, runs.BETA_STEP)))
         found.append(_compare("bandwidth", device, name, levels, study.bandwidths[(device, name)],
                               eq21_bandwidth(study.sweeps[(device, name)], device_fit, levels)))
+        found.append(_compare("bandwidth_eq20", device, name, levels, study.bandwidths[(device, name)],
+                              eq20_bandwidth(study.sweeps[(device, name)], device_fit, levels)))
         found.append(_compare("noise", device, name, levels,
                               [plateau.density for plateau in study.plateaus[(device, name)]],
                               np.sqrt(acm.noise_current(levels, i_s))))
@@ -393,6 +412,48 @@ def crosses(study):
     return found
 
 
+def _comparison(found, kind, device, corner):
+    for comparison in found:
+        if (comparison.kind, comparison.device, comparison.corner) == (kind, device, corner):
+            return comparison
+    raise StudyError(f"no {kind} comparison of {device.label} at {corner}")
+
+
+def bandwidth_rows(study, found, decades=DECADES):
+    """Both bandwidth forms against .ac at each decade of i_f, with the input capacitance and gm beside them.
+
+    The capacitance is the input capacitance from .ac at 1 Hz over the Cox W L (1 + A_I)/2
+    of eq. 20 and 21, and gm is the ACM value over the kit's gm of M1.
+    """
+    rows = []
+    levels = np.asarray(study.levels, dtype=float)
+    for (device, name), run in study.mirrors.items():
+        if name != NOISE_CORNER:
+            continue
+        printed = _comparison(found, "bandwidth", device, name)
+        derived = _comparison(found, "bandwidth_eq20", device, name)
+        device_fit = study.fits[(device, name)]
+        assumed = study.sweeps[(device, name)].cox * device.width * 1e-6 * device.length * 1e-6
+        model_gm = transconductance(levels, device_fit.i_s, device_fit.n, device_fit.phi_t)
+        for decade in decades:
+            index = int(np.argmin(np.abs(np.log(levels / decade))))
+            if not math.isclose(levels[index], decade, rel_tol=1e-6):
+                raise StudyError(f"the bandwidth of {device.label} has no run at i_f {decade:g}")
+            capacitance = float(run.input_capacitance[index]) / assumed
+            kit_gm = float(run.gm_in[index])
+            if not (math.isfinite(capacitance) and capacitance > 0 and math.isfinite(kit_gm) and kit_gm > 0):
+                raise StudyError(f"the input capacitance or gm of {device.label} at i_f {decade:g} is not "
+                                 "positive and finite")
+            rows.append(dict(device=device, corner=name, level=float(levels[index]), n=device_fit.n,
+                             simulated=float(printed.simulated[index]), printed=float(printed.model[index]),
+                             printed_deviation=float(printed.deviation[index]), derived=float(derived.model[index]),
+                             derived_deviation=float(derived.deviation[index]), capacitance=capacitance,
+                             gm=float(model_gm[index]) / kit_gm))
+    if not rows:
+        raise StudyError(f"no mirror was run at {NOISE_CORNER}, so there is no bandwidth")
+    return rows
+
+
 # Checks of the short form
 
 def check_finite(study, found, rows, checks):
@@ -442,6 +503,7 @@ KIND_TITLES = {
     "vin": "input voltage, eq. 22",
     "gain_beta": "CGE of a 1 % wider M2, eq. 9",
     "bandwidth": "-3 dB bandwidth, eq. 21",
+    "bandwidth_eq20": "-3 dB bandwidth, eq. 20 form",
     "noise": "input-referred noise, eq. 19",
 }
 
@@ -626,34 +688,7 @@ def document(study, found, rows, checks, commit, command, sections=()):
     lines += _figure("acm_noise", f"Input-referred noise density against eq. 19 at tt (the paper's Fig. 5). {made}")
 
     # Bandwidth
-    lines += _heading("Bandwidth")
-    lines += [
-        "The bandwidth is the -3 dB frequency of the current gain from .ac at tt, with the output into a short "
-        "and no capacitance beyond the mirror's own. Eq. 21 as printed is used, with the mobility taken from "
-        "the fitted Is a square and the oxide capacitance of the model's toxe. Eq. 21 keeps only Cgs and Cgb "
-        "of both devices and takes their sum as Cox W L (1 + A_I)/2 at every i_f. It leaves out the overlap "
-        "capacitances, M2's gate-drain capacitance, which the short at the output puts across the input, and "
-        "the drain junction of M1. Those add to the input node, so eq. 21 reads high, most of all in strong "
-        "inversion, where the gate capacitance also rises from about Cgb to about 2/3 Cox W L. There the kit's "
-        "gm also falls below the ACM value, as the Rin table shows, which adds to the deviation. Note that "
-        "eq. 20 with Cox W L (1 + A_I)/2 and the ACM gm gives mu phi_t rather than the printed mu n phi_t.", ""]
-    cap_rows = []
-    for (device, name), run in study.mirrors.items():
-        if name != NOISE_CORNER:
-            continue
-        cox = study.sweeps[(device, name)].cox
-        assumed = cox * device.width * 1e-6 * device.length * 1e-6
-        ratios = run.input_capacitance / assumed
-        gate = run.gate_capacitance / assumed
-        cap_rows.append([device.label, f"{gate.min():.2f} to {gate.max():.2f}",
-                         f"{ratios.min():.2f} to {ratios.max():.2f}"])
-    bandwidth_rows = [row[:1] + row[2:] for row in _worst_rows(found, "bandwidth")]
-    lines += _table(["mirror", "bandwidth, eq. 21", "at i_f"], bandwidth_rows, made)
-    lines += ["The table below gives, over the same range of i_f, the gate capacitance of both devices from the "
-              "operating point (cgg) and the whole input capacitance read from .ac at 1 Hz, each over the "
-              "Cox W L (1 + A_I)/2 = Cox W L that eq. 21 assumes.", ""]
-    lines += _table(["mirror", "cgg of M1 and M2", "input capacitance"], cap_rows, made)
-    lines += _figure("acm_bandwidth", f"Bandwidth against eq. 21 at tt. {made}")
+    lines += bandwidth_section(study, found, made)
 
     # Distortion
     lines += distortion_section(rows, made)
@@ -693,6 +728,65 @@ def document(study, found, rows, checks, commit, command, sections=()):
         f"{SLOPE_RANGE[0]:g} to {SLOPE_RANGE[1]:g} and every second reading, and fails on a figure that is not "
         "finite. ``make test`` runs it.", ""]
     return "\n".join(lines)
+
+
+def bandwidth_section(study, found, made):
+    rows = bandwidth_rows(study, found)
+    mirrors = list(dict.fromkeys(row["device"] for row in rows))
+    slopes = " and ".join(f"{study.fits[(device, NOISE_CORNER)].n:.3f} for {device.label}" for device in mirrors)
+    residue = max(abs((1 + row["derived_deviation"]) / (row["capacitance"] * row["gm"]) - 1) for row in rows)
+
+    def at(level):
+        chosen = [row for row in rows if row["level"] == level]
+        capacitance = " and ".join(f"{row['capacitance']:.2f}" for row in chosen)
+        gm = " and ".join(f"{row['gm']:.2f}" for row in chosen)
+        shares = " and ".join(_share(row["derived_deviation"]) for row in chosen)
+        labels = " and ".join(row["device"].label for row in chosen) + (" in that order" if len(chosen) > 1 else "")
+        return (f"At i_f = {_level(level)} ({labels}) the input capacitance is {capacitance} times Cox W L, the "
+                f"ACM gm is {gm} times the kit's, and the eq. 20 form deviates by {shares}.")
+    lines = _heading("Bandwidth")
+    lines += [
+        "The bandwidth is the -3 dB frequency of the current gain from .ac at tt, with the output into a short "
+        "and no capacitance beyond the mirror's own. Eq. 20 gives it as gm1/(2 pi C_in), and the paper takes "
+        "C_in, the sum of Cgs and Cgb of both devices, as Cox W L (1 + A_I)/2 at every i_f. With the ACM gm, "
+        "mu Cox phi_t (W/L)(sqrt(1 + i_f) - 1), this is the eq. 20 form", ""]
+    lines += ["::", "", "   BW = mu phi_t (sqrt(1 + i_f) - 1)/((1 + A_I) pi L^2)", ""]
+    lines += [
+        "The printed eq. 21 carries an extra factor n, so it is n times the eq. 20 form at every i_f. The "
+        f"least-squares fits at tt give n = {slopes}. Both forms take the mobility from the fitted Is a square "
+        "and the oxide capacitance of the model's toxe.", ""]
+    derived = {row[0]: row for row in _worst_rows(found, "bandwidth_eq20")}
+    lines += _table(["mirror", "bandwidth, eq. 21", "at i_f", "bandwidth, eq. 20 form", "at i_f"],
+                    [row[:1] + row[2:] + derived[row[0]][2:] for row in _worst_rows(found, "bandwidth")], made)
+    lines += [
+        "The table below gives both forms at each decade of i_f, with two ratios beside them: the whole input "
+        "capacitance read from .ac at 1 Hz over the Cox W L (1 + A_I)/2 = Cox W L of eq. 20 and 21, and the "
+        "ACM gm over the kit's gm of M1 from the operating point. The input capacitance holds the overlap "
+        "capacitances, M2's gate-drain capacitance, which the short at the output puts across the input, and "
+        "the drain junction of M1, none of which eq. 20 keeps. At every decade the eq. 20 form over .ac lies "
+        f"within {residue * 100:.1f} % of the product of the two ratios. "
+        + at(max(row["level"] for row in rows)) + " " + at(min(row["level"] for row in rows)), ""]
+    table = [[row["device"].label, _level(row["level"]), f"{row['simulated']:.3g}", f"{row['printed']:.3g}",
+              _share(row["printed_deviation"]), f"{row['derived']:.3g}", _share(row["derived_deviation"]),
+              f"{row['capacitance']:.2f}", f"{row['gm']:.2f}"] for row in rows]
+    lines += _table(["mirror", "i_f", ".ac (Hz)", "eq. 21 (Hz)", "deviation", "eq. 20 form (Hz)", "deviation",
+                     "C_in over Cox W L", "gm, ACM over kit"], table, made)
+
+    # Gate capacitance over the whole range
+    cap_rows = []
+    for device in mirrors:
+        run = study.mirrors[(device, NOISE_CORNER)]
+        assumed = study.sweeps[(device, NOISE_CORNER)].cox * device.width * 1e-6 * device.length * 1e-6
+        ratios = run.input_capacitance / assumed
+        gate = run.gate_capacitance / assumed
+        cap_rows.append([device.label, f"{gate.min():.2f} to {gate.max():.2f}",
+                         f"{ratios.min():.2f} to {ratios.max():.2f}"])
+    lines += ["The gate capacitance of each device from the operating point (cgg) rises from about Cgb in weak "
+              "inversion to about 2/3 Cox W L in strong inversion. The table below gives that of both devices "
+              "and the whole input capacitance over every i_f from 0.01 to 100, each over Cox W L.", ""]
+    lines += _table(["mirror", "cgg of M1 and M2", "input capacitance"], cap_rows, made)
+    lines += _figure("acm_bandwidth", f"Bandwidth against eq. 21 and the eq. 20 form at tt. {made}")
+    return lines
 
 
 def distortion_section(rows, made):
@@ -801,7 +895,7 @@ def plots(study, found, rows, folder, made):
     panels(("gain_rout",), "acm_gain_rout", "|CGE| (%)", scale=100)
     panels(("vin",), "acm_vin", "V_in (mV)", log=False)
     panels(("gain_beta",), "acm_gain_beta", "CGE (%)", scale=100, log=False, corners=(NOISE_CORNER,))
-    panels(("bandwidth",), "acm_bandwidth", "bandwidth (Hz)", corners=(NOISE_CORNER,))
+    panels(("bandwidth", "bandwidth_eq20"), "acm_bandwidth", "bandwidth (Hz)", corners=(NOISE_CORNER,))
     panels(("noise",), "acm_noise", "noise (A/rtHz)", corners=(NOISE_CORNER,))
 
     # Distortion
@@ -878,6 +972,11 @@ def main(arguments=None):
         check_finite(study, found, rows, checks)
         print(f"largest gain error without offset {zero_gain(study):.3g}")
         summary(found, rows, checks)
+        for row in bandwidth_rows(study, found):
+            print(f"bandwidth    {row['device'].label:14s} i_f {row['level']:g}: .ac {row['simulated']:.4g} Hz, "
+                  f"eq. 21 {row['printed']:.4g} Hz ({row['printed_deviation'] * 100:+.1f} %), "
+                  f"eq. 20 form {row['derived']:.4g} Hz ({row['derived_deviation'] * 100:+.1f} %), "
+                  f"input capacitance {row['capacitance']:.3f} Cox W L, gm ACM over kit {row['gm']:.3f}")
         if options.short:
             check_slope(study.fits[(UNIT, NOISE_CORNER)], f"{UNIT.label} at {NOISE_CORNER}")
             print(f"short ACM study PASS in {time.monotonic() - started:.1f} s")

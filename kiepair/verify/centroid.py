@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import sys
 from collections import Counter
 from dataclasses import dataclass, field
@@ -25,19 +26,27 @@ TOLERANCE = 5.0
 
 @dataclass(frozen=True)
 class TracedUnit:
-    """One diffusion island with its gates: its centre in database units, group net and whether it is a dummy."""
+    """One diffusion island with its gates: centre and size in database units, group net and whether it is a dummy."""
     x: int
     y: int
     group: str = None
     dummy: bool = False
+    width: int = 0
+    height: int = 0
 
 
 @dataclass
 class CentroidReport:
-    """Centre of the dummy ring in um, the unit pitch in um, each group's unit count and offset in nm, and faults."""
+    """Centre of the dummy ring in um, the unit pitch in um, and faults.
+
+    groups maps each group to its traced unit count and centroid offset in
+    nm, (count, x, y), with no offset for a group of no unit.  expected maps
+    each group to the unit count it was given.
+    """
     centre: tuple = None
     pitch: tuple = None
     groups: dict = field(default_factory=dict)
+    expected: dict = field(default_factory=dict)
     faults: list = field(default_factory=list)
 
 
@@ -107,45 +116,132 @@ def trace_units(path, cell_name, groups, supply="VSS"):
         pieces = nets_of(shape - regions["poly"], "sd")
         gates = nets_of(shape & regions["poly"], "poly")
         reached = sorted({name for net in pieces for name in net if name in groups})
+        extent = island.bbox()
+        centre = extent.center()
         if len(reached) > 1:
-            centre = island.bbox().center()
             raise ValueError(f"diffusion at ({tech.to_um(centre.x):.3f}, {tech.to_um(centre.y):.3f}) um joins "
                              f"{' and '.join(reached)}")
         dummy = bool(gates) and all(supply in net for net in pieces | gates)
-        centre = island.bbox().center()
-        units.append(TracedUnit(centre.x, centre.y, reached[0] if reached else None, dummy))
+        units.append(TracedUnit(centre.x, centre.y, reached[0] if reached else None, dummy,
+                                extent.width(), extent.height()))
     return sorted(units, key=lambda unit: (unit.y, unit.x))
 
 
-def _pitch(values, axis):
-    distinct = sorted(set(values))
-    steps = Counter(high - low for low, high in zip(distinct, distinct[1:]))
-    if not steps:
-        raise ValueError(f"group units stand in a single {axis}, so the unit pitch along {axis} can't be found")
-    return max(steps, key=lambda step: (steps[step], -step))
+def _counts(groups):
+    if isinstance(groups, dict):
+        pairs = list(groups.items())
+    elif (isinstance(groups, (list, tuple))
+          and all(isinstance(pair, (list, tuple)) and len(pair) == 2 for pair in groups)):
+        pairs = [tuple(pair) for pair in groups]
+    else:
+        pairs = None
+    if not pairs:
+        raise ValueError(f"groups must give each group net with its unit count, as a dict or (name, count) "
+                         f"pairs, not {groups!r}")
+    for name, count in pairs:
+        if not isinstance(name, str) or not name:
+            raise ValueError(f"group name must be a net name, not {name!r}")
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise ValueError(f"unit count of {name} must be a whole number of at least 1, not {count!r}")
+    names = [name for name, _ in pairs]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise ValueError(f"group {', '.join(repeated)} is given more than once")
+    return dict(pairs)
+
+
+def parse_group(text):
+    """NAME=COUNT of the command line as (name, count)."""
+    name, equals, count = text.partition("=")
+    if not equals:
+        raise ValueError(f"group {text} needs its unit count, as {text}=COUNT")
+    if not name:
+        raise ValueError(f"group {text} has no net name")
+    if not re.fullmatch("[0-9]+", count) or int(count) < 1:
+        raise ValueError(f"unit count of {name} must be a whole number of at least 1, not {count!r}")
+    return name, int(count)
+
+
+def _step(members, axis):
+    """The most common step between the lines of group units along axis, or None.
+
+    A step no longer than the widest island along axis is an offset, not a
+    pitch, because islands at one pitch can't overlap.  Each step counts once
+    for every unit on the sparser of its two lines, so a single moved unit
+    can't outvote a full row or column.
+    """
+    extent = max(getattr(unit, "width" if axis == "x" else "height") for unit in members)
+    lines = Counter(getattr(unit, axis) for unit in members)
+    distinct = sorted(lines)
+    steps = Counter()
+    for low, high in zip(distinct, distinct[1:]):
+        if high - low > extent:
+            steps[high - low] += min(lines[low], lines[high])
+    return max(steps, key=lambda step: (steps[step], -step)) if steps else None
+
+
+def _ring_step(members, dummies, axis):
+    """The step from a single line of group units to the nearest dummy beside it along axis, or None.
+
+    The line is the coordinate that most group units share, so a unit moved
+    off it doesn't shorten the step.
+    """
+    other = "y" if axis == "x" else "x"
+    extent = max(getattr(unit, "width" if axis == "x" else "height") for unit in members)
+    reach = max(getattr(unit, "height" if axis == "x" else "width") for unit in members) / 2
+    lines = Counter(getattr(unit, axis) for unit in members)
+    line = min(lines, key=lambda value: (-lines[value], value))
+    steps = [abs(getattr(dummy, axis) - line) for dummy in dummies
+             if any(abs(getattr(dummy, other) - getattr(unit, other)) <= reach for unit in members)]
+    steps = [step for step in steps if step > extent]
+    return min(steps) if steps else None
+
+
+def _pitch(members, dummies):
+    pitch = []
+    for axis, line, sides in (("x", "column", "left or right of"), ("y", "row", "above or below")):
+        step = _step(members, axis) or _ring_step(members, dummies, axis)
+        if step is None:
+            raise ValueError(f"group units stand in a single {line} with no dummy {sides} them, "
+                             f"so the unit pitch along {axis} can't be found")
+        pitch.append(step)
+    return tuple(pitch)
 
 
 def check_centroids(path, cell_name, groups, supply="VSS", tolerance=TOLERANCE):
-    """Each group's centroid against the centre of the dummy ring around the group units.
+    """Each group's unit count against its given count, and its centroid against the centre of the dummy ring.
 
-    The ring is every position within one unit pitch of a group unit, side
-    or diagonal, that holds no group unit.  Each must hold a dummy, and the
-    centre is the mean of those dummies.  Returns a CentroidReport whose
-    faults are empty when every group lies within tolerance nm of the centre.
+    groups gives every group net with its unit count, as a dict or as
+    (name, count) pairs.  The ring is every position within one unit pitch
+    of a group unit, side or diagonal, that holds no group unit.  Each must
+    hold a dummy, and the centre is the mean of those dummies.  The pitch
+    along an axis on which every group unit shares one line, as in a 1 x N
+    array, is the step to the nearest dummy beside that line.  Returns a
+    CentroidReport whose faults are empty when every group holds exactly its
+    count and lies within tolerance nm of the centre.
     """
+    counts = _counts(groups)
     if isinstance(tolerance, bool) or not isinstance(tolerance, (int, float)) or not tolerance >= 0:
         raise ValueError(f"tolerance must be a number of nm of at least 0, not {tolerance!r}")
-    units = trace_units(path, cell_name, groups, supply)
+    units = trace_units(path, cell_name, list(counts), supply)
     members = [unit for unit in units if unit.group is not None]
-    empty = [name for name in groups if not any(unit.group == name for unit in members)]
-    if empty:
-        raise ValueError(f"no unit of {cell_name} traces to {', '.join(empty)}")
-    across = _pitch([unit.x for unit in members], "row")
-    up = _pitch([unit.y for unit in members], "column")
-    origin = (min(unit.x for unit in members), min(unit.y for unit in members))
-    report = CentroidReport(pitch=(tech.to_um(across), tech.to_um(up)))
+    report = CentroidReport(expected=dict(counts))
+
+    # Count each group's units
+    found = Counter(unit.group for unit in members)
+    for name, count in counts.items():
+        if found[name] != count:
+            report.faults.append(f"{name} holds {found[name]} unit{'s' if found[name] != 1 else ''}, not {count}")
+    if not members:
+        report.groups = {name: (0, None, None) for name in counts}
+        report.faults.append(f"no unit of {cell_name} traces to {', '.join(counts)}")
+        return report
 
     # Put every group unit and dummy on the unit grid
+    across, up = _pitch(members, [unit for unit in units if unit.dummy])
+    origin = (min(unit.x for unit in members), min(unit.y for unit in members))
+    report.pitch = (tech.to_um(across), tech.to_um(up))
+
     def place(unit):
         column = round((unit.x - origin[0]) / across)
         row = round((unit.y - origin[1]) / up)
@@ -173,16 +269,19 @@ def check_centroids(path, cell_name, groups, supply="VSS", tolerance=TOLERANCE):
         if (row, column) not in dummies:
             x, y = origin[0] + column * across, origin[1] + row * up
             report.faults.append(f"ring position ({tech.to_um(x):.3f}, {tech.to_um(y):.3f}) um holds no dummy")
-    found = [dummies[position] for position in ring if position in dummies]
-    if not found:
+    around = [dummies[position] for position in ring if position in dummies]
+    if not around:
         report.faults.append("no dummy stands around the group units")
         return report
-    centre = (sum(unit.x for unit in found) / len(found), sum(unit.y for unit in found) / len(found))
+    centre = (sum(unit.x for unit in around) / len(around), sum(unit.y for unit in around) / len(around))
     report.centre = (tech.to_um(centre[0]), tech.to_um(centre[1]))
 
     # Compare each group's centroid with the centre
-    for name in groups:
+    for name in counts:
         group = [unit for unit in members if unit.group == name]
+        if not group:
+            report.groups[name] = (0, None, None)
+            continue
         offset = (sum(unit.x for unit in group) / len(group) - centre[0],
                   sum(unit.y for unit in group) / len(group) - centre[1])
         offset = tuple(value * tech.DBU * 1000 for value in offset)
@@ -195,18 +294,21 @@ def check_centroids(path, cell_name, groups, supply="VSS", tolerance=TOLERANCE):
 
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m kiepair.verify.centroid",
-                                     description="Check that every group of a unit array is centred on its dummy ring.")
+                                     description="Check that every group of a unit array holds its unit count "
+                                                 "and is centred on its dummy ring.")
     parser.add_argument("gds")
     parser.add_argument("cell")
-    parser.add_argument("groups", nargs="+", help="labelled drain net of each group")
+    parser.add_argument("groups", nargs="+", metavar="NAME=COUNT",
+                        help="labelled drain net of each group and its unit count (D0=1 D1=2 ...)")
     parser.add_argument("--supply", default="VSS")
     parser.add_argument("--tolerance", type=float, default=TOLERANCE, help="nm (default 5)")
     options = parser.parse_args(arguments)
 
-    # Trace and compare
+    # Read the counts, trace and compare
     print(f"centroids of {options.cell} in {options.gds}, groups {' '.join(options.groups)}")
     try:
-        report = check_centroids(options.gds, options.cell, options.groups, options.supply, options.tolerance)
+        groups = [parse_group(text) for text in options.groups]
+        report = check_centroids(options.gds, options.cell, groups, options.supply, options.tolerance)
     except ValueError as error:
         print(f"error: {error}")
         print("centroid ERROR")
@@ -215,7 +317,8 @@ def main(arguments):
         print(f"ring centre ({report.centre[0]:.4f}, {report.centre[1]:.4f}) um, "
               f"pitch {report.pitch[0]:.3f} x {report.pitch[1]:.3f} um")
     for name, (count, x, y) in report.groups.items():
-        print(f"{name}: {count} unit{'s' if count != 1 else ''}, centroid offset x {x:+.2f} nm, y {y:+.2f} nm")
+        place = "no centroid" if x is None else f"centroid offset x {x:+.2f} nm, y {y:+.2f} nm"
+        print(f"{name}: {count} of {report.expected[name]} unit{'s' if report.expected[name] != 1 else ''}, {place}")
     for fault in report.faults:
         print(f"fault: {fault}")
     print("centroid FAIL" if report.faults else "centroid PASS")

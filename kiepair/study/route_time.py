@@ -5,11 +5,11 @@ import sys
 import time
 
 import kiepair.place as place
-import kiepair.place.array as array
+import kiepair.route
 from kiepair.blocks import primitives
 
 # Modules whose calls of the router are timed
-CALLERS = (place, array)
+CALLERS = (place,)
 
 # Cells whose drawing calls the router, as drawn for sign-off, and the largest mirror the call takes
 CELLS = {
@@ -22,15 +22,12 @@ CELLS = {
     "nfet_pair": lambda: place.matched_pair("nfet_01v8", primitives.PAIR_W, primitives.PAIR_L, name="nfet_pair"),
     "nfet_mirror16": lambda: place.mirror_1_to_n("nfet_01v8", primitives.MIRROR_W, primitives.MIRROR_L,
                                                  place.MAX_OUTPUTS, name="nfet_mirror16"),
-    "nfet_array5": lambda: place.unit_array(place.mos_unit("nfet_01v8", primitives.ARRAY_W, primitives.ARRAY_L),
-                                            primitives.ARRAY_SIDE, primitives.ARRAY_SIDE, primitives.ARRAY_WEIGHTS,
-                                            primitives.ARRAY_NETS, name="nfet_array5"),
 }
 
 
 def time_cell(draw, repeat):
     """Least time of the router and of the whole drawing over repeat runs, in seconds."""
-    routed = place.route
+    routed = kiepair.route.route
     spent = []
     for caller in CALLERS:
         if caller.route is not routed:
@@ -63,7 +60,7 @@ def time_cell(draw, repeat):
 
 
 def main(arguments):
-    parser = argparse.ArgumentParser(prog="python3 -m kiepair.route",
+    parser = argparse.ArgumentParser(prog="python3 -m kiepair.study.route_time",
                                      description="Time the router on the routed library cells.")
     parser.add_argument("--repeat", type=int, default=5, help="runs of each cell, the least time is printed")
     options = parser.parse_args(arguments)
