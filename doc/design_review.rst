@@ -434,8 +434,9 @@ architecture plan, section Order of work, that will add it.
      - medium
      - Every such comparison gets an explicit abs or is made in scaled
        units, and eq. 19's bracket is computed without cancellation.
-     - The suite passes with approx's default abs set to 0 (1266 passed,
-       one listed miss). test_eq19_limits fails the 2/6 change, and
+     - tests/conftest.py sets approx's default abs to 0 for every run of
+       the suite, and tests/test_approx.py holds that. The suite passes
+       with it (1282 passed and the two listed misses). test_eq19_limits fails the 2/6 change, and
        test_eq19_against_50_digit_decimals holds eq. 19 down to
        i_f = 1e-6.
 

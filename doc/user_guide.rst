@@ -754,7 +754,7 @@ above it.
 ``kiepair.place.row_order(rows, columns, weights)`` fills the same groups in
 row by row from the lower left, for comparison.
 
-``kiepair.place.mos_unit(device, w, l, kit="sky130A")`` describes a unit
+``kiepair.place.mos_unit(device, w, l, kit="sky130A", groups=1)`` describes a unit
 cell of an array, an nfet_01v8 of ``w`` by ``l`` um on its own diffusion
 with its gate contacted above it and a tap strip below it, and returns a
 ``Unit``. Its frame carries two row lines of met1, VSS (the strap of the tap
@@ -764,7 +764,11 @@ row of units makes one line. The frame of a 2/2 unit is 2.9 um wide and
 to the G line and a met1 pad on its drain. A dummy has its gate, source and
 drain on the strip. The tap strips are drawn with ``abut=True``, which keeps
 every cut half its spacing from the strip's ends, so strips of neighbouring
-frames keep licon.2 and ct.2 across the joint.
+frames keep licon.2 and ct.2 across the joint. Give ``groups`` the number of
+groups of the array that will hold the unit. The frame is then widened until
+that many riser tracks fit across it and heightened until half as many
+buses, rounded up, fit over a dummy row. A 0.42/0.15 unit grows from 1.1 to
+2.2 um for five groups, while a 2/2 unit keeps its frame up to six.
 
 ``kiepair.place.unit_array(unit, rows, columns, weights, nets=None, kit="sky130A", layout=None, name=None)``
 draws a ``Unit`` at every position of a grid of ``rows`` + 2 by ``columns``
@@ -790,7 +794,8 @@ gates unequally (design review R26), and ``make check-gate-metal`` now
 holds every unit's share of gate area under met1, met2 and met3 within 2
 percentage points of the array's mean. ``unit_array`` raises ValueError
 when the tracks of all groups don't fit across the unit or their buses
-don't fit over the two dummy rows.
+don't fit over the two dummy rows, and names the ``groups`` to draw the unit
+with.
 
 .. list-table::
    :header-rows: 1
@@ -810,14 +815,18 @@ don't fit over the two dummy rows.
 a ``unit`` that is not a ``Unit``, a unit without a VSS line, and ``nets``
 that are not one distinct name a group or that reuse a row line's name.
 ``mos_unit`` refuses a pfet, for which no n-well frame is drawn yet, and any
-size that ``nfet`` refuses. Unit arrays were tried beyond nfet_array5 in one
-``signoff run --only drc,lvs`` of 25 throw-away arrays outside the project,
-of 3 x 3, 7 x 7, 7 x 9, 1 x 5 and 5 x 3 grids with 2/2, 0.42/0.15, 1/0.5,
-5/1 and 2/8 units, in which KLayout's deck and Magic's full rules found no
-fault and LVS matched every array. The first such run had found ct.2 faults
-between the tap strip cuts of neighbouring 1/0.5 frames, which ``abut`` now
-prevents, and tests/test_rings.py::test_abutted_strips_keep_cut_spacing
-holds it. CI does not repeat these runs.
+size that ``nfet`` refuses. Unit arrays with the fixed risers were tried
+beyond nfet_array5 in one ``signoff run --only drc,lvs`` of 25 throw-away
+arrays outside the project, of 3 x 3 and 5 x 3 grids in four groups, 7 x 7
+and 7 x 9 grids in six and a 1 x 5 grid in three, with 2/2, 0.42/0.15,
+1/0.5, 5/1 and 2/8 units, each drawn for its number of groups. KLayout's
+deck and Magic's full rules found no fault, LVS matched every array and
+``python3 -m kiepair.verify.gate_metal`` passed on all 25. The same grids
+and units with routed drains had passed such a run before. The first such
+run had found ct.2 faults between the tap strip cuts of neighbouring 1/0.5
+frames, which ``abut`` now prevents, and
+tests/test_rings.py::test_abutted_strips_keep_cut_spacing holds it. CI does
+not repeat these runs.
 
 ``kiepair.rings.tap_strip(cell, left, right, bottom, implant_bottom=None, implant_top=None)``
 draws a horizontal p+ tap strip into ``cell`` with licon1, li1, mcon and a

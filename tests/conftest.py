@@ -9,6 +9,18 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 
+# Drop approx's absolute floor of 1e-12, under which any two small SI values compare equal
+PLAIN_APPROX = pytest.approx
+
+
+def approx_without_floor(expected, rel=None, abs=None, nan_ok=False):
+    if abs is None:
+        abs, rel = 0.0, 1e-6 if rel is None else rel
+    return PLAIN_APPROX(expected, rel=rel, abs=abs, nan_ok=nan_ok)
+
+
+pytest.approx = approx_without_floor
+
 
 def build(folder):
     """Draw every cell into folder/gds and folder/cells in a fresh interpreter."""

@@ -7,9 +7,10 @@ import pytest
 
 import kiepair.place.array
 from kiepair import tech
-from kiepair.draw import layer, new_layout
+from kiepair.draw import layer, new_layout, write_gds
 from kiepair.place import common_centroid, mos_unit, row_order, unit_array
 from kiepair.place.array import EXTENT_MARGIN, SPINE_GAP, SPINE_WIDTH, Unit
+from kiepair.verify.gate_metal import check_gate_metal
 
 TEST_WEIGHTS = [1, 2, 4, 8, 10]
 DAC_WEIGHTS = [1, 2, 4, 8, 16, 32]
@@ -247,3 +248,69 @@ def test_array_extent_at_the_limit(side, past, monkeypatch):
             unit_array(large, 5, 5, TEST_WEIGHTS, layout=layout)
         print("accepted")
     assert layout.cells() == 0
+
+
+# Riser tracks and buses
+
+def test_unit_frame_widened_just_enough_for_the_tracks():
+    # 5 tracks: 4 x 440 + 300 + 140 = 2200 nm; 6 tracks: 2640 nm, rounded up to 2700
+    for groups, width in ((1, 1100), (3, 1400), (5, 2200), (6, 2700)):
+        unit = mos_unit("nfet_01v8", 0.42, 0.15, groups=groups)
+        print(f"0.42/0.15 unit for {groups} groups: {unit.width} x {unit.height} nm")
+        assert unit.width == width
+        assert kiepair.place.array.track_centres(unit, groups)
+
+
+def test_unit_frame_heightened_just_enough_for_the_buses():
+    # 4 groups take 2 buses a dummy row: 650 + 350 + 300 = 1300 nm, under the 1800 nm frame
+    # 5 groups take 3: 2 x 650 + 350 + 300 = 1950 nm, rounded up to 2000
+    assert mos_unit("nfet_01v8", 0.42, 0.15, groups=4).height == 1800
+    assert mos_unit("nfet_01v8", 0.42, 0.15, groups=5).height == 2000
+
+
+def test_buses_shared_between_bottom_and_top_dummy_rows():
+    unit = mos_unit("nfet_01v8", 2, 2, groups=6)
+    placed = kiepair.place.array.bus_rows(unit, 6)
+    print("buses (row, bottom):", placed)
+    assert [side for side, _ in placed] == [0] * 5 + [1]
+    assert len({bottom for side, bottom in placed if side == 0}) == 5
+
+
+@pytest.mark.parametrize("groups, fits", [(2, True), (3, False)])
+def test_tracks_of_more_groups_than_the_unit_was_drawn_for_refused(groups, fits):
+    print(f"a 0.42/0.15 unit drawn for 2 groups, used for {groups}")
+    unit = mos_unit("nfet_01v8", 0.42, 0.15, groups=2)
+    weights = {2: [1, 8], 3: [1, 2, 6]}[groups]
+    if fits:
+        unit_array(unit, 3, 3, weights)
+        return
+    with pytest.raises(ValueError, match=r"mos_unit\(\.\.\., groups=3\)"):
+        unit_array(unit, 3, 3, weights)
+
+
+def test_buses_of_more_groups_than_two_dummy_rows_hold_refused():
+    unit = mos_unit("nfet_01v8", 0.42, 0.15, groups=4)
+    widened = dataclasses.replace(unit, width=mos_unit("nfet_01v8", 0.42, 0.15, groups=5).width)
+    print(f"frame {widened.width} x {widened.height} nm holds 4 buses over two dummy rows, not 5")
+    assert len(kiepair.place.array.bus_rows(widened, 4)) == 4
+    with pytest.raises(ValueError, match="met3 buses"):
+        kiepair.place.array.bus_rows(widened, 5)
+
+
+@pytest.mark.parametrize("groups", [0, -1, 1.5, True, "5", None])
+def test_bad_group_count_refused(groups):
+    with pytest.raises(ValueError, match="groups must be a whole number"):
+        mos_unit("nfet_01v8", 2, 2, groups=groups)
+
+
+def test_narrow_unit_array_gives_every_unit_the_same_metal(tmp_path):
+    print("5 x 3 array of 0.42/0.15 units in four groups, gate metal and centroid checked")
+    weights = [1, 2, 4, 8]
+    nets = [f"D{group}" for group in range(4)]
+    array = unit_array(mos_unit("nfet_01v8", 0.42, 0.15, groups=4), 5, 3, weights, nets, name="narrow")
+    path = tmp_path / "narrow.gds"
+    write_gds(array.layout, path)
+    report = check_gate_metal(path, "narrow", nets)
+    print({name: round(mean, 3) for name, mean in report.means.items()}, report.faults)
+    assert report.faults == []
+    assert report.means["met2"] > 0

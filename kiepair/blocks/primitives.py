@@ -115,8 +115,8 @@ def structure_layouts():
         mirror_1_to_n("pfet_01v8", MIRROR_W, MIRROR_L, MIRROR_OUTPUTS, name="pfet_mirror4"),
         cascode_mirror("nfet_01v8", *CASCODE_SOURCE, *CASCODE_DEVICE, outputs=1, name="nfet_cascode"),
         matched_pair("nfet_01v8", PAIR_W, PAIR_L, name="nfet_pair"),
-        unit_array(mos_unit("nfet_01v8", ARRAY_W, ARRAY_L), ARRAY_SIDE, ARRAY_SIDE, ARRAY_WEIGHTS, ARRAY_NETS,
-                   name="nfet_array5"),
+        unit_array(mos_unit("nfet_01v8", ARRAY_W, ARRAY_L, groups=len(ARRAY_WEIGHTS)), ARRAY_SIDE, ARRAY_SIDE,
+                   ARRAY_WEIGHTS, ARRAY_NETS, name="nfet_array5"),
     ]
 
 

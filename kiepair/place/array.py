@@ -173,12 +173,14 @@ def row_order(rows, columns, weights):
     return tuple(tuple(order[row * columns:(row + 1) * columns]) for row in range(rows))
 
 
-def mos_unit(device, w, l, kit="sky130A"):
+def mos_unit(device, w, l, kit="sky130A", groups=1):
     """A MOS unit w by l um on its own diffusion, gate contacted above, tap strip below.
 
     Row lines are VSS (the tap strip's met1) and G over the gate contacts.
     An active unit has its source on the strip and a met1 pad on its drain.
-    A dummy has its source, drain and gate on the strip.
+    A dummy has its source, drain and gate on the strip.  The frame is
+    widened and heightened where needed, so that the riser tracks of an
+    array of groups groups fit across it and their buses over two dummy rows.
     """
     if device != "nfet_01v8":
         raise ValueError(f"unit arrays draw nfet_01v8 units with a substrate tap strip, not {device!r}")
@@ -190,8 +192,9 @@ def mos_unit(device, w, l, kit="sky130A"):
     probe = _unit_rows(w, l, row_x, diff_y)
     supply_line = (probe["strip"].bottom, probe["strip"].top)
     gate_line = (probe["bar"].bottom - tech.rule("via.5a"), probe["bar"].top + tech.rule("via.5a"))
-    width = _round_up(probe["right"] - row_x + UNIT_SPACE, 100)
-    height = _round_up(gate_line[1] + METAL_SPACE, 100)
+    groups = _count_groups(groups)
+    width = _round_up(max(probe["right"] - row_x + UNIT_SPACE, _track_span(groups)), 100)
+    height = _round_up(max(gate_line[1] + METAL_SPACE, _bus_span(-(-groups // 2))), 100)
 
     def draw(cell, x, y, active):
         strip = draw_tap_strip(cell, x, x + width, y, abut=True)
@@ -322,22 +325,38 @@ def unit_array(unit, rows, columns, weights, nets=None, kit="sky130A", layout=No
     return Array(layout, cell, unit.model, ports, table, origins)
 
 
+def _count_groups(groups):
+    if isinstance(groups, bool) or not isinstance(groups, int) or groups < 1:
+        raise ValueError(f"groups must be a whole number of at least 1, not {groups!r}")
+    return groups
+
+
+def _track_span(groups):
+    """Width a frame needs for the riser tracks of groups groups, spaced from the next frame's."""
+    return (groups - 1) * TRACK_PITCH + TRACK_WIDTH + tech.rule("m2.2")
+
+
+def _bus_span(buses):
+    """Height a dummy row needs for buses met3 buses, spaced from the next row's."""
+    return (buses - 1) * BUS_PITCH + BUS_WIDTH + tech.rule("m3.2")
+
+
 def track_centres(unit, groups):
     """x of each group's met2 track in the unit frame, centred on the frame at TRACK_PITCH."""
-    span = (groups - 1) * TRACK_PITCH + TRACK_WIDTH + tech.rule("m2.2")
+    span = _track_span(groups)
     if span > unit.width:
-        raise ValueError(f"{groups} groups need {tech.to_um(span):.3f} um of riser tracks, "
-                         f"wider than the {tech.to_um(unit.width):.3f} um unit")
+        raise ValueError(f"{groups} groups need {tech.to_um(span):.3f} um of riser tracks, wider than the "
+                         f"{tech.to_um(unit.width):.3f} um unit; draw it with mos_unit(..., groups={groups})")
     first = (unit.width - (groups - 1) * TRACK_PITCH) // 2 // tech.GRID * tech.GRID
     return [first + group * TRACK_PITCH for group in range(groups)]
 
 
 def bus_rows(unit, groups):
     """Dummy row (0 bottom, 1 top) and bottom edge in the frame of each group's met3 bus."""
-    fit = (unit.height - BUS_WIDTH - tech.rule("m3.2")) // BUS_PITCH + 1
+    fit = max((unit.height - _bus_span(1)) // BUS_PITCH + 1, 0)
     if groups > 2 * fit:
-        raise ValueError(f"{groups} groups need more met3 buses than the {2 * fit} that fit over two "
-                         f"dummy rows of {tech.to_um(unit.height):.3f} um")
+        raise ValueError(f"{groups} groups need more met3 buses than the {2 * fit} that fit over two dummy rows "
+                         f"of {tech.to_um(unit.height):.3f} um; draw it with mos_unit(..., groups={groups})")
     placed = []
     for side, count in ((0, min(groups, fit)), (1, groups - min(groups, fit))):
         floor = (unit.height - (count - 1) * BUS_PITCH - BUS_WIDTH) // 2 // tech.GRID * tech.GRID
