@@ -3,7 +3,7 @@ ACM study of the current mirror
 
 The all-region (ACM) model of the simple current mirror in Design Tradeoffs of CMOS Current Mirrors Using One-Equation for All-Region Model (sections 1 and 2) is implemented in kiepair.acm and fitted to the kit's nfet_01v8 and pfet_01v8. Each figure of the model is set beside an ngspice run of the same mirror on the kit's combined model library, which signoff loads. The model guides sizing and never gates a release.
 
-Every run is one ngspice process with one thread in a run folder of its own under build/study/acm. The corners are those of the dac6 specification: tt at 1.8 V and 27 C, ss at 1.62 V and 125 C, and ff at 1.98 V and -40 C. A deviation is the model's value minus the simulated one, as a share of the simulated one, and each table gives the largest magnitude over i_f from 0.01 to 100. Made by ``make study`` at commit 1146601.
+Every run is one ngspice process with one thread in a run folder of its own under build/study/acm. The corners are those of the dac6 specification: tt at 1.8 V and 27 C, ss at 1.62 V and 125 C, and ff at 1.98 V and -40 C. A deviation is the model's value minus the simulated one, as a share of the simulated one, and each table gives the largest magnitude over i_f from 0.01 to 100. Made by ``make study`` at commit 70bc586.
 
 Fitted parameters
 -----------------
@@ -264,11 +264,11 @@ Each device is swept in saturation, its drain held at VDD/2 and its gate swept i
      - 0.880
      - 7.0 %
 
-Made by ``make study`` at commit 1146601.
+Made by ``make study`` at commit 70bc586.
 
 .. figure:: figures/acm_fit.png
 
-   gm/ID of nfet 120/1.2 at tt against the fitted form. Made by ``make study`` at commit 1146601.
+   gm/ID of nfet 120/1.2 at tt against the fitted form. Made by ``make study`` at commit 70bc586.
 
 Output and input resistance
 ---------------------------
@@ -321,7 +321,7 @@ The output resistance is 1/gds of M2 from the operating point with the output he
      - +104.4 %
      - 0.01
 
-Made by ``make study`` at commit 1146601.
+Made by ``make study`` at commit 70bc586.
 
 .. list-table::
    :header-rows: 1
@@ -355,15 +355,15 @@ Made by ``make study`` at commit 1146601.
      - -8.0 %
      - 100
 
-Made by ``make study`` at commit 1146601.
+Made by ``make study`` at commit 70bc586.
 
 .. figure:: figures/acm_rout.png
 
-   Output resistance against eq. 6 (the paper's Fig. 2). Made by ``make study`` at commit 1146601.
+   Output resistance against eq. 6 (the paper's Fig. 2). Made by ``make study`` at commit 70bc586.
 
 .. figure:: figures/acm_rin.png
 
-   Input resistance against eq. 7. Made by ``make study`` at commit 1146601.
+   Input resistance against eq. 7. Made by ``make study`` at commit 70bc586.
 
 Current gain error from VT0 mismatch
 ------------------------------------
@@ -416,11 +416,11 @@ M2's gate sits 10 mV above M1's, which is a VT0 step of -10 mV, and M2's drain f
      - +15.2 %
      - 100
 
-Made by ``make study`` at commit 1146601.
+Made by ``make study`` at commit 70bc586.
 
 .. figure:: figures/acm_gain_vt0.png
 
-   Gain error of the 10 mV gate offset against eq. 8 (the paper's Fig. 3). Made by ``make study`` at commit 1146601.
+   Gain error of the 10 mV gate offset against eq. 8 (the paper's Fig. 3). Made by ``make study`` at commit 70bc586.
 
 Current gain error from beta mismatch
 -------------------------------------
@@ -443,11 +443,11 @@ The kit gives nfet_01v8 no beta mismatch, so M2 is drawn 1 % wider than M1 and e
      - -13.9 %
      - 1.78
 
-Made by ``make study`` at commit 1146601.
+Made by ``make study`` at commit 70bc586.
 
 .. figure:: figures/acm_gain_beta.png
 
-   Gain error of a 1 % wider M2 against eq. 9 at tt. Made by ``make study`` at commit 1146601.
+   Gain error of a 1 % wider M2 against eq. 9 at tt. Made by ``make study`` at commit 70bc586.
 
 Current gain error into a second mirror
 ---------------------------------------
@@ -500,11 +500,11 @@ M2 drives the input of a second mirror, a diode-connected device of M2's size at
      - -0.236 % at 13.3
      - -0.225 % at 2.37
 
-Made by ``make study`` at commit 1146601.
+Made by ``make study`` at commit 70bc586.
 
 .. figure:: figures/acm_gain_rout.png
 
-   Gain error into a second mirror against eq. 11 (the paper's Fig. 4). Made by ``make study`` at commit 1146601.
+   Gain error into a second mirror against eq. 11 (the paper's Fig. 4). Made by ``make study`` at commit 70bc586.
 
 Input voltage
 -------------
@@ -543,11 +543,11 @@ The input voltage is V_GS of the diode-connected M1. Eq. 22 uses the fitted VT0 
      - +6.1 mV
      - 31.6
 
-Made by ``make study`` at commit 1146601.
+Made by ``make study`` at commit 70bc586.
 
 .. figure:: figures/acm_vin.png
 
-   Input voltage against eq. 22. Made by ``make study`` at commit 1146601.
+   Input voltage against eq. 22. Made by ``make study`` at commit 70bc586.
 
 Noise
 -----
@@ -576,18 +576,24 @@ The input-referred noise comes from .noise at tt, with the output current sensed
      - 25.6 to 1.48e+05
      - 3.16e+03 to 5.01e+06
 
-Made by ``make study`` at commit 1146601.
+Made by ``make study`` at commit 70bc586.
 
 The white level lies at least 29.8 times above the flicker corner in every spectrum. Where the two are closest, the flicker noise still adds about 1/29.8 of the power density at the white level, so the white level reads that much high there.
 
 .. figure:: figures/acm_noise.png
 
-   Input-referred noise density against eq. 19 at tt (the paper's Fig. 5). Made by ``make study`` at commit 1146601.
+   Input-referred noise density against eq. 19 at tt (the paper's Fig. 5). Made by ``make study`` at commit 70bc586.
 
 Bandwidth
 ---------
 
-The bandwidth is the -3 dB frequency of the current gain from .ac at tt, with the output into a short and no capacitance beyond the mirror's own. Eq. 21 as printed is used, with the mobility taken from the fitted Is a square and the oxide capacitance of the model's toxe. Eq. 21 keeps only Cgs and Cgb of both devices and takes their sum as Cox W L (1 + A_I)/2 at every i_f. It leaves out the overlap capacitances, M2's gate-drain capacitance, which the short at the output puts across the input, and the drain junction of M1. Those add to the input node, so eq. 21 reads high, most of all in strong inversion, where the gate capacitance also rises from about Cgb to about 2/3 Cox W L. There the kit's gm also falls below the ACM value, as the Rin table shows, which adds to the deviation. Note that eq. 20 with Cox W L (1 + A_I)/2 and the ACM gm gives mu phi_t rather than the printed mu n phi_t.
+The bandwidth is the -3 dB frequency of the current gain from .ac at tt, with the output into a short and no capacitance beyond the mirror's own. Eq. 20 gives it as gm1/(2 pi C_in), and the paper takes C_in, the sum of Cgs and Cgb of both devices, as Cox W L (1 + A_I)/2 at every i_f. With the ACM gm, mu Cox phi_t (W/L)(sqrt(1 + i_f) - 1), this is the eq. 20 form
+
+::
+
+   BW = mu phi_t (sqrt(1 + i_f) - 1)/((1 + A_I) pi L^2)
+
+The printed eq. 21 carries an extra factor n, so it is n times the eq. 20 form at every i_f. The least-squares fits at tt give n = 1.509 for nfet 120/1.2 and 1.522 for nfet 2/8. Both forms take the mobility from the fitted Is a square and the oxide capacitance of the model's toxe.
 
 .. list-table::
    :header-rows: 1
@@ -595,16 +601,129 @@ The bandwidth is the -3 dB frequency of the current gain from .ac at tt, with th
    * - mirror
      - bandwidth, eq. 21
      - at i_f
+     - bandwidth, eq. 20 form
+     - at i_f
    * - nfet 120/1.2
      - +105.9 %
+     - 100
+     - +36.5 %
      - 100
    * - nfet 2/8
      - +93.2 %
      - 100
+     - -33.0 %
+     - 0.01
 
-Made by ``make study`` at commit 1146601.
+Made by ``make study`` at commit 70bc586.
 
-The table below gives, over the same range of i_f, the gate capacitance of both devices from the operating point (cgg) and the whole input capacitance read from .ac at 1 Hz, each over the Cox W L (1 + A_I)/2 = Cox W L that eq. 21 assumes.
+The table below gives both forms at each decade of i_f, with two ratios beside them: the whole input capacitance read from .ac at 1 Hz over the Cox W L (1 + A_I)/2 = Cox W L of eq. 20 and 21, and the ACM gm over the kit's gm of M1 from the operating point. The input capacitance holds the overlap capacitances, M2's gate-drain capacitance, which the short at the output puts across the input, and the drain junction of M1, none of which eq. 20 keeps. At every decade the eq. 20 form over .ac lies within 4.7 % of the product of the two ratios. At i_f = 100 (nfet 120/1.2 and nfet 2/8 in that order) the input capacitance is 1.25 and 1.17 times Cox W L, the ACM gm is 1.15 and 1.14 times the kit's, and the eq. 20 form deviates by +36.5 % and +27.0 %. At i_f = 0.01 (nfet 120/1.2 and nfet 2/8 in that order) the input capacitance is 0.77 and 0.69 times Cox W L, the ACM gm is 0.99 and 0.99 times the kit's, and the eq. 20 form deviates by -25.8 % and -33.0 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mirror
+     - i_f
+     - .ac (Hz)
+     - eq. 21 (Hz)
+     - deviation
+     - eq. 20 form (Hz)
+     - deviation
+     - C_in over Cox W L
+     - gm, ACM over kit
+   * - nfet 120/1.2
+     - 0.01
+     - 1.15e+06
+     - 1.29e+06
+     - +12.0 %
+     - 8.54e+05
+     - -25.8 %
+     - 0.77
+     - 0.99
+   * - nfet 120/1.2
+     - 0.1
+     - 9.22e+06
+     - 1.26e+07
+     - +36.7 %
+     - 8.36e+06
+     - -9.4 %
+     - 0.91
+     - 1.04
+   * - nfet 120/1.2
+     - 1
+     - 7.19e+07
+     - 1.07e+08
+     - +48.9 %
+     - 7.09e+07
+     - -1.3 %
+     - 1.04
+     - 0.99
+   * - nfet 120/1.2
+     - 10
+     - 3.95e+08
+     - 5.98e+08
+     - +51.5 %
+     - 3.97e+08
+     - +0.4 %
+     - 1.15
+     - 0.91
+   * - nfet 120/1.2
+     - 100
+     - 1.14e+09
+     - 2.34e+09
+     - +105.9 %
+     - 1.55e+09
+     - +36.5 %
+     - 1.25
+     - 1.15
+   * - nfet 2/8
+     - 0.01
+     - 2.67e+04
+     - 2.72e+04
+     - +1.9 %
+     - 1.79e+04
+     - -33.0 %
+     - 0.69
+     - 0.99
+   * - nfet 2/8
+     - 0.1
+     - 2.11e+05
+     - 2.67e+05
+     - +26.4 %
+     - 1.75e+05
+     - -17.0 %
+     - 0.83
+     - 1.03
+   * - nfet 2/8
+     - 1
+     - 1.64e+06
+     - 2.26e+06
+     - +38.2 %
+     - 1.49e+06
+     - -9.2 %
+     - 0.96
+     - 0.98
+   * - nfet 2/8
+     - 10
+     - 8.8e+06
+     - 1.27e+07
+     - +43.7 %
+     - 8.31e+06
+     - -5.6 %
+     - 1.08
+     - 0.92
+   * - nfet 2/8
+     - 100
+     - 2.56e+07
+     - 4.94e+07
+     - +93.2 %
+     - 3.25e+07
+     - +27.0 %
+     - 1.17
+     - 1.14
+
+Made by ``make study`` at commit 70bc586.
+
+The gate capacitance of each device from the operating point (cgg) rises from about Cgb in weak inversion to about 2/3 Cox W L in strong inversion. The table below gives that of both devices and the whole input capacitance over every i_f from 0.01 to 100, each over Cox W L.
 
 .. list-table::
    :header-rows: 1
@@ -619,11 +738,11 @@ The table below gives, over the same range of i_f, the gate capacitance of both 
      - 0.77 to 1.40
      - 0.69 to 1.17
 
-Made by ``make study`` at commit 1146601.
+Made by ``make study`` at commit 70bc586.
 
 .. figure:: figures/acm_bandwidth.png
 
-   Bandwidth against eq. 21 at tt. Made by ``make study`` at commit 1146601.
+   Bandwidth against eq. 21 and the eq. 20 form at tt. Made by ``make study`` at commit 70bc586.
 
 Harmonic distortion
 -------------------
@@ -713,11 +832,11 @@ The input is a sine of 0.25 times the bias at one part in 100000 of the eq. 21 b
      - -29.3 %
      - 1.3e-06, 1.5e-07
 
-Made by ``make study`` at commit 1146601.
+Made by ``make study`` at commit 70bc586.
 
 .. figure:: figures/acm_distortion.png
 
-   HD2 and HD3 of the 10 mV offset mirror against eq. 25 and 26 at tt. Made by ``make study`` at commit 1146601.
+   HD2 and HD3 of the 10 mV offset mirror against eq. 25 and 26 at tt. Made by ``make study`` at commit 70bc586.
 
 Second readings
 ---------------
@@ -818,14 +937,14 @@ Each kind of simulated figure is read a second way at one point. A pair that dis
      - -0.0 %
      - 1 %
 
-Made by ``make study`` at commit 1146601.
+Made by ``make study`` at commit 70bc586.
 
 The readings are: Rout from the operating point's gds and from the slope of a 20 mV drain sweep; Rin from .ac and from 1/(gm + gds) of M1; the offset gain error from the mirror and by hand from the fit sweep, as the current 10 mV further up the gate; the loaded gain error from .ac and from -Rin3/(Rout2 + Rin3) of the operating point; the input voltage from the mirror and from the fit sweep at the same current; the bandwidth from .ac and from the input pole, the input conductance over the input capacitance at 1 Hz; and the noise from .noise and as the output noise over the .ac gain at the same frequency.
 
 Sizing of the dac6 unit
 -----------------------
 
-kiepair.acm.sizing.size_unit chooses the unit source M_S of the dac6 array from a table of candidate units. Each candidate is one nfet_01v8 finger with W of 1, 1.5, 2, 2.4, 3 um and L of 4, 5, 6, 7, 8, 10 um. The cascode M_C is held at the drawn 2.4/0.5 um, so the cell of every source up to 2.4 um wide has the height that the cascode sets. The targets are those of the dac6 specification: 6 bits, an LSB of 1 uA, DNL and INL of 0.5 LSB (mean plus three sigma) and a lowest cascode drain of 0.57 V, the 0.6 V output less the drop of the on switch. Every candidate and the cascode are fitted at tt, ss and ff as in the ACM study of the current mirror, one ngspice process with one thread in a run folder of its own under build/study/sizing. Made by ``python3 -m kiepair.study.sizing`` at commit 1146601.
+kiepair.acm.sizing.size_unit chooses the unit source M_S of the dac6 array from a table of candidate units. Each candidate is one nfet_01v8 finger with W of 1, 1.5, 2, 2.4, 3 um and L of 4, 5, 6, 7, 8, 10 um. The cascode M_C is held at the drawn 2.4/0.5 um, so the cell of every source up to 2.4 um wide has the height that the cascode sets. The targets are those of the dac6 specification: 6 bits, an LSB of 1 uA, DNL and INL of 0.5 LSB (mean plus three sigma) and a lowest cascode drain of 0.57 V, the 0.6 V output less the drop of the on switch. Every candidate and the cascode are fitted at tt, ss and ff as in the ACM study of the current mirror, one ngspice process with one thread in a run folder of its own under build/study/sizing. Made by ``python3 -m kiepair.study.sizing`` at commit 70bc586.
 
 Figures and rule
 ~~~~~~~~~~~~~~~~
@@ -1060,7 +1179,7 @@ The table gives every candidate with its drawn cell area, read from a unit row d
      - 0.102 (ff)
      - pass
 
-Made by ``python3 -m kiepair.study.sizing`` at commit 1146601.
+Made by ``python3 -m kiepair.study.sizing`` at commit 70bc586.
 
 Choice
 ~~~~~~
@@ -1121,7 +1240,7 @@ The chosen unit (M_S 2.4/7 um) at each corner:
      - 0.308
      - 1.157
 
-Made by ``python3 -m kiepair.study.sizing`` at commit 1146601.
+Made by ``python3 -m kiepair.study.sizing`` at commit 70bc586.
 
 The first sign-off's unit (M_S 2/8 um) at each corner:
 
@@ -1177,7 +1296,7 @@ The first sign-off's unit (M_S 2/8 um) at each corner:
      - 0.314
      - 1.167
 
-Made by ``python3 -m kiepair.study.sizing`` at commit 1146601.
+Made by ``python3 -m kiepair.study.sizing`` at commit 70bc586.
 
 MID and VCAS against .op
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1220,7 +1339,7 @@ The VCAS target rests on the ACM relation with one n. Each corner's target is re
      - 0.906
      - 0.212
 
-Made by ``python3 -m kiepair.study.sizing`` at commit 1146601.
+Made by ``python3 -m kiepair.study.sizing`` at commit 70bc586.
 
 Unit sigma against Monte Carlo
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1261,12 +1380,12 @@ Each prediction is set beside one deck of 1000 separate instances of nfet_01v8 o
      - +6.3 %
      - -37.9 %
 
-Made by ``python3 -m kiepair.study.sizing`` at commit 1146601.
+Made by ``python3 -m kiepair.study.sizing`` at commit 70bc586.
 
 Noise budget of dac6
 --------------------
 
-The schematic .noise decks hold the committed bias slice and 63 instances of dac6_unit, their drains joined at one output with 10 kOhm to a fixed 1.8 V and 1 pF to ground. IREF is N x 1 uA for N reference units and ICAS is 4 uA, both ideal. A variant of the bias slice with N reference units, each a copy of its first, is written into the deck for N other than the committed slice's 16. The MOS capacitor is nfet_01v8 in 5 um by 10 um fingers with its gate on VBN and source, drain and bulk on VSS, sized by gate area at the kit's Cox (8.325 fF/um2 from toxe). The corners are tt, ss, ff of the dac6 specification. Each run is one ngspice process with one thread in its own folder under build/study/noise. Made by ``python3 -m kiepair.study.noise`` at commit 1146601.
+The schematic .noise decks hold the committed bias slice and 63 instances of dac6_unit, their drains joined at one output with 10 kOhm to a fixed 1.8 V and 1 pF to ground. IREF is N x 1 uA for N reference units and ICAS is 4 uA, both ideal. A variant of the bias slice with N reference units, each a copy of its first, is written into the deck for N other than the committed slice's 16. The MOS capacitor is nfet_01v8 in 5 um by 10 um fingers with its gate on VBN and source, drain and bulk on VSS, sized by gate area at the kit's Cox (8.325 fF/um2 from toxe). The corners are tt, ss, ff of the dac6 specification. Each run is one ngspice process with one thread in its own folder under build/study/noise. Made by ``python3 -m kiepair.study.noise`` at commit 70bc586.
 
 The added area counts each capacitor finger at 1.3 times its gate area (contacts, tap strip and spacing) and each extra reference unit as one 36.45 um2 unit cell. The kiepair architecture (Starting sizes and budgets) estimates the block at about 9,000 um2 without a capacitor, against the area row's 15,000 um2.
 
@@ -1623,7 +1742,7 @@ The mismatch sigma of each signed-off mirror is predicted through eq. 8 of Desig
 
 A cascode's threshold step moves the drain of its source device by the step over n, which the source's gds/ID turns into a current error. The table adds this term for the cascoded mirror with gds/ID from the fit at a drain of VDD/2. The source's drain sits lower in the cell, where gds is larger, so the term reads low. It would have to grow 21-fold to add 1 percent to the predicted sigma.
 
-The simulated sigma is the sample sigma of error_pct from ``signoff sim signoff/primitives.toml BENCH --samples 100 -j 2`` on the extracted cells in a clean clone at commit 1146601, which signoff prints rounded to two decimals. The same run of this study started the signoff runs (--run). Each sigma is recomputed from the 100 sample logs and rounds to the printed value. The deviation is the predicted sigma over the simulated one, minus one. With 100 samples a sample sigma lies within -13.9 % and +13.9 % of the true sigma at 95 percent confidence, so a deviation from -12.2 % to +16.2 % is within the sampling error. Made by ``python3 -m kiepair.study.mirrors`` at commit 1146601.
+The simulated sigma is the sample sigma of error_pct from ``signoff sim signoff/primitives.toml BENCH --samples 100 -j 2`` on the extracted cells in a clean clone at commit 70bc586, which signoff prints rounded to two decimals. The same run of this study started the signoff runs (--run). Each sigma is recomputed from the 100 sample logs and rounds to the printed value. The deviation is the predicted sigma over the simulated one, minus one. With 100 samples a sample sigma lies within -13.9 % and +13.9 % of the true sigma at 95 percent confidence, so a deviation from -12.2 % to +16.2 % is within the sampling error. Made by ``python3 -m kiepair.study.mirrors`` at commit 70bc586.
 
 .. list-table::
    :header-rows: 1

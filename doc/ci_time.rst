@@ -16,9 +16,10 @@ of any one process of the run, as GNU time reports it.
      - Peak memory
    * - ``taskset -c 0,1 bash .ci/run`` on a fresh clone, HOME an empty
        folder, the machine's Python with the packages already installed
-     - ``make``, ``make test`` (the ring checks of thirteen library cells
-       and of dac6_array, the centroid checks of nfet_array5 and dac6_array,
-       the short ACM study and 1081 tests with one listed miss),
+     - ``make``, ``make test`` (pyflakes, the ring checks of thirteen
+       library cells and of dac6_array, the centroid and gate metal checks
+       of nfet_array5 and dac6_array, the short ACM study and 1282 tests
+       with two listed misses),
        ``signoff run signoff/dac6.toml`` with drc, lvs and pex of dac6_unit,
        dac6_bias and dac6_array, the unit and bits benches at tt, ss and ff
        and two planted faults, and ``signoff run
@@ -26,14 +27,14 @@ of any one process of the run, as GNU time reports it.
        and five structure cells, four of them routed, the mirror, pmirror,
        cascode, pair and array benches at tt, ss and ff, and four planted
        faults
-     - 151.9 s
+     - 150.6 s
      - 803 MB
 
-The run was made at commit 79ccb5e, with HOME an empty folder, while other
+The run was made at commit 4fbfcd5, with HOME an empty folder, while other
 work ran on six other cores of an 8-core machine. GNU time gave the wall time
 and the peak memory. It ended in ``SIGNOFF OPEN`` for dac6, with every failing
 item on the pending list, and in ``SIGNOFF PASS`` for
-signoff/primitives.toml. The dac6 spec check took 52 s of it, most of that
+signoff/primitives.toml. The dac6 spec check took 51 s of it, most of that
 the bits bench at tt, whose sweep over the extracted dac6_array takes a gmin
 stepping at every point under signoff's rshunt.
 
