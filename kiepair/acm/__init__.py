@@ -152,10 +152,7 @@ def mobility(i_s_square, n, phi_t, cox):
 
 def bandwidth(i_f, mu, n, phi_t, length, gain=1.0):
     """-3 dB bandwidth in Hz of the current gain, eq. 21 as printed, with length in m."""
-    i_f = _level(i_f)
-    return (_positive("mu", mu) * _slope(n) * _positive("phi_t", phi_t)
-            / ((1 + _positive("gain", gain)) * math.pi * _positive("length", length) ** 2)
-            * (np.sqrt(1 + i_f) - 1))
+    return _slope(n) * bandwidth_eq20(i_f, mu, phi_t, length, gain)
 
 
 def bandwidth_eq20(i_f, mu, phi_t, length, gain=1.0):
