@@ -11,7 +11,7 @@ from kiepair import tech
 from kiepair.blocks import dac6, primitives
 from kiepair.draw import box, label, new_layout, region, write_gds
 from kiepair.place.array import mos_unit, unit_array
-from kiepair.verify.gate_metal import METALS, check_gate_metal
+from kiepair.verify.gate_metal import METALS, check_gate_metal, summary
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "probe"
@@ -84,12 +84,8 @@ def find(report, row, column):
 
 
 def show(report):
-    for name in METALS:
-        unit, deviation = report.worst[name]
-        print(f"  {name}: mean {report.means[name]:.4f} %, worst {unit.group} at ({unit.x}, {unit.y}) um "
-              f"{deviation:+.4f} points")
-    for fault in report.faults:
-        print(f"  fault: {fault}")
+    for line in summary(report):
+        print(f"  {line}")
 
 
 def other_layers_bare(report, layer):

@@ -10,7 +10,7 @@ from kiepair.devices import MODELS, Gate, check_size, draw_row
 from kiepair.draw import box, label, new_layout, write_gds
 from kiepair.netlist import Mos, Subcircuit, write
 from kiepair.place import LI_OVERLAP, ring_structure
-from kiepair.place.array import common_centroid
+from kiepair.place.array import BAR_HEIGHT, BUS_PITCH, BUS_WIDTH, OVERRUN, TRACK_WIDTH, bus_floor, common_centroid
 from kiepair.rings import TAP_HEIGHT, draw_tap_strip
 from kiepair.wire import M1_ENCLOSURE, MCON, mcon_column, mcon_row, via_cut
 
@@ -70,22 +70,15 @@ FRAME_STEP = 50
 
 KINDS = ("unit", "reference", "dummy", "capacitor", "array")
 
-# Bit risers of the array in nm: one met2 track a bit in every column, the
-# rightmost TRACK_END from the cell's right edge, and one met3 bus a bit
-TRACK_WIDTH = 300
+# Bit risers of the array in nm: the unit arrays' tracks, bars and buses, with
+# the tracks at a wider pitch and the rightmost TRACK_END from the cell's right edge
 TRACK_PITCH = 460
 TRACK_END = 1100
-BAR_HEIGHT = 320
-BUS_WIDTH = 350
-BUS_PITCH = 650
 
 # VSS met2 grid on every column edge, and the VBN and VCAS spines left of the array
 GRID_WIDTH = 600
 SPINE_WIDTH = 400
 SPINE_GAP = 400
-
-# Metal run past the outermost via of a track, bus or spine
-OVERRUN = 300
 
 
 def _gates(size):
@@ -317,12 +310,12 @@ def array_cell(layout, size=UNIT):
         via_cut(cell, "via", x + tracks[bit], y + bar.center().y)
 
     # Draw one met3 bus a bit over the bottom dummy row
-    bus_floor = floor * frame.height + (frame.height - (BITS - 1) * BUS_PITCH - BUS_WIDTH) // 2 // tech.GRID * tech.GRID
+    lowest = floor * frame.height + bus_floor(frame.height, BITS)
     left_track = frame.width + tracks[0] - TRACK_WIDTH // 2 - OVERRUN
     right_track = ARRAY_COLUMNS * frame.width + tracks[-1] + TRACK_WIDTH // 2 + OVERRUN
     buses = []
     for bit in range(BITS):
-        bottom = bus_floor + bit * BUS_PITCH
+        bottom = lowest + bit * BUS_PITCH
         buses.append(box(cell, "met3", left_track, bottom, right_track, bottom + BUS_WIDTH))
         label(cell, "met3", BIT_NETS[bit], buses[-1])
 
@@ -332,7 +325,7 @@ def array_cell(layout, size=UNIT):
     for column in range(1, ARRAY_COLUMNS + 1):
         for bit, centre in enumerate(tracks):
             x = column * frame.width + centre
-            box(cell, "met2", x - TRACK_WIDTH // 2, bus_floor - OVERRUN, x + TRACK_WIDTH // 2, top)
+            box(cell, "met2", x - TRACK_WIDTH // 2, lowest - OVERRUN, x + TRACK_WIDTH // 2, top)
             via_cut(cell, "via2", x, buses[bit].center().y)
 
     # Draw the VSS grid on every column edge, down to each row's tap strip

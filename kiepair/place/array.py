@@ -359,9 +359,13 @@ def bus_rows(unit, groups):
                          f"of {tech.to_um(unit.height):.3f} um; draw it with mos_unit(..., groups={groups})")
     placed = []
     for side, count in ((0, min(groups, fit)), (1, groups - min(groups, fit))):
-        floor = (unit.height - (count - 1) * BUS_PITCH - BUS_WIDTH) // 2 // tech.GRID * tech.GRID
-        placed += [(side, floor + index * BUS_PITCH) for index in range(count)]
+        placed += [(side, bus_floor(unit.height, count) + index * BUS_PITCH) for index in range(count)]
     return placed
+
+
+def bus_floor(height, buses):
+    """Bottom edge of the lowest of buses met3 buses centred on a row height nm high."""
+    return (height - (buses - 1) * BUS_PITCH - BUS_WIDTH) // 2 // tech.GRID * tech.GRID
 
 
 def _risers(cell, unit, pads, table, nets, rows, columns):

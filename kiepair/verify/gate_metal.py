@@ -116,6 +116,16 @@ def check_gate_metal(path, cell_name, groups, supply="VSS", limit=LIMIT):
     return report
 
 
+def summary(report):
+    """Lines of each layer's mean and worst unit, then every fault."""
+    lines = [f"{'layer':<6} {'mean %':>8} {'worst %':>8} {'points':>8}  worst unit"]
+    for name in METALS:
+        unit, deviation = report.worst[name]
+        lines.append(f"{name:<6} {report.means[name]:8.2f} {unit.shares[name]:8.2f} {deviation:+8.2f}  "
+                     f"{unit.group} at ({unit.x:.3f}, {unit.y:.3f}) um")
+    return lines + [f"fault: {fault}" for fault in report.faults]
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m kiepair.verify.gate_metal",
                                      description="Check that metal covers the gates of every active unit alike.")
@@ -137,14 +147,8 @@ def main(arguments):
     gates = sorted({round(unit.gate, 6) for unit in report.units})
     print(f"{len(report.units)} active units, gate area {' and '.join(f'{gate:g}' for gate in gates)} um2")
 
-    # Print the table of layers
-    print(f"{'layer':<6} {'mean %':>8} {'worst %':>8} {'points':>8}  worst unit")
-    for name in METALS:
-        unit, deviation = report.worst[name]
-        print(f"{name:<6} {report.means[name]:8.2f} {unit.shares[name]:8.2f} {deviation:+8.2f}  "
-              f"{unit.group} at ({unit.x:.3f}, {unit.y:.3f}) um")
-    for fault in report.faults:
-        print(f"fault: {fault}")
+    for line in summary(report):
+        print(line)
     print(f"limit {report.limit:g} points, {len(report.faults)} fault{'s' if len(report.faults) != 1 else ''}")
     print("gate metal FAIL" if report.faults else "gate metal PASS")
     return 1 if report.faults else 0
