@@ -6,7 +6,7 @@ export PYTHONPATH := $(CURDIR)
 SOURCES := $(shell find kiepair -name '*.py')
 
 .PHONY: all packages lint cells cells-dac6 cells-primitives update-cells check-rings check-rings-dac6 check-centroid \
-	check-centroid-dac6 check-gate-metal check-gate-metal-dac6 check-acm study-array study test signoff clean
+	check-centroid-dac6 check-gate-metal check-gate-metal-dac6 check-supply-dac6 check-acm study-array study test signoff clean
 
 all: cells
 
@@ -43,25 +43,30 @@ update-cells: cells
 check-rings: cells-primitives
 	$(PYTHON) -m kiepair.blocks.primitives rings build/gds
 
-# Check the substrate ring of the dac6 array, bias slice included
+# Check the substrate rings of dac6 (array with its bias slice, switch row, driver row) and the drivers' n-well ring
 check-rings-dac6: cells-dac6
-	$(PYTHON) -m kiepair.rings build/gds/dac6_array.gds dac6_array --implant psdm
+	$(PYTHON) -m kiepair.rings build/gds/dac6.gds dac6 --implant psdm --rings 3
+	$(PYTHON) -m kiepair.rings build/gds/dac6.gds dac6 --implant nsdm --rings 1
 
 # Check that every group of the 5 x 5 array is centred on its dummy ring
 check-centroid: cells-primitives
 	$(PYTHON) -m kiepair.verify.centroid build/gds/nfet_array5.gds nfet_array5 D0=1 D1=2 D2=4 D3=8 D4=10
 
-# Check that every bit of the dac6 array is centred on its dummy ring
+# Check that every bit of dac6 is centred on its dummy ring, the switches on the bit nets set aside
 check-centroid-dac6: cells-dac6
-	$(PYTHON) -m kiepair.verify.centroid build/gds/dac6_array.gds dac6_array N0=1 N1=2 N2=4 N3=8 N4=16 N5=32
+	$(PYTHON) -m kiepair.verify.centroid build/gds/dac6.gds dac6 N0=1 N1=2 N2=4 N3=8 N4=16 N5=32 --gates IREF ICAS
 
 # Check that every unit of the 5 x 5 array sees the same metal over its gates
 check-gate-metal: cells-primitives
 	$(PYTHON) -m kiepair.verify.gate_metal build/gds/nfet_array5.gds nfet_array5 D0 D1 D2 D3 D4
 
-# Check that every unit of the dac6 array sees the same metal over its gates
+# Check that every unit of dac6 sees the same metal over its gates
 check-gate-metal-dac6: cells-dac6
-	$(PYTHON) -m kiepair.verify.gate_metal build/gds/dac6_array.gds dac6_array N0 N1 N2 N3 N4 N5
+	$(PYTHON) -m kiepair.verify.gate_metal build/gds/dac6.gds dac6 N0 N1 N2 N3 N4 N5 --gates IREF ICAS
+
+# Check that every tap, ring and n-well ring of dac6 reaches its supply pin in metal
+check-supply-dac6: cells-dac6
+	$(PYTHON) -m kiepair.verify.supply build/gds/dac6.gds dac6
 
 # Compare common-centroid and row-order errors under gradients
 study-array: cells-primitives cells-dac6
@@ -81,7 +86,7 @@ check-acm: packages
 
 # Run the tests on the cells that make drew
 test: lint cells check-rings check-rings-dac6 check-centroid check-centroid-dac6 check-gate-metal \
-	check-gate-metal-dac6 check-acm
+	check-gate-metal-dac6 check-supply-dac6 check-acm
 	KIEPAIR_BUILD=$(CURDIR)/build $(PYTHON) -m pytest -q tests
 
 signoff: cells

@@ -59,4 +59,4 @@ def test_one_block_built(tmp_path):
                    cwd=ROOT, check=True, env={"PYTHONPATH": str(ROOT), "PATH": ""})
     names = sorted(path.name for path in (tmp_path / "gds").iterdir())
     print(names)
-    assert names == ["dac6_array.gds", "dac6_bias.gds", "dac6_unit.gds"]
+    assert names == ["dac6.gds", "dac6_array.gds", "dac6_bias.gds", "dac6_driver.gds", "dac6_switch.gds", "dac6_unit.gds"]

@@ -430,3 +430,51 @@ def test_command_refuses_bad_groups(build_folder, groups, message):
     lines = result.stdout.splitlines()
     assert result.returncode == 2 and lines[-1] == "centroid ERROR"
     assert lines[-2].startswith(f"error: {message}")
+
+
+# Whole dac6 block, where the switch pairs also sit on the bit nets
+DAC6_COUNTS = {f"N{bit}": 2 ** bit for bit in range(6)}
+
+
+def test_whole_dac6_passes_with_its_unit_gates(build_folder):
+    print("checking dac6 with only islands gated by IREF and ICAS counted")
+    report = check_centroids(build_folder / "gds" / "dac6.gds", "dac6", DAC6_COUNTS, gate_nets=["IREF", "ICAS"])
+    print(report.groups, report.faults)
+    assert report.faults == []
+    assert {name: count for name, (count, *_) in report.groups.items()} == DAC6_COUNTS
+
+
+def test_whole_dac6_counts_its_switches_without_unit_gates(build_folder):
+    print("checking dac6 with every island on a bit net counted, switch pairs included")
+    report = check_centroids(build_folder / "gds" / "dac6.gds", "dac6", DAC6_COUNTS)
+    print(report.faults)
+    assert any("N5" in fault for fault in report.faults)
+
+
+def test_switch_islands_set_aside_by_gate_nets(build_folder):
+    path = build_folder / "gds" / "dac6.gds"
+    counted = [unit for unit in trace_units(path, "dac6", list(DAC6_COUNTS)) if unit.group == "N0"]
+    kept = [unit for unit in trace_units(path, "dac6", list(DAC6_COUNTS), gate_nets=["IREF", "ICAS"])
+            if unit.group == "N0"]
+    print(f"N0 islands: {len(counted)} without gate nets, {len(kept)} with IREF and ICAS")
+    assert len(kept) == 1
+    assert len(counted) == 2
+
+
+@pytest.mark.parametrize("gate_nets, words", [
+    ("IREF", "list of net names"),
+    ([], "list of net names"),
+    (["IREF", ""], "list of net names"),
+    (["N0"], "differ from the group nets"),
+    (["VSS"], "differ from the group nets"),
+])
+def test_garbled_gate_nets_refused(build_folder, gate_nets, words):
+    print(f"gate nets {gate_nets!r} refused")
+    with pytest.raises(ValueError, match=words):
+        trace_units(build_folder / "gds" / "dac6.gds", "dac6", list(DAC6_COUNTS), gate_nets=gate_nets)
+
+
+def test_unlabelled_gate_net_refused(build_folder):
+    print("a gate net with no label in the cell is refused")
+    with pytest.raises(ValueError, match="no label VBIAS"):
+        trace_units(build_folder / "gds" / "dac6.gds", "dac6", list(DAC6_COUNTS), gate_nets=["VBIAS"])

@@ -379,3 +379,20 @@ def test_built_array_passes(build_folder, cell, groups, count, gate):
     assert len(report.units) == count
     assert all(unit.gate == pytest.approx(gate, abs=1e-9) for unit in report.units)
     assert report.faults == []
+
+
+def test_whole_dac6_units_alike(build_folder):
+    print("checking the 63 units of the whole dac6 block, switch pairs set aside by their gates")
+    report = check_gate_metal(build_folder / "gds" / "dac6.gds", "dac6", [f"N{bit}" for bit in range(6)],
+                              gate_nets=["IREF", "ICAS"])
+    print(summary(report))
+    assert len(report.units) == 63
+    assert report.faults == []
+
+
+def test_whole_dac6_switches_differ_from_units(build_folder):
+    print("checking the whole dac6 block with the switch pairs counted as units")
+    report = check_gate_metal(build_folder / "gds" / "dac6.gds", "dac6", [f"N{bit}" for bit in range(6)])
+    print(f"{len(report.units)} units, {len(report.faults)} faults")
+    assert len(report.units) == 69
+    assert report.faults

@@ -677,3 +677,64 @@ def test_abutted_strips_keep_cut_spacing(length, abut, clean):
              for cut, rule in (("licon1", "licon.2"), ("mcon", "ct.2"))}
     print("cut pairs under their spacing", close)
     assert (sum(close.values()) == 0) == clean
+
+
+def side_by_side(count=2):
+    """Substrate rings side by side, one device in each."""
+    layout = new_layout()
+    cell = layout.create_cell("rows")
+    for index in range(count):
+        offset = index * 8.0
+        draw_row(cell, tech.um(offset) + 500, 1000, [Gate(1.0, 0.5, "top")])
+        substrate_ring(cell, db.DBox(offset - 1.0, -1.0, offset + 5.0, 4.0))
+    return layout, cell
+
+
+@pytest.mark.parametrize("count", [2, 3])
+def test_ring_count_passes(tmp_path, count):
+    layout, cell = side_by_side(count)
+    path = tmp_path / "rows.gds"
+    write_gds(layout, path)
+    print(f"{count} substrate rings, each around its device, checked for {count}")
+    assert ring_closure_gds(path, "rows", "tap", "psdm", rings=count) == []
+
+
+@pytest.mark.parametrize("asked", [1, 3])
+def test_ring_count_other_than_drawn_fails(tmp_path, asked):
+    layout, cell = side_by_side(2)
+    path = tmp_path / "rows.gds"
+    write_gds(layout, path)
+    faults = ring_closure_gds(path, "rows", "tap", "psdm", rings=asked)
+    print(f"2 rings checked for {asked}:", faults)
+    assert faults and "2 tap under psdm polygons with a hole" in faults[0]
+
+
+def test_one_of_two_rings_cut_fails(tmp_path):
+    layout, cell = side_by_side(2)
+    taps = region(cell, "tap") - db.Region(db.Box(9000, 3900, 9500, 4500))
+    replace_layer(cell, "tap", taps)
+    path = tmp_path / "rows.gds"
+    write_gds(layout, path)
+    faults = ring_closure_gds(path, "rows", "tap", "psdm", rings=2)
+    print("second ring's top side cut:", faults)
+    assert faults and "1 tap under psdm polygons with a hole, expected 2 closed rings" in faults[0]
+
+
+def test_device_outside_every_ring_fails(tmp_path):
+    layout, cell = side_by_side(2)
+    draw_row(cell, 20000, 1000, [Gate(1.0, 0.5, "top")])
+    path = tmp_path / "rows.gds"
+    write_gds(layout, path)
+    faults = ring_closure_gds(path, "rows", "tap", "psdm", rings=2)
+    print("a third device with no ring:", faults)
+    assert any("outside every ring" in fault for fault in faults)
+
+
+@pytest.mark.parametrize("count", [0, -1, 1.5, True, "2"])
+def test_ring_count_refused(tmp_path, count):
+    layout, cell = side_by_side(2)
+    path = tmp_path / "rows.gds"
+    write_gds(layout, path)
+    print(f"ring count {count!r} refused")
+    with pytest.raises(ValueError, match="number of rings"):
+        ring_closure_gds(path, "rows", "tap", "psdm", rings=count)

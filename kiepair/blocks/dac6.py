@@ -416,3 +416,24 @@ def build(gds_folder, cells_folder):
     write_gds(array_layout, os.path.join(gds_folder, "dac6_array.gds"))
     write(os.path.join(cells_folder, "dac6_array.spice"), [array_schematic()], generator,
           "dac6 array of 63 units with its bias slice")
+
+    # Draw the top level, and each row in a file of its own
+    from kiepair.blocks import current_dac, steering
+    dac = current_dac.DAC6
+    top_layout = new_layout()
+    top, _ = current_dac.draw(dac, top_layout)
+    write_gds(top_layout, os.path.join(gds_folder, f"{dac.name}.gds"))
+    for part in ("switch", "driver"):
+        name = dac.cell_names()[part]
+        single = new_layout()
+        single.create_cell(name).copy_tree(top_layout.cell(name))
+        write_gds(single, os.path.join(gds_folder, f"{name}.gds"))
+
+    # Write the switch row, the driver row and the top level from the circuit
+    names = dac.cell_names()
+    write(os.path.join(cells_folder, f"{names['switch']}.spice"),
+          [steering.switch_schematic(names["switch"], dac.bits, dac.switch)], generator, "dac6 switch pairs")
+    write(os.path.join(cells_folder, f"{names['driver']}.spice"),
+          [steering.driver_schematic(names["driver"], dac.bits, dac.driver)], generator, "dac6 latch drivers")
+    write(os.path.join(cells_folder, f"{dac.name}.spice"), [dac.schematic()], generator,
+          "dac6 top level")

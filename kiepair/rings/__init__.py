@@ -226,7 +226,7 @@ def ring_device(device, clearance=RING_CLEARANCE, width=tech.to_um(TAP_HEIGHT)):
     return outer
 
 
-def ring_closure_gds(path, cell_name, ring_layer="tap", implant=None):
+def ring_closure_gds(path, cell_name, ring_layer="tap", implant=None, rings=1):
     """Ring closure of a cell in a GDS file, guarding the devices of the ring's region.
 
     A substrate ring (implant psdm) guards the n+ diffusion outside any
@@ -238,7 +238,7 @@ def ring_closure_gds(path, cell_name, ring_layer="tap", implant=None):
     if implant not in IMPLANTS:
         raise ValueError(f"implant must be one of {', '.join(map(str, IMPLANTS))}, not {implant!r}")
     guarded, devices = _region_devices(cell, implant)
-    return _closure(cell, guarded, ring_layer, implant, f"cell {cell_name} holds no {devices}")
+    return _closure(cell, guarded, ring_layer, implant, f"cell {cell_name} holds no {devices}", rings)
 
 
 def _region_devices(cell, implant):
@@ -290,11 +290,13 @@ def ring_closure(cell, guarded, ring_layer="tap", implant=None):
     return _closure(cell, shapes, ring_layer, implant, "no guarded devices given")
 
 
-def _closure(cell, guarded, ring_layer, implant, nothing_guarded):
+def _closure(cell, guarded, ring_layer, implant, nothing_guarded, count=1):
     if ring_layer not in tech.LAYERS:
         raise ValueError(f"unknown ring layer {ring_layer!r}")
     if implant not in IMPLANTS:
         raise ValueError(f"implant must be one of {', '.join(map(str, IMPLANTS))}, not {implant!r}")
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise ValueError(f"the number of rings must be a whole number of at least 1, not {count!r}")
     taps = db.Region(cell.begin_shapes_rec(layer(cell.layout(), ring_layer)))
     name = ring_layer
     if implant is not None:
@@ -307,25 +309,28 @@ def _closure(cell, guarded, ring_layer, implant, nothing_guarded):
         raise ValueError(nothing_guarded)
     rings = [polygon for polygon in taps.each() if polygon.holes() > 0]
     faults = []
-    if len(rings) != 1:
-        faults.append(f"{len(rings)} {name} polygons with a hole, expected one closed ring")
+    if len(rings) != count:
+        expected = "one closed ring" if count == 1 else f"{count} closed rings"
+        faults.append(f"{len(rings)} {name} polygons with a hole, expected {expected}")
         return faults
-    ring = rings[0]
-    if ring.holes() != 1:
-        faults.append(f"the ring has {ring.holes()} holes, expected one")
+    for ring in rings:
+        if ring.holes() != 1:
+            where = "the ring" if count == 1 else f"the ring at {ring.bbox().to_dtype(tech.DBU)} um"
+            faults.append(f"{where} has {ring.holes()} holes, expected one")
 
-    # Check the straps over the ring
+    # Check the straps over the rings
     for metal in ("li1", "met1"):
-        bare = db.Region(ring) - region(cell, metal)
+        bare = db.Region(rings) - region(cell, metal)
         if not bare.is_empty():
             spots = [str(polygon.bbox().to_dtype(tech.DBU)) for polygon in bare.each()]
             more = f" and {len(spots) - SPOTS_SHOWN} more spots" if len(spots) > SPOTS_SHOWN else ""
             faults.append(f"{metal} strap leaves the ring uncovered at {', '.join(spots[:SPOTS_SHOWN])} um{more}")
 
-    # Check every device in the hole
-    hole = db.Region(db.Polygon(list(ring.each_point_hole(0))))
+    # Check every device in the hole of one ring
+    holes = [db.Region(db.Polygon(list(ring.each_point_hole(0)))) for ring in rings]
     for kind, item in guarded:
-        if not db.Region(item).inside(hole).count() == 1:
+        if not any(db.Region(item).inside(hole).count() == 1 for hole in holes):
             shape = f"{kind} {item.to_dtype(tech.DBU)}" if kind else str(item.to_dtype(tech.DBU))
-            faults.append(f"{shape} um lies outside the ring")
+            outside = "the ring" if count == 1 else "every ring"
+            faults.append(f"{shape} um lies outside {outside}")
     return faults

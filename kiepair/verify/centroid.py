@@ -63,17 +63,26 @@ def _regions(layout, cell):
     return regions
 
 
-def trace_units(path, cell_name, groups, supply="VSS"):
+def trace_units(path, cell_name, groups, supply="VSS", gate_nets=None):
     """Every diffusion island of a cell in a GDS file, traced to its nets by connectivity.
 
     An island whose source or drain reaches a net labelled with a name of
-    groups belongs to that group.  An island whose every terminal reaches
-    the supply is a dummy.  Returns TracedUnit entries sorted by position.
+    groups belongs to that group.  With gate_nets, only an island whose every
+    gate reaches one of those nets can belong to a group, which sets aside
+    other devices on a group net, such as a block's switches.  An island
+    whose every terminal reaches the supply is a dummy.  Returns TracedUnit
+    entries sorted by position.
     """
     if isinstance(groups, (str, bytes)) or not isinstance(groups, (list, tuple)) or not groups:
         raise ValueError(f"groups must be a list of net names, not {groups!r}")
     if len(set(groups)) != len(groups) or supply in groups:
         raise ValueError(f"group nets must differ from each other and from {supply}, not {groups!r}")
+    if gate_nets is not None:
+        if isinstance(gate_nets, (str, bytes)) or not isinstance(gate_nets, (list, tuple)) or not gate_nets \
+                or not all(isinstance(name, str) and name for name in gate_nets):
+            raise ValueError(f"gate nets must be a list of net names, not {gate_nets!r}")
+        if set(gate_nets) & (set(groups) | {supply}):
+            raise ValueError(f"gate nets must differ from the group nets and {supply}, not {gate_nets!r}")
     layout, cell = read_cell(path, cell_name)
     regions = _regions(layout, cell)
     if regions["diff"].is_empty():
@@ -98,7 +107,7 @@ def trace_units(path, cell_name, groups, supply="VSS"):
                                  f"is not on {metal}")
             names.setdefault(net.cluster_id, set()).add(text)
     labelled = set().union(*names.values()) if names else set()
-    missing = [name for name in list(groups) + [supply] if name not in labelled]
+    missing = [name for name in list(groups) + [supply] + list(gate_nets or []) if name not in labelled]
     if missing:
         raise ValueError(f"cell {cell_name} has no label {', '.join(missing)}")
 
@@ -121,6 +130,8 @@ def trace_units(path, cell_name, groups, supply="VSS"):
         if len(reached) > 1:
             raise ValueError(f"diffusion at ({tech.to_um(centre.x):.3f}, {tech.to_um(centre.y):.3f}) um joins "
                              f"{' and '.join(reached)}")
+        if reached and gate_nets is not None and not all(net & set(gate_nets) for net in gates):
+            reached = []
         dummy = bool(gates) and all(supply in net for net in pieces | gates)
         units.append(TracedUnit(centre.x, centre.y, reached[0] if reached else None, dummy,
                                 extent.width(), extent.height()))
@@ -208,7 +219,7 @@ def _pitch(members, dummies):
     return tuple(pitch)
 
 
-def check_centroids(path, cell_name, groups, supply="VSS", tolerance=TOLERANCE):
+def check_centroids(path, cell_name, groups, supply="VSS", tolerance=TOLERANCE, gate_nets=None):
     """Each group's unit count against its given count, and its centroid against the centre of the dummy ring.
 
     groups gives every group net with its unit count, as a dict or as
@@ -223,7 +234,7 @@ def check_centroids(path, cell_name, groups, supply="VSS", tolerance=TOLERANCE):
     counts = _counts(groups)
     if isinstance(tolerance, bool) or not isinstance(tolerance, (int, float)) or not tolerance >= 0:
         raise ValueError(f"tolerance must be a number of nm of at least 0, not {tolerance!r}")
-    units = trace_units(path, cell_name, list(counts), supply)
+    units = trace_units(path, cell_name, list(counts), supply, gate_nets)
     members = [unit for unit in units if unit.group is not None]
     report = CentroidReport(expected=dict(counts))
 
@@ -302,13 +313,16 @@ def main(arguments):
                         help="labelled drain net of each group and its unit count (D0=1 D1=2 ...)")
     parser.add_argument("--supply", default="VSS")
     parser.add_argument("--tolerance", type=float, default=TOLERANCE, help="nm (default 5)")
+    parser.add_argument("--gates", nargs="+", metavar="NET",
+                        help="count only islands whose every gate reaches one of these nets")
     options = parser.parse_args(arguments)
 
     # Read the counts, trace and compare
     print(f"centroids of {options.cell} in {options.gds}, groups {' '.join(options.groups)}")
     try:
         groups = [parse_group(text) for text in options.groups]
-        report = check_centroids(options.gds, options.cell, groups, options.supply, options.tolerance)
+        report = check_centroids(options.gds, options.cell, groups, options.supply, options.tolerance,
+                                 options.gates)
     except ValueError as error:
         print(f"error: {error}")
         print("centroid ERROR")

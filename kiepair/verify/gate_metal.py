@@ -57,7 +57,7 @@ def _region(layout, cell, name):
     return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
 
 
-def check_gate_metal(path, cell_name, groups, supply="VSS", limit=LIMIT):
+def check_gate_metal(path, cell_name, groups, supply="VSS", limit=LIMIT, gate_nets=None):
     """Share of each active unit's gate area under met1, met2 and met3 against the array's mean.
 
     A unit is a diffusion island traced to one of groups.  Its gate area is
@@ -66,7 +66,7 @@ def check_gate_metal(path, cell_name, groups, supply="VSS", limit=LIMIT):
     """
     if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not 0 <= limit < math.inf:
         raise ValueError(f"limit must be a number of percentage points of at least 0, not {limit!r}")
-    units = trace_units(path, cell_name, groups, supply)
+    units = trace_units(path, cell_name, groups, supply, gate_nets)
     active = [unit for unit in units if unit.group is not None and not unit.dummy]
     if not active:
         raise ValueError(f"no diffusion of {cell_name} traces to {', '.join(groups)}")
@@ -134,12 +134,15 @@ def main(arguments):
     parser.add_argument("groups", nargs="+", help="labelled drain net of each group")
     parser.add_argument("--supply", default="VSS")
     parser.add_argument("--limit", type=float, default=LIMIT, help="percentage points (default 2)")
+    parser.add_argument("--gates", nargs="+", metavar="NET",
+                        help="count only islands whose every gate reaches one of these nets")
     options = parser.parse_args(arguments)
 
     # Trace the units and measure their gates
     print(f"gate metal of {options.cell} in {options.gds}, groups {' '.join(options.groups)}")
     try:
-        report = check_gate_metal(options.gds, options.cell, options.groups, options.supply, options.limit)
+        report = check_gate_metal(options.gds, options.cell, options.groups, options.supply, options.limit,
+                                  options.gates)
     except ValueError as error:
         print(f"error: {error}")
         print("gate metal ERROR")
