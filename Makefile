@@ -5,10 +5,10 @@ export PYTHONPATH := $(CURDIR)
 
 SOURCES := $(shell find kiepair -name '*.py')
 
-.PHONY: all packages lint cells cells-dac6 cells-primitives update-cells check-rings check-rings-dac6 check-centroid \
-	check-centroid-dac6 check-gate-metal check-gate-metal-dac6 check-supply-dac6 check-acm study-array study test signoff clean
+.PHONY: all packages lint cells cells-dac6 cells-primitives extract-dac6 update-cells check-rings check-rings-dac6 check-centroid \
+	check-centroid-dac6 check-gate-metal check-gate-metal-dac6 check-supply-dac6 check-acm study-array study-steering study test signoff clean
 
-all: cells
+all: cells extract-dac6
 
 # Install the pinned Python packages when one is missing or at another version
 packages:
@@ -34,6 +34,14 @@ cells-primitives: packages build/primitives.stamp
 build/%.stamp: $(SOURCES)
 	$(PYTHON) -m kiepair.build build/gds build/cells $*
 	touch $@
+
+# Extract dac6 with signoff and join its VSS pieces into the netlist that sign-off simulates
+extract-dac6: build/own/dac6.spice
+
+build/own/dac6.spice: build/dac6.stamp
+	signoff extract signoff/dac6.toml dac6 -D own_extraction=
+	mkdir -p build/own
+	$(PYTHON) -m kiepair.netlist.ground build/extracted/dac6.spice $@
 
 # Copy freshly written schematics over the committed ones
 update-cells: cells
@@ -72,6 +80,10 @@ check-supply-dac6: cells-dac6
 study-array: cells-primitives cells-dac6
 	$(PYTHON) -m kiepair.study.array doc/array_study.rst nfet_array5=build/gds/nfet_array5.gds \
 		dac6_array=build/gds/dac6_array.gds
+
+# Size the dac6 switch pairs and choose the latch driver from schematic runs at tt, ss and ff
+study-steering: packages cells-dac6
+	$(PYTHON) -m kiepair.study.steering
 
 # Size the dac6 unit, weigh its noise, set the mirrors' mismatch beside sign-off runs, then fit the ACM model
 study: packages cells
