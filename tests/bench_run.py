@@ -1,6 +1,7 @@
 # ngspice bench runner
 
 import os
+import re
 import shutil
 import subprocess
 
@@ -78,3 +79,11 @@ def check_figures(figures, expected, absolute=0.0):
     for name, value in expected.items():
         print(f"  {name}: simulated {figures[name]:.6g}, hand {value:.6g}")
         assert figures[name] == pytest.approx(value, rel=RELATIVE_TOLERANCE, abs=absolute), name
+
+
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([-+0-9.eE]+?)(meg|[fpnumkg])?", text.lower())
+    if not match:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    return float(match[1]) * scale.get(match[2], 1.0)

@@ -1,12 +1,11 @@
 # dac6 array bits bench arithmetic
 
-import re
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from bench_run import BenchError, check_figures, parse_figures, run_bench
+from bench_run import BenchError, check_figures, parse_figures, run_bench, spice_number
 from kiepair.blocks import dac6
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -49,14 +48,6 @@ def expected(scales, extra_ua=0.0):
 
 def within(row, value):
     return value <= ROWS[row][1]
-
-
-def spice_number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    match = re.fullmatch(r"([-+0-9.eE]+?)(meg|[fpnumkg])?", text.lower())
-    if not match:
-        raise ValueError(f"{text!r} is not a SPICE number")
-    return float(match[1]) * scale.get(match[2], 1.0)
 
 
 # feeds of the bench

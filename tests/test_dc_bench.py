@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from bench_run import run_bench
+from bench_run import run_bench, spice_number
 from kiepair.blocks import dac6
 from kiepair.measure import linearity
 
@@ -62,14 +62,6 @@ def run_post(*arguments, signoff_dir=None):
         environment["SIGNOFF_DIR"] = str(signoff_dir)
     return subprocess.run([sys.executable, "-m", "kiepair.measure.linearity", *map(str, arguments)],
                           cwd=ROOT, env=environment, capture_output=True, text=True)
-
-
-def spice_number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    match = re.fullmatch(r"([-+0-9.eE]+?)(meg|[fpnumkg])?", text.lower())
-    if not match:
-        raise ValueError(f"{text!r} is not a SPICE number")
-    return float(match[1]) * scale.get(match[2], 1.0)
 
 
 # measure ideal and wide steps

@@ -83,3 +83,17 @@ def test_command_fails_on_bad_input(tmp_path, source):
     assert result.returncode == 2
     assert result.stdout.splitlines()[-1] == "ground merge ERROR"
     assert not target.exists()
+
+
+# One tt dc sweep of the extracted dac6, on signoff's whole netlist (736 s) and
+# on the same netlist with the VSS pieces joined (33 s)
+def test_joined_vss_moves_the_dc_figures_by_little():
+    from kiepair.measure.linearity import linearity, read_table
+    whole = linearity(read_table(CASES / "dc_tt_whole_netlist.dat"))
+    joined = linearity(read_table(CASES / "dc_tt_vss_joined.dat"))
+    print(f"full scale {whole.full_scale_ua:.5f} and {joined.full_scale_ua:.5f} uA, "
+          f"DNL {whole.dnl_lsb:.6f} and {joined.dnl_lsb:.6f} LSB, INL {whole.inl_lsb:.6f} and {joined.inl_lsb:.6f} LSB")
+    assert abs(whole.full_scale_ua - joined.full_scale_ua) < 0.002
+    assert abs(whole.dnl_lsb - joined.dnl_lsb) < 0.0002
+    assert abs(whole.inl_lsb - joined.inl_lsb) < 0.0002
+    assert (whole.dnl_code, whole.inl_code) == (joined.dnl_code, joined.inl_code)
