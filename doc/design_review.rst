@@ -38,10 +38,10 @@ architecture plan, section Order of work, that will add it.
      - The patch acts after the assignment and turns one bit-5 cell into a
        dummy in both the schematic and the layout. The carry step is then 0
        against 62/63 LSB, a DNL of -1 LSB.
-     - The fault entry msb_unit_removed, which must fail spec:dnl. It is not
-       built yet. It needs the dc bench, so it comes in step 6 of the order
-       of work (switch pairs, drivers and the whole dac6 layout with its
-       benches and remaining faults).
+     - The fault entry msb_unit_removed of signoff/dac6.toml, which
+       patches a copy of the array generator after the assignment. At
+       commit 2c7465f spec:dnl caught it at 1.227 LSB against 0.2085 LSB
+       without it (mean plus three sigma of 40 samples).
    * - R2
      - A dummy of M_S and M_C whose shared diffusion has no contact extracts
        as two devices in series (M_C from VSS to the shared node, M_S from
@@ -245,9 +245,11 @@ architecture plan, section Order of work, that will add it.
      - The driver is a make-before-break circuit whose crossing lies above
        N_k plus the threshold of the switch. The settle bench prints the crossing
        voltage and the lowest N_5.
-     - The settle bench. It is not built yet. It comes in step 6 of the
-       order of work (switch pairs, drivers and the whole dac6 layout with
-       its benches).
+     - The driver is a cross-coupled NAND latch. The switch and driver
+       study of dac6 crossed it at 1.58 to 1.87 V and held the N5 dip to
+       12 to 39 mV in schematic runs at tt, ss and ff, where two inverters
+       crossed at 0.24 to 0.26 V. The settle bench that prints the crossing
+       and the dip after extraction is not built yet (signoff/pending).
    * - R16
      - R9 put the VBN pole near 0.7 MHz and the total at 78 nV/rtHz. A
        schematic .noise run gave 147, 149 and 144 nV/rtHz at 1 MHz (tt, ss,
@@ -371,8 +373,11 @@ architecture plan, section Order of work, that will add it.
      - The criterion is the dip of N_5, at most 50 mV on both edges at
        every corner, printed by the settle bench beside the crossing
        voltage.
-     - The settle bench and its own row. Neither is built yet. They come in
-       step 6 of the order of work.
+     - The switch and driver study of dac6 measures the dip of every driver
+       it compares. A NAND latch with every NAND device at 0.84 x 0.15 um
+       dipped N5 by 92 to 113 mV, not 30 to 40 mV, so the chosen latch has
+       NAND nfets of 0.42 x 1 um (12 to 39 mV). The settle bench and its
+       own row are not built yet (signoff/pending).
 
    * - R24
      - A point-symmetric pair of bit-5 units of a 9 x 7 array turned into
@@ -419,6 +424,18 @@ architecture plan, section Order of work, that will add it.
      - tests/test_route.py routes the cases shortest_open, shortest_under,
        shortest_over, li1_pad and own_fill of tests/cases/router, and
        applies five planted router bugs to a copy, each of which must fail.
+   * - R29
+     - The benches fed IREF with a fixed 4 uA while the sizing may choose
+       more reference units. With N units full scale is 252/N uA, so 8 units
+       would give 31.5 uA and fail full_scale at every corner while DNL and
+       INL pass.
+     - medium
+     - IREF is 1 uA for each reference unit of the block description
+       (16 uA with the 16 units of dac6).
+     - tests/test_dc_bench.py and tests/test_bits_bench.py hold each bench's
+       IREF to REFERENCE_UNITS x 1 uA, and the full_scale row of
+       ``signoff run signoff/dac6.toml`` at commit 2c7465f measured 63.173
+       to 63.264 uA at tt, ss and ff with the 16 reference units.
    * - R33
      - The printed eq. 21 carries an extra factor n, which explains most of
        its +93 to +106 percent deviation from the .ac runs at i_f = 100.

@@ -74,16 +74,20 @@ Run every step from the root of the checkout.
      - Action
      - Output
    * - ``make``
-     - installs missing Python packages, draws every layout and writes every
-       schematic
-     - build/gds/CELL.gds, build/cells/CELL.spice
+     - installs missing Python packages, draws every layout, writes every
+       schematic and makes the netlist that dac6 is simulated on
+     - build/gds/CELL.gds, build/cells/CELL.spice, build/own/dac6.spice
    * - ``make cells-dac6``, ``make cells-primitives``
      - the same for the cells of one configuration
      - the same files, and build/dac6.stamp or build/primitives.stamp
+   * - ``make extract-dac6``
+     - extracts dac6 with ``signoff extract`` and joins the pieces of VSS
+       (see Extraction that sign-off simulates)
+     - build/own/dac6.spice
    * - ``make test``
      - runs the linter, the ring, centroid and gate metal checks of the
-       library cells and of dac6_array, the short ACM study and the tests on
-       the cells that ``make`` drew
+       library cells and of dac6, the supply check of dac6, the short ACM
+       study and the tests on the cells that ``make`` drew
      - pytest report
    * - ``make lint``
      - runs pyflakes, pinned in requirements.txt, over kiepair and tests
@@ -92,22 +96,29 @@ Run every step from the root of the checkout.
      - checks the ring of every library cell
      - ring closure report
    * - ``make check-rings-dac6``
-     - checks the substrate ring of dac6_array
+     - checks the three substrate rings and the n-well ring of dac6
      - ring closure report
    * - ``make check-centroid``
      - checks that every group of nfet_array5 holds its weight in units and
        is centred on its dummy ring
      - centroid report
    * - ``make check-centroid-dac6``
-     - the same for every bit of dac6_array
+     - the same for every bit of dac6
      - centroid report
    * - ``make check-gate-metal``
      - checks that every active unit of nfet_array5 has the same share of
        its gate area under met1, met2 and met3
      - gate metal report
    * - ``make check-gate-metal-dac6``
-     - the same for dac6_array
+     - the same for the 63 units of dac6
      - gate metal report
+   * - ``make check-supply-dac6``
+     - checks that every tap and ring of dac6 reaches its supply pin in metal
+     - supply check report
+   * - ``make study-steering``
+     - sizes the dac6 switch pairs and chooses the latch driver from
+       schematic runs at tt, ss and ff
+     - doc/steering_study.rst
    * - ``make study-array``
      - simulates nfet_array5 and dac6_array under threshold gradients
      - doc/array_study.rst
@@ -148,11 +159,13 @@ signoff/pending, which holds the open items a row each.
 dac6 cells
 ----------
 
-Three cells of dac6 exist today. The unit cell is one current source, a source
+Six cells of dac6 are signed off, each with its own layout and schematic. The unit cell is one current source, a source
 device M_S with a cascode M_C stacked on it on one diffusion. The bias slice
 places a dummy, the 16 reference units, the capacitor cell, M_B and a second
 dummy in one row 174 um long. The array places the 63 units of the six bits
-with their dummies and the same bias devices inside one substrate ring. In
+with their dummies and the same bias devices inside one substrate ring. The
+switch row and the driver row steer each bit's current, and the top level
+(see The dac6 top level) places the array and both rows. In
 every dummy each terminal and the shared diffusion are tied to VSS, so
 sign-off drops its devices as shorted devices and the schematics leave them
 out.
@@ -284,20 +297,230 @@ edge joins all the straps, so VSS is a grid of met1 rows and met2 columns.
    * - drawing of the cell
      - 81 ms on one core, least of five ``array_cell`` calls
 
-``make check-centroid-dac6`` traces every unit of build/gds/dac6_array.gds to
-its bit bus and checks that each bit's centroid lies within 5 nm of the centre
-of the dummy ring. The dummies of the bias slice stand two pitches or more
-from the nearest bit unit, so they stay out of the ring and the centre
-(design review, R18). ``make check-rings-dac6`` checks that the substrate
-ring is one closed polygon around every device, bias slice included, with
-its straps unbroken. tests/test_dac6_cells.py runs the metal-only supply
-check on the array, in which every tap, and with it every source on a tap
-strip, reaches the VSS pin in metal, and checks that every unit's bar meets
-its own bit's track as the assignment gives. Both faults of signoff/dac6.toml
-plant a bug in a copy of kiepair/blocks/dac6.py: dac6_dummy_row leaves out the
-top dummy row, which the centroid check must report, and dac6_ring_segment
-leaves out the left segment of the ring's tap, which the ring check must
-report.
+The checks of the array run on the whole block (see The dac6 top level).
+``make check-centroid-dac6`` traces every unit of build/gds/dac6.gds to its
+bit bus and checks that each bit holds its weight in units and that its
+centroid lies within 5 nm of the centre of the dummy ring. The dummies of the
+bias slice stand two pitches or more from the nearest bit unit, so they stay
+out of the ring and the centre (design review, R18). The switch pairs also
+sit on the bit nets, so the check counts only islands whose every gate
+reaches IREF or ICAS (``--gates IREF ICAS``). Without that option the bit 0
+pair is counted as a second N0 unit and the check fails, which
+tests/test_centroid.py holds. tests/test_dac6_cells.py runs the metal-only
+supply check on the array alone and checks that every unit's bar meets its
+own bit's track as the assignment gives. Both layout faults of
+signoff/dac6.toml plant a bug in a copy of kiepair/blocks/dac6.py:
+dac6_dummy_row leaves out the top dummy row, which the centroid check must
+report, and dac6_ring_segment leaves out the left segment of the array's ring
+tap, which the ring check must report.
+
+The dac6 top level
+------------------
+
+dac6 is drawn by ``kiepair.blocks.current_dac.draw`` from a ``CurrentDac``,
+which names the number of bits, the unit, the number of reference units, the
+switch size and the driver size. ``DAC6`` is its first call. The 8-bit
+segmented version and the PMOS-source variant of phase 2 will be new calls,
+so the class already takes ``segments`` (unary bits) and ``source`` (the
+device of the unit sources). Today it refuses anything but binary weighting
+with nfet_01v8 sources and the dac6 array, because only that array
+generator exists.
+
+The array sits at the top. The switch row is placed centred below it, and the
+driver row centred below the switch row. Each bit's N_k drops on met2 from
+its bus, at a free place in an array column between the VSS grid and the bit
+tracks, to a met3 track of its own in the channel under the array and on to
+the pair's N_k stub. The twelve switch gates reach the driver row the same
+way through a second channel. IOUTP and IOUTN run out of the switch row on
+met3 and down the right side to the bottom edge. A met3 VSS strap lies over
+the array's top ring side, and a met3 spine on the left joins it to via
+stacks on the array ring and on the substrate rings of both rows. A met3 VDD
+strap runs along the bottom edge and up the right of the driver row to its
+n-well ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 20 50
+
+   * - Pin
+     - Layer
+     - Edge
+     - Function
+   * - D0 to D5
+     - met2
+     - bottom
+     - code input, CMOS levels between VSS and VDD, D5 the MSB
+   * - IOUTP
+     - met3
+     - bottom
+     - sinks code x 1 uA
+   * - IOUTN
+     - met3
+     - bottom
+     - sinks (63 - code) x 1 uA
+   * - IREF
+     - met2
+     - left
+     - reference current, 1 uA for each of the 16 reference units
+   * - ICAS
+     - met2
+     - left
+     - cascode bias current, 4 uA
+   * - VDD
+     - met3
+     - bottom strap
+     - 1.8 V supply of the drivers and their n-well ring
+   * - VSS
+     - met3
+     - top strap and left spine
+     - ground of the sources, the substrate rings and the drivers
+
+The port order of cells/dac6.spice and the layout is D0 D1 D2 D3 D4 D5 IOUTP
+IOUTN IREF ICAS VDD VSS. cells/dac6.spice instantiates the array, the switch
+row and the driver row, each from its own schematic file, and is written from
+the circuit like every other schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - Value
+   * - dac6
+     - 107.87 x 83.76 um, 9,035.2 um2 (signoff figure dac6.area_um2, against 15,000 um2)
+   * - dac6_switch
+     - 68.41 x 5.17 um, 353.7 um2
+   * - dac6_driver
+     - 61.14 x 8.53 um, 521.5 um2
+
+Switch row
+~~~~~~~~~~
+
+dac6_switch (``kiepair.blocks.switch_row``) holds one differential pair of
+nfet_01v8 a bit, left to right in bit order, inside one substrate ring. Bit
+k's pair has 2^k fingers a side of 0.42 x 0.15 um on one diffusion. The
+fingers run P N N P and so on, so every source region is N_k and both ends of
+every diffusion are sources, and poly dummies stand at both ends. The P
+drains rise in li1 to the IOUTP bus above the row and the N drains fall to
+the IOUTN bus below, through stacked vias, so both outputs see the same
+drain area (3.90 um2 a side) and the same wiring (18.3 fF each in the
+extraction). Each bit's sources join on a met1 line along the middle of the
+pair and reach the N_k stub on met2.
+
+The switch size comes from the switch and driver study of dac6, section
+Switch pairs. At ss with code 111111 and IOUTP held at 0.6 V, the
+on switch of 0.42 x 0.15 um fingers drops 16.5 mV, which leaves bit 5's
+cascode 128 mV and its source 181 mV above their saturation voltages. Fingers
+of 0.84 um gain 11 mV of cascode margin and nearly double the capacitance of
+the off side (19.6 fF against 9.8 fF at IOUTP), and with them the N5 dip at
+ff grew to 55 mV.
+
+Driver row
+~~~~~~~~~~
+
+dac6_driver (``kiepair.blocks.driver_row``) holds one latch driver a bit: two
+inverters make DN and DD from D, and two cross-coupled NAND gates make
+GP = NAND(DN, GN) and GN = NAND(DD, GP). The rising output always leads, so
+the two gates cross high and both switches conduct for a moment on every
+edge. The nfets stand in a substrate ring and the pfets above them in an
+n-well ring to VDD, both rings drawn by the row, and six copies of one driver
+cell sit side by side. The row uses li1, met1 and met2 only, so the outputs
+can pass over it in met3.
+
+A make-before-break driver in the strict sense can't be built here, because
+N_5 plus the switch's threshold lies above VDD at every corner (design review,
+R23). The driver is judged by the dip of N_5 instead, which must stay within
+50 mV of its standing value on both edges at every corner. The study ran the
+011111 to 100000 carry and its reverse on the whole schematic at tt, ss and
+ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Driver
+     - Crossing, rising edge (V)
+     - Largest N5 dip (mV)
+     - VCAS kick (mV)
+   * - two inverters
+     - 0.24 to 0.26
+     - 245 (ss)
+     - up to 19
+   * - latch, every device 0.42 x 0.15 um
+     - 1.31 to 1.47
+     - 159 (tt)
+     - up to 10
+   * - latch, NAND nfets 0.42 x 0.5 um
+     - 1.52 to 1.76
+     - 63 (ff)
+     - up to 13
+   * - latch, NAND nfets 0.42 x 0.75 um
+     - 1.56 to 1.83
+     - 48 (ff)
+     - up to 14
+   * - latch, NAND nfets 0.42 x 1 um (chosen)
+     - 1.58 to 1.87
+     - 39 (ff), 26 (tt), 12 (ss)
+     - up to 15
+
+The chosen latch has inverters of 0.42 x 0.15 um (nfet) and 0.84 x 0.15 um
+(pfet), NAND pfets of 0.84 x 0.15 um and NAND nfets of 0.42 x 1 um, 2.56 um2
+of gate a bit. It is the smallest latch of the study whose worst dip stays
+within 40 mV, which leaves 10 mV of the limit for wiring and extraction. The
+figures are those of the switch and driver study of dac6, made by ``make
+study-steering`` at commit 4e035fd in a clean clone, and the settle bench that measures the
+dip after extraction is not built yet (see signoff/pending). The first driver
+of the block, a latch with every NAND device at 0.84 x 0.15 um, dipped N5 by
+92 to 113 mV in a run of the same study on the tree before that commit, which
+is about three times the 30 to 40 mV that the design review reported for a
+NAND latch (R23). In the study's saved waveforms the dip follows the
+crossing, while the gate of the switch that turns off falls, and the long
+NAND nfets slow that fall.
+
+Checks of the whole block
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Command
+     - Check on build/gds/dac6.gds
+   * - ``make check-rings-dac6``
+     - exactly three closed substrate rings (array, switch row, driver row)
+       and one closed n-well ring, each strapped in li1 and met1, with every
+       device of its region inside one of them
+   * - ``make check-centroid-dac6``
+     - each bit holds 1, 2, 4, 8, 16 and 32 units, all centred on the dummy
+       ring (0.00 nm offsets)
+   * - ``make check-gate-metal-dac6``
+     - the 63 units have 4.70, 22.27 and 0 percent of their gate area under
+       met1, met2 and met3, each within 0.00 points of the mean
+   * - ``make check-supply-dac6``
+     - every tap and ring reaches its VSS or VDD pin in metal alone (4,978
+       tap contacts on 2 islands)
+
+The ring check takes ``--rings N``: the cell must then hold exactly N closed
+rings of the layer and implant, and every device of the region must lie
+inside one of them. A cut in any ring leaves one ring fewer and fails.
+
+Extraction that sign-off simulates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff's extraction of the whole block holds about 83,000 resistors. Its own
+reduction of Magic's network leaves about 79,500 of them between pieces of
+VSS, in dense meshes of some 300 nodes, and one 64-code dc sweep on that
+netlist took 736 s at tt on one core. ``make extract-dac6`` therefore runs
+``signoff extract`` on dac6 and joins every piece of VSS into the VSS port
+with ``python3 -m kiepair.netlist.ground``. Every other resistor and every
+capacitor stays as extracted (1,282 fF in all). signoff/dac6.toml names the
+result, build/own/dac6.spice, as the netlist of dac6, and the same sweep on
+it took 33 s. The two netlists gave the same dc figures at tt to within
+1.1 nA of full scale (63.2129 against 63.2141 uA) and 0.0001 LSB of DNL
+and INL, in one run each on one core. The figures of that comparison are in
+tests/cases/extract, and tests/test_ground.py holds them. The VSS resistance
+of the array is therefore not simulated, and signoff/pending keeps the tool
+row kiepair:dac6:rc_netlist_size for it.
 
 Library device cells
 --------------------
@@ -1386,6 +1609,100 @@ errors of 1.01 and 0.99 percent, resistors on N5 that give 25.29 and 24.71 nA
 of compliance, an open bit, a shorted array and a sweep that misses an end.
 It also holds the bench's IREF to 1 uA for each reference unit of the block
 description (design review, R29).
+
+Dc bench
+--------
+
+benches/dac6/dc.sp sweeps a code source from 0 to 63 in one .dc sweep, and
+B-sources decode it into D0 to D5 at 0 or VDD, so each code starts from the
+solution of the one before. Each output has the load of the specification,
+10 kOhm to a fixed 1.8 V and 1 pF, and a zero-volt source in series measures
+its current. IREF is 16 uA (1 uA for each reference unit) and ICAS 4 uA. The
+deck writes the 64 code currents of IOUTP and IOUTN to dc_codes.txt, and
+``python3 -m kiepair.measure.linearity`` reads that table and prints:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Meaning
+   * - full_scale_ua
+     - IOUTP current at code 63
+   * - dnl_lsb
+     - largest magnitude of (I(k) - I(k - 1)) / LSB - 1 over the 63 steps,
+       LSB = (I(63) - I(0)) / 63 of the same run
+   * - inl_lsb
+     - largest magnitude of (I(k) - I(0)) / LSB - k over the 64 codes
+   * - zero_code_na
+     - IOUTP current at code 0
+   * - lsb_ua, dnl_worst_code, inl_worst_code
+     - the endpoint LSB and the codes of the worst DNL step and INL, the
+       lowest code on a tie
+
+The post script refuses a missing table, a code missing, repeated or out of
+order, a garbled line, a current that is not finite and an LSB that is not
+positive, with an ERROR line and no figure.
+
+Under signoff's compatibility mode (ngbehavior=hsa) Newton fails from the
+previous code's solution at nearly every code, so every point ends in gmin
+stepping. The deck sets ``noopiter`` to skip the cold Newton attempt before
+it, and [spice] of signoff/dac6.toml selects KLU. In one tt sweep each, on
+the extracted array with the schematic switch and driver rows, KLU ran 3.7
+times faster than the default solver (107 s against 404 s) and gave the same
+figures to 1e-8 LSB. One sweep of the extracted dac6 then takes about 30 s on
+one core.
+
+The figures below are from ``signoff run signoff/dac6.toml`` at commit
+2c7465f, on the extraction with the VSS pieces joined. DNL and INL are judged
+as mean plus three sigma over 40 fixed-seed mismatch samples at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 20 30
+
+   * - Row
+     - Limit
+     - Result
+     - Worst sample
+   * - full_scale
+     - 59.85 to 66.15 uA
+     - 63.214 (tt), 63.173 (ss), 63.264 (ff) uA
+     - 62.781 to 63.592 uA over the samples, sigma 0.194 uA
+   * - dnl
+     - mean + 3 sigma at most 0.5 LSB
+     - 0.2085 LSB
+     - 0.2152 LSB (sigma 0.0427 LSB)
+   * - inl
+     - mean + 3 sigma at most 0.5 LSB
+     - 0.1272 LSB
+     - 0.1239 LSB (sigma 0.0239 LSB)
+   * - area
+     - at most 15,000 um2
+     - 9,035.2 um2
+     -
+
+Without mismatch the DNL is 0.0017, 0.0014 and 0.0020 LSB (tt, ss, ff),
+largest at the carry into code 32, and the INL 0.0019, 0.0015 and
+0.0029 LSB. The zero-code current is 0.37 nA at tt and 0.54 nA at ss. Full
+scale lies 0.34 percent above 63 uA at tt, which is the gain from IREF to the
+array that the bits bench also shows.
+
+The fault msb_unit_removed (tests/faults/msb_unit_removed.patch) turns the
+first bit-5 cell of the assignment into a dummy in the layout and the
+schematic of a copy, so bit 5 has 31 units on the unchanged grid, and
+``make -B cells-dac6 update-cells extract-dac6`` builds the copy. In the same
+run spec:dnl caught it at 1.227 LSB (mean plus three sigma, every sample
+from 0.736 LSB up), since the carry step into code 32 is then about -1 LSB.
+
+tests/test_dc_bench.py checks the arithmetic on made-up tables of 64 code
+currents with known answers: an ideal table, a single wide step, two wide
+steps in both orders, the worst INL at a low and at a high code, ties, a
+non-monotonic step (DNL -1.2), and broken tables, which must fail. It runs
+the deck through ngspice on a stand-in dac6 whose bit k sinks 2^k uA times
+(1 + e_k) with unequal e_k and holds the printed figures to the hand values,
+and four planted bugs of the deck (decoders swapped, half-code steps, IREF
+doubled, a sense source reversed) must each fail it.
 
 ACM model
 ---------
