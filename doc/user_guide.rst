@@ -1692,8 +1692,9 @@ The fault msb_unit_removed (tests/faults/msb_unit_removed.patch) turns the
 first bit-5 cell of the assignment into a dummy in the layout and the
 schematic of a copy, so bit 5 has 31 units on the unchanged grid, and
 ``make -B cells-dac6 update-cells extract-dac6`` builds the copy. In the same
-run spec:dnl caught it at 1.227 LSB (mean plus three sigma, every sample
-from 0.736 LSB up), since the carry step into code 32 is then about -1 LSB.
+run spec:dnl caught it at 1.227 LSB of mean plus three sigma over the 40
+samples (mean less three sigma 0.736 LSB), since the carry step into code 32
+is then about -1 LSB.
 
 tests/test_dc_bench.py checks the arithmetic on made-up tables of 64 code
 currents with known answers: an ideal table, a single wide step, two wide
