@@ -16,6 +16,58 @@ of any one process of the run, as GNU time reports it.
      - Peak memory
    * - ``taskset -c 0,1 bash .ci/run`` on a fresh clone, HOME an empty
        folder, the machine's Python with the packages already installed
+     - ``make`` (with ``signoff extract`` of dac6 and the VSS merge),
+       ``make test`` (pyflakes, the ring checks of thirteen library cells
+       and of dac6, the centroid and gate metal checks of nfet_array5 and
+       dac6, the supply check of dac6, the short ACM study and 1456 tests
+       with two listed misses), ``signoff run signoff/dac6.toml`` with drc,
+       lvs and pex of six cells, the dc bench at tt, ss and ff and over 40
+       mismatch samples, the unit and bits benches at tt, ss and ff and
+       three planted faults, and ``signoff run signoff/primitives.toml``
+       as before
+     - 36 min 8 s
+     - 803 MB
+
+The run was made at commit 5ee845e while other work ran on the other six
+cores of an 8-core machine. It ended in ``SIGNOFF OPEN`` for dac6, with every
+failing item on the pending list, and in ``SIGNOFF PASS`` for
+signoff/primitives.toml. Of the dac6 run, the spec check took 705 s and the
+faults 1,342 s. The spec check runs 49 ngspice decks (the dc bench 43 times,
+the unit and bits benches 3 times each), and the fault msb_unit_removed runs
+the dc bench's 40 samples again, one after the other, on its own extraction.
+signoff ran 107 ngspice decks in all, counted from its run folders (89 for
+dac6, 18 for the library cells). The ngspice runs of ``make test`` (the short
+ACM and steering studies and the bench stand-ins) were not counted.
+
+One dc sweep of the 64 codes takes about 30 s on one core, because Newton
+fails from the previous code's solution at nearly every code under signoff's
+compatibility mode and every point ends in gmin stepping. On signoff's whole
+netlist of dac6 the same tt sweep took 736 s with KLU, and on the netlist
+with the VSS pieces joined 33 s with KLU and 90 s with the default solver,
+each on one core with the same figures (kiepair user guide, section
+Extraction that sign-off simulates).
+
+A run draws the dac6 cells six times and the library cells seven times.
+``make`` draws both, tests/test_build.py draws both once more and the dac6
+cells alone once, each of the three dac6 faults draws the dac6 cells of its
+copy, and the four faults of signoff/primitives.toml and
+msb_unit_removed (through ``make update-cells``) draw the library cells.
+``make extract-dac6`` runs twice, in ``make`` and in the copy of
+msb_unit_removed.
+
+Earlier runs
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 40 10 10
+
+   * - Run
+     - What it ran
+     - Wall time
+     - Peak memory
+   * - ``taskset -c 0,1 bash .ci/run`` on a fresh clone, HOME an empty
+       folder, the machine's Python with the packages already installed
      - ``make``, ``make test`` (pyflakes, the ring checks of thirteen
        library cells and of dac6_array, the centroid and gate metal checks
        of nfet_array5 and dac6_array, the short ACM study and 1282 tests

@@ -139,11 +139,12 @@ architecture plan, section Order of work, that will add it.
        decoding, so each code starts from the last solution. Every issue that
        changes a bench or adds a fault times the CI run under
        ``taskset -c 0,1`` and keeps it under 50 minutes there.
-     - The 2-core timing of the CI run, recorded on the CI run time page.
-       The entry there covers the unit bench only. The dc bench and its
-       faults are not built yet and come in step 6 of the order of work
-       (the whole dac6 layout with its benches). The 40-sample runs come in
-       step 7 (Monte Carlo, corners and crossings).
+     - The 2-core timing of the CI run on the CI run time page: 36 min 8 s
+       at commit 5ee845e, with the dc bench at three corners and over 40
+       samples and the fault msb_unit_removed. Every code of the sweep still
+       ends in gmin stepping under signoff's compatibility mode, and the
+       sweep fits only on the extraction with the VSS pieces joined (33 s
+       against 736 s).
    * - R9
      - The noise budget left out the array's own noise. Eq. 19 gives
        3.1 pA/rtHz for the 63 units (31 nV/rtHz at the output), and with the

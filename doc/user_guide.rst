@@ -1647,11 +1647,10 @@ positive, with an ERROR line and no figure.
 Under signoff's compatibility mode (ngbehavior=hsa) Newton fails from the
 previous code's solution at nearly every code, so every point ends in gmin
 stepping. The deck sets ``noopiter`` to skip the cold Newton attempt before
-it, and [spice] of signoff/dac6.toml selects KLU. In one tt sweep each, on
-the extracted array with the schematic switch and driver rows, KLU ran 3.7
-times faster than the default solver (107 s against 404 s) and gave the same
-figures to 1e-8 LSB. One sweep of the extracted dac6 then takes about 30 s on
-one core.
+it, and [spice] of signoff/dac6.toml selects KLU. In one tt sweep each on
+one core, on the extraction of dac6 with the VSS pieces joined, KLU took
+33 s of analysis and the default solver 90 s, with the same figures to 1e-8
+LSB (15,100 and 15,406 Newton iterations).
 
 The figures below are from ``signoff run signoff/dac6.toml`` at commit
 2c7465f, on the extraction with the VSS pieces joined. DNL and INL are judged
