@@ -6,7 +6,7 @@ import klayout.db as db
 
 from kiepair import tech
 from kiepair.blocks import dac6
-from kiepair.blocks.steering import DRIVER, SWITCH, DriverSize, SwitchSize, bit_nets
+from kiepair.blocks.steering import DRIVER, SWITCH, DriverSize, SwitchSize, bit_nets, check_bits
 from kiepair.draw import box, label
 from kiepair.netlist import Instance, Subcircuit
 from kiepair.rings import TAP_HEIGHT
@@ -35,8 +35,7 @@ class CurrentDac:
     def __post_init__(self):
         if not isinstance(self.name, str) or not self.name.isidentifier():
             raise ValueError(f"DAC name must be a word of letters, digits and underscores, not {self.name!r}")
-        if isinstance(self.bits, bool) or not isinstance(self.bits, int) or not 1 <= self.bits <= 8:
-            raise ValueError(f"bits must be a whole number from 1 to 8, not {self.bits!r}")
+        check_bits(self.bits)
         if self.segments != 0:
             raise ValueError(f"{self.name}: unary segments are not drawn yet, segments must be 0")
         if self.source not in SOURCES:
@@ -48,10 +47,6 @@ class CurrentDac:
     @property
     def ports(self):
         return bit_nets("D", self.bits) + ["IOUTP", "IOUTN", "IREF", "ICAS", "VDD", "VSS"]
-
-    @property
-    def full_scale_ua(self):
-        return 2 ** self.bits - 1
 
     def cell_names(self):
         return {part: f"{self.name}_{part}" for part in ("array", "switch", "driver")}

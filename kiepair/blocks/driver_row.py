@@ -5,13 +5,11 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from kiepair import tech
-from kiepair.blocks.steering import DRIVER, DriverSize, bit_nets
+from kiepair.blocks.steering import DRIVER, DriverSize, bit_nets, check_bits
 from kiepair.devices import Gate, check_size, draw_row
 from kiepair.draw import box, check_layout, label, layer, new_layout
 from kiepair.rings import RING_CLEARANCE, TAP_HEIGHT, draw_nwell_ring, draw_substrate_ring
 from kiepair.wire import M1_END, mcon_column, via_cut
-
-MAX_BITS = 8
 
 # Metal tracks in nm
 VIA = tech.rule("via.1a_a")
@@ -64,12 +62,6 @@ class Frame:
     spines: dict
     n_tracks: dict
     p_tracks: dict
-
-
-def check_bits(bits):
-    if isinstance(bits, bool) or not isinstance(bits, int) or not 1 <= bits <= MAX_BITS:
-        raise ValueError(f"bits must be a whole number from 1 to {MAX_BITS}, not {bits!r}")
-    return bits
 
 
 def check_driver_size(size):

@@ -47,14 +47,18 @@ def bit_nets(prefix, bits):
     return [f"{prefix}{bit}" for bit in range(bits)]
 
 
-def _check_bits(bits):
-    if isinstance(bits, bool) or not isinstance(bits, int) or not 1 <= bits <= 8:
-        raise ValueError(f"bits must be a whole number from 1 to 8, not {bits!r}")
+MAX_BITS = 8
+
+
+def check_bits(bits):
+    if isinstance(bits, bool) or not isinstance(bits, int) or not 1 <= bits <= MAX_BITS:
+        raise ValueError(f"bits must be a whole number from 1 to {MAX_BITS}, not {bits!r}")
+    return bits
 
 
 def switch_schematic(name, bits, size=SWITCH):
     """One differential pair a bit: the GP side steers N_k to IOUTP, the GN side to IOUTN."""
-    _check_bits(bits)
+    check_bits(bits)
     ports = bit_nets("N", bits) + bit_nets("GP", bits) + bit_nets("GN", bits) + ["IOUTP", "IOUTN", "VSS"]
     circuit = Subcircuit(name, ports)
     for bit in range(bits):
@@ -67,7 +71,7 @@ def switch_schematic(name, bits, size=SWITCH):
 
 def driver_schematic(name, bits, size=DRIVER):
     """One latch driver a bit, with GP high while D is high."""
-    _check_bits(bits)
+    check_bits(bits)
     ports = bit_nets("D", bits) + bit_nets("GP", bits) + bit_nets("GN", bits) + ["VDD", "VSS"]
     circuit = Subcircuit(name, ports)
     for bit in range(bits):
