@@ -387,11 +387,14 @@ the circuit like every other schematic.
    * - Figure
      - Value
    * - dac6
-     - 107.87 x 83.76 um, 9,035.2 um2 (signoff figure dac6.area_um2, against 15,000 um2)
+     - 107.87 x 83.76 um, 9,035.2 um2 (signoff figure dac6.area_um2 of
+       ``signoff run signoff/dac6.toml`` at commit 2c7465f, against 15,000 um2)
    * - dac6_switch
      - 68.41 x 5.17 um, 353.7 um2
    * - dac6_driver
      - 61.14 x 8.53 um, 521.5 um2
+
+The outlines were read with klayout.db from the build of the same commit.
 
 Switch row
 ~~~~~~~~~~
@@ -403,8 +406,8 @@ fingers run P N N P and so on, so every source region is N_k and both ends of
 every diffusion are sources, and poly dummies stand at both ends. The P
 drains rise in li1 to the IOUTP bus above the row and the N drains fall to
 the IOUTN bus below, through stacked vias, so both outputs see the same
-drain area (3.90 um2 a side) and the same wiring (18.3 fF each in the
-extraction). Each bit's sources join on a met1 line along the middle of the
+drain area (3.90 um2 a side) and the same wiring (18.3 fF each in a
+throw-away ``signoff run --only drc,lvs,pex`` of the cell alone). Each bit's sources join on a met1 line along the middle of the
 pair and reach the N_k stub on met2.
 
 The switch size comes from the switch and driver study of dac6, section
@@ -497,10 +500,11 @@ Checks of the whole block
      - the 63 units have 4.70, 22.27 and 0 percent of their gate area under
        met1, met2 and met3, each within 0.00 points of the mean
    * - ``make check-supply-dac6``
-     - every tap and ring reaches its VSS or VDD pin in metal alone (4,978
+     - every tap and ring reaches its VSS or VDD pin in metal alone (5,178
        tap contacts on 2 islands)
 
-The ring check takes ``--rings N``: the cell must then hold exactly N closed
+The figures are those that ``make test`` printed in the CI run at commit
+3ba10da. The ring check takes ``--rings N``: the cell must then hold exactly N closed
 rings of the layer and implant, and every device of the region must lie
 inside one of them. A cut in any ring leaves one ring fewer and fails.
 
