@@ -1639,7 +1639,8 @@ deck writes the 64 code currents of IOUTP and IOUTN to dc_codes.txt, and
    * - inl_lsb
      - largest magnitude of (I(k) - I(0)) / LSB - k over the 64 codes
    * - zero_code_na
-     - IOUTP current at code 0
+     - IOUTP current at code 0 as the deck reads it, the simulator's node
+       shunts and gmin included
    * - lsb_ua, dnl_worst_code, inl_worst_code
      - the endpoint LSB and the codes of the worst DNL step and INL, the
        lowest code on a tie
@@ -1687,9 +1688,12 @@ as mean plus three sigma over 40 fixed-seed mismatch samples at tt.
 
 Without mismatch the DNL is 0.0017, 0.0014 and 0.0020 LSB (tt, ss, ff),
 largest at the carry into code 32, and the INL 0.0019, 0.0015 and
-0.0029 LSB. The zero-code current is 0.37 nA at tt and 0.54 nA at ss. Full
-scale lies 0.34 percent above 63 uA at tt, which is the gain from IREF to the
-array that the bits bench also shows.
+0.0029 LSB. The zero-code current is 0.37 nA at tt and 0.54 nA at ss, most
+of it drawn by the 1 TOhm shunt on every node (rshunt=1e12 in [spice] of
+signoff/dac6.toml) and by gmin across the switch junctions, so these figures
+bound the block's own leakage at code 000000 from above and do not give it.
+Full scale lies 0.34 percent above 63 uA at tt, which is the gain from IREF
+to the array that the bits bench also shows.
 
 The fault msb_unit_removed (tests/faults/msb_unit_removed.patch) turns the
 first bit-5 cell of the assignment into a dummy in the layout and the
