@@ -255,9 +255,11 @@ The unit cell frame is 9 um wide and 4.05 um high, both read from the drawn
 row by ``kiepair.blocks.dac6.unit_frame``. The tap strip and the VSS met1
 strap run along the bottom, the VBN met1 line lies at y = 0.62 to 0.85 um and
 the VCAS met1 line at y = 3.57 to 3.80 um. Every line reaches both edges of
-the frame, so cells abut in a row and their lines join. The height keeps the
-cascode's gate contacts 0.235 um (licon.9 + psdm.5a) from the tap strip of
-the row above.
+the frame, so cells abut in a row and their lines join. The strip's psdm
+reaches psd.5a (0.125 um) past the tap at both ends and below, out of the
+frame, so a cell checked alone meets psd.5a and neighbouring cells overlap
+in psdm. The height keeps the cascode's gate contacts 0.235 um (licon.9 +
+psdm.5a) from the tap strip of the row above.
 
 The dac6 array
 ~~~~~~~~~~~~~~
@@ -1059,9 +1061,11 @@ not repeat these runs.
 draws a horizontal p+ tap strip into ``cell`` with licon1, li1, mcon and a
 met1 strap over it. The strip runs from ``left`` to ``right`` and is 0.41 um
 high from ``bottom``. It must be at least 0.41 um long, which holds one licon
-with licon.7 of tap on both sides. The psdm implant covers the strip and
-reaches psd.5a above it, unless ``implant_bottom`` and ``implant_top`` give
-its edges, which must not lie inside the tap. It returns a ``Strap`` whose
+with licon.7 of tap on both sides. The psdm implant encloses the strip by
+psd.5a (0.125 um) on every side, unless ``implant_bottom`` and
+``implant_top`` give its lower and upper edges, which must not lie inside
+the tap. Strips drawn end to end therefore overlap in psdm, and a strip
+ends inside its implant wherever it stops. It returns a ``Strap`` whose
 ``tap``, ``li`` and ``met1`` are DBox shapes in um.
 
 ``kiepair.rings.substrate_ring(cell, inner, width=0.41)`` draws a closed p+
@@ -1137,6 +1141,19 @@ The same check runs from the shell::
 
 It prints each fault and ends with ``ring closure PASS`` (exit 0),
 ``ring closure FAIL`` (exit 1) or ``ring closure ERROR`` (exit 2).
+
+``kiepair.verify.implant.implant_faults(path, cell_name)`` returns every
+edge of diffusion or tap that psdm or nsdm over it encloses by less than
+psd.5a or nsd.5a (0.125 um), as ``ImplantFault`` entries of the rule, the
+middle of the edge in um and its enclosure in um. An edge on the implant's
+edge counts with 0 um. The kit lets a tap's edge butt diffusion of the
+other implant; no cell of kiepair butts one, and this check counts such an
+edge as a fault too. It raises ValueError for a missing or unreadable file,
+a missing cell and a cell with no diffusion or tap. ``signoff run`` does not
+judge these rules: the kit's KLayout deck on this machine has no psd.5a or
+nsd.5a, and its drc at commit 3b940a2, Magic's full rules included, passed
+the cells whose strips were flush with their psdm. ``make test`` therefore runs the check on every cell in
+build/gds (tests/test_implant.py).
 
 ``kiepair.draw.write_gds(layout, path)`` writes a layout without GDS time
 stamps.

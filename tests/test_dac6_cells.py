@@ -3,6 +3,7 @@
 import klayout.db as db
 import pytest
 
+from kiepair import tech
 from kiepair.blocks import dac6
 from kiepair.draw import layer, new_layout, region
 from kiepair.verify.supply import check_supplies
@@ -53,8 +54,7 @@ def test_row_lines_reach_both_edges(built):
     for name, width in (("dac6_unit", dac6.CELL_WIDTH), ("dac6_bias", None)):
         layout = layouts[name]
         top = layout.cell(name)
-        extent = top.bbox()
-        right = extent.right if width is None else width
+        right = region(top, "tap").bbox().right if width is None else width
         metal = region(top, "met1")
         metal.merge()
         for low, high in (dac6.VSS_LINE, dac6.VBN_LINE, dac6.VCAS_LINE):
@@ -67,9 +67,20 @@ def test_unit_frame():
     layout = new_layout()
     cell = dac6.unit_cell(layout)
     extent = cell.bbox()
-    print("unit cell", extent)
-    assert (extent.left, extent.bottom, extent.right) == (0, 0, dac6.CELL_WIDTH)
-    assert extent.top <= dac6.CELL_HEIGHT
+    drawn = db.Region()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) != tech.LAYERS["psdm"]:
+            drawn.insert(cell.shapes(index))
+    implant = region(cell, "psdm").bbox()
+    print("unit cell", extent, "without psdm", drawn.bbox(), "psdm", implant)
+    assert (drawn.bbox().left, drawn.bbox().bottom, drawn.bbox().right) == (0, 0, dac6.CELL_WIDTH)
+    assert drawn.bbox().top <= dac6.CELL_HEIGHT
+
+    # The strip's psdm reaches psd.5a (0.125 um) past the frame at both ends and below
+    grow = 125
+    assert (implant.left, implant.bottom, implant.right) == (-grow, -grow, dac6.CELL_WIDTH + grow)
+    assert extent.top == drawn.bbox().top
 
 
 def test_unknown_kind_refused():

@@ -396,7 +396,13 @@ def test_tap_strip_implant_refused(options, words, cell):
 def test_tap_strip_implant_just_inside(cell):
     tap_strip(cell, 0, 2.0, 0, implant_bottom=0, implant_top=0.41)
     print("psdm", region(cell, "psdm").bbox())
-    assert region(cell, "psdm").bbox() == db.Box(0, 0, 2000, 410)
+    assert region(cell, "psdm").bbox() == db.Box(-125, 0, 2125, 410)
+
+
+def test_tap_strip_implant_encloses_by_default(cell):
+    tap_strip(cell, 0, 2.0, 0)
+    print("psdm", region(cell, "psdm").bbox())
+    assert region(cell, "psdm").bbox() == db.Box(-125, -125, 2125, 535)
 
 
 @pytest.mark.parametrize("metal", ["li1", "met1"])

@@ -356,7 +356,7 @@ def array_cell(layout, size=UNIT):
         y = row * frame.height
         box(cell, "met1", inner.left - TAP_HEIGHT // 2, y + frame.vss_line[0], spines["IREF"].left, y + frame.vss_line[1])
         box(cell, "met1", width, y + frame.vss_line[0], inner.right + TAP_HEIGHT // 2, y + frame.vss_line[1])
-        low = inner.bottom if row == 0 else y
+        low = inner.bottom if row == 0 else y - tech.rule("psd.5a")
         box(cell, "psdm", inner.left, low, inner.right, y + TAP_HEIGHT + tech.rule("psd.5a"))
     return cell, table
 

@@ -217,7 +217,7 @@ def mos_unit(device, w, l, kit="sky130A", groups=1):
         mcon_row(cell, bar)
         return mcon_column(cell, drain, y + supply_line[1] + METAL_SPACE, y + gate_line[0] - METAL_SPACE)
 
-    strip_implant = (0, TAP_HEIGHT + tech.rule("psd.5a"))
+    strip_implant = (-tech.rule("psd.5a"), TAP_HEIGHT + tech.rule("psd.5a"))
     return Unit(width, height, draw, {"VSS": supply_line, "G": gate_line}, strip_implant, KINDS[device],
                 MODELS[device])
 

@@ -38,7 +38,9 @@ class Strap:
 def tap_strip(cell, left, right, bottom, implant_bottom=None, implant_top=None):
     """A horizontal p+ tap strip from left to right with its lower edge at bottom, all in um.
 
-    Returns the tap, li1 and met1 boxes as a Strap of DBox in um.
+    Its psdm encloses the tap by psd.5a on every side; implant_bottom and
+    implant_top, in um, set the implant's lower and upper edges instead, for
+    a strip whose implant runs on into a neighbour's.  Returns the tap, li1 and met1 boxes as a Strap of DBox in um.
     """
     check_cell(cell)
     left, right, bottom = (tech.grid_units(name, value) for name, value in
@@ -64,13 +66,16 @@ def tap_strip(cell, left, right, bottom, implant_bottom=None, implant_top=None):
 def draw_tap_strip(cell, left, right, bottom, implant_bottom=None, implant_top=None, abut=False):
     """tap_strip in database units, for the library's own cells.
 
-    With abut, every cut keeps half its spacing from both ends, so strips
-    drawn end to end keep licon.2 and ct.2 across the joint.
+    The psdm encloses the tap by psd.5a at both ends, and below and above
+    unless implant_bottom or implant_top sets that edge.  With abut, every
+    cut keeps half its spacing from both ends, so strips drawn end to end
+    keep licon.2 and ct.2 across the joint.
     """
     top = bottom + TAP_HEIGHT
     tap = box(cell, "tap", left, bottom, right, top)
-    box(cell, "psdm", left, bottom if implant_bottom is None else implant_bottom,
-        right, top + tech.rule("psd.5a") if implant_top is None else implant_top)
+    grow = tech.rule("psd.5a")
+    box(cell, "psdm", left - grow, bottom - grow if implant_bottom is None else implant_bottom,
+        right + grow, top + grow if implant_top is None else implant_top)
     licon_bottom = bottom + tech.rule("licon.7")
     edge = tech.rule("licon.7")
     margin = tech.rule("m1.5")
