@@ -295,7 +295,8 @@ edge joins all the straps, so VSS is a grid of met1 rows and met2 columns.
    * - unit cell
      - 9 x 4.05 um, 36.45 um2
    * - array with bias slice and ring
-     - 4,759.8 um2 (signoff figure dac6_array.area_um2)
+     - 4,772.7 um2 (signoff figure dac6_array.area_um2 of ``signoff run
+       signoff/dac6.toml`` at commit cd8350d)
    * - drawing of the cell
      - 81 ms on one core, least of five ``array_cell`` calls
 
@@ -389,8 +390,8 @@ the circuit like every other schematic.
    * - Figure
      - Value
    * - dac6
-     - 107.87 x 83.76 um, 9,035.2 um2 (signoff figure dac6.area_um2 of
-       ``signoff run signoff/dac6.toml`` at commit 2c7465f, against 15,000 um2)
+     - 107.87 x 83.885 um, 9,048.7 um2 (signoff figure dac6.area_um2 of
+       ``signoff run signoff/dac6.toml`` at commit cd8350d, against 15,000 um2)
    * - dac6_switch
      - 68.41 x 5.17 um, 353.7 um2
    * - dac6_driver
@@ -616,7 +617,8 @@ with nf=1, between the same four nets.
      - 51.136
 
 The areas are the ``CELL.area_um2`` figures of ``signoff run
-signoff/primitives.toml``, in which every cell passed drc, lvs and pex.
+signoff/primitives.toml`` at commit cd8350d, in which every cell passed drc,
+lvs and pex.
 
 ``make check-rings`` runs the ring check below on every device and structure
 cell in build/gds and ends with ``ring closure PASS`` or ``ring closure
@@ -671,7 +673,7 @@ and the schematics leave them out.
        2, 4, 8 and 10 with a dummy ring of units, each group's drains
        joined on met2 riser tracks and a met3 bus
      - D0 to D4, G, VSS
-     - 556.39
+     - 562.31
 
 Each row below was measured by ``signoff run signoff/primitives.toml`` on the
 extracted netlists (parasitics rc) at the corners tt, ss and ff, and the
