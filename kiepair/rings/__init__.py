@@ -40,7 +40,8 @@ def tap_strip(cell, left, right, bottom, implant_bottom=None, implant_top=None):
 
     Its psdm encloses the tap by psd.5a on every side; implant_bottom and
     implant_top, in um, set the implant's lower and upper edges instead, for
-    a strip whose implant runs on into a neighbour's.  Returns the tap, li1 and met1 boxes as a Strap of DBox in um.
+    a strip whose implant runs on into a neighbour's.  Returns the tap, li1
+    and met1 boxes as a Strap of DBox in um.
     """
     check_cell(cell)
     left, right, bottom = (tech.grid_units(name, value) for name, value in

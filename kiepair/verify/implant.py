@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from kiepair import tech
-from kiepair.draw import read_cell
+from kiepair.draw import read_cell, region
 
 # Each implant with the rule of its enclosure of diffusion and tap
 RULES = (("psdm", "psd.5a"), ("nsdm", "nsd.5a"))
@@ -28,11 +28,6 @@ def _nm(units):
     return round(tech.to_um(units), 3)
 
 
-def _region(layout, cell, name):
-    index = layout.find_layer(*tech.LAYERS[name])
-    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
-
-
 def implant_faults(path, cell_name):
     """Every edge of diffusion or tap that psdm or nsdm over it encloses by less than psd.5a or nsd.5a.
 
@@ -43,14 +38,14 @@ def implant_faults(path, cell_name):
     too.  Raises ValueError for a missing file or cell, or a cell with no
     diffusion or tap.
     """
-    layout, cell = read_cell(path, cell_name)
-    active = _region(layout, cell, "diff") + _region(layout, cell, "tap")
+    _, cell = read_cell(path, cell_name)
+    active = region(cell, "diff") + region(cell, "tap")
     active.merge()
     if active.is_empty():
         raise ValueError(f"cell {cell_name} of {path} has no diffusion or tap")
     faults = []
     for implant_name, rule in RULES:
-        implant = _region(layout, cell, implant_name)
+        implant = region(cell, implant_name).merged()
         limit = tech.rule(rule)
         pairs = (active & implant).enclosed_check(implant, limit, False, db.Metrics.Euclidian)
         for pair in pairs.each():
