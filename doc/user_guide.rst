@@ -1154,8 +1154,8 @@ edge as a fault too. It raises ValueError for a missing or unreadable file,
 a missing cell and a cell with no diffusion or tap. ``signoff run`` does not
 judge these rules: the kit's KLayout deck on this machine has no psd.5a or
 nsd.5a, and its drc at commit 3b940a2, Magic's full rules included, passed
-the cells whose strips were flush with their psdm. ``make test`` therefore runs the check on every cell in
-build/gds (tests/test_implant.py).
+the cells whose strips were flush with their psdm. ``make test`` therefore
+runs the check on every cell in build/gds (tests/test_implant.py).
 
 ``kiepair.draw.write_gds(layout, path)`` writes a layout without GDS time
 stamps.

@@ -11,7 +11,7 @@ from kiepair.draw import box, label, new_layout, write_gds
 from kiepair.netlist import Mos, Subcircuit, write
 from kiepair.place import LI_OVERLAP, ring_structure
 from kiepair.place.array import BAR_HEIGHT, BUS_PITCH, BUS_WIDTH, OVERRUN, TRACK_WIDTH, bus_floor, common_centroid
-from kiepair.rings import TAP_HEIGHT, draw_tap_strip
+from kiepair.rings import STRIP_IMPLANT, TAP_HEIGHT, draw_tap_strip
 from kiepair.wire import M1_ENCLOSURE, MCON, mcon_column, mcon_row, via_cut
 
 NFET = MODELS["nfet_01v8"]
@@ -356,8 +356,8 @@ def array_cell(layout, size=UNIT):
         y = row * frame.height
         box(cell, "met1", inner.left - TAP_HEIGHT // 2, y + frame.vss_line[0], spines["IREF"].left, y + frame.vss_line[1])
         box(cell, "met1", width, y + frame.vss_line[0], inner.right + TAP_HEIGHT // 2, y + frame.vss_line[1])
-        low = inner.bottom if row == 0 else y - tech.rule("psd.5a")
-        box(cell, "psdm", inner.left, low, inner.right, y + TAP_HEIGHT + tech.rule("psd.5a"))
+        low = inner.bottom if row == 0 else y + STRIP_IMPLANT[0]
+        box(cell, "psdm", inner.left, low, inner.right, y + STRIP_IMPLANT[1])
     return cell, table
 
 

@@ -9,7 +9,7 @@ from kiepair import tech
 from kiepair.devices import EXTENT_MARGIN, GATE_ALLOWANCE, KINDS, MODELS, Gate, check_extent, check_size, draw_row
 from kiepair.draw import box, label, new_layout
 from kiepair.place import LI_OVERLAP, SUPPLIES, UNIT_SPACE, Structure, open_cell, ring_structure, tie_gate_to_drain
-from kiepair.rings import TAP_HEIGHT, draw_tap_strip
+from kiepair.rings import STRIP_IMPLANT, TAP_HEIGHT, draw_tap_strip
 from kiepair.wire import mcon_column, mcon_row, via_cut
 
 MAX_SIDE = 99
@@ -217,8 +217,7 @@ def mos_unit(device, w, l, kit="sky130A", groups=1):
         mcon_row(cell, bar)
         return mcon_column(cell, drain, y + supply_line[1] + METAL_SPACE, y + gate_line[0] - METAL_SPACE)
 
-    strip_implant = (-tech.rule("psd.5a"), TAP_HEIGHT + tech.rule("psd.5a"))
-    return Unit(width, height, draw, {"VSS": supply_line, "G": gate_line}, strip_implant, KINDS[device],
+    return Unit(width, height, draw, {"VSS": supply_line, "G": gate_line}, STRIP_IMPLANT, KINDS[device],
                 MODELS[device])
 
 

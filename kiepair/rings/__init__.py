@@ -15,6 +15,9 @@ MCON = tech.rule("ct.1_a")
 TAP_HEIGHT = LICON + 2 * tech.rule("licon.7")
 TAP_MIN_LENGTH = TAP_HEIGHT
 
+# Lower and upper edge of a tap strip's psdm from the strip's lower edge, psd.5a beyond the tap
+STRIP_IMPLANT = (-tech.rule("psd.5a"), TAP_HEIGHT + tech.rule("psd.5a"))
+
 # The narrowest ring still covers an mcon with met1 (791_m1.4)
 RING_MIN_WIDTH = MCON + 2 * tech.rule("791_m1.4")
 
@@ -75,8 +78,8 @@ def draw_tap_strip(cell, left, right, bottom, implant_bottom=None, implant_top=N
     top = bottom + TAP_HEIGHT
     tap = box(cell, "tap", left, bottom, right, top)
     grow = tech.rule("psd.5a")
-    box(cell, "psdm", left - grow, bottom - grow if implant_bottom is None else implant_bottom,
-        right + grow, top + grow if implant_top is None else implant_top)
+    box(cell, "psdm", left - grow, bottom + STRIP_IMPLANT[0] if implant_bottom is None else implant_bottom,
+        right + grow, bottom + STRIP_IMPLANT[1] if implant_top is None else implant_top)
     licon_bottom = bottom + tech.rule("licon.7")
     edge = tech.rule("licon.7")
     margin = tech.rule("m1.5")
